@@ -1,0 +1,30 @@
+# easbridge build, tests and sign-off
+
+PYTHON ?= python3
+RATIO ?= 5
+SPAN ?= 10
+BUILD := build/logic
+
+.PHONY: all build test convert signoff clean
+
+all: build
+
+# compile the controller, its co-simulation wrapper and the model, and synthesise the controller
+build:
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $(BUILD)/eb_cosim.vvp rtl/eb_controller.sv benches/logic/eb_cosim.sv
+	iverilog -g2012 -o $(BUILD)/eb_model.vvp rtl/eb_controller.sv model/eb_model.sv benches/logic/eb_conversion_tb.sv
+	yosys -q -l $(BUILD)/synth.log -p "read_slang rtl/eb_controller.sv; synth -top eb_controller; check -assert"
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	cd scripts && $(PYTHON) logic_bench.py
+
+convert:
+	signoff sim signoff/easbridge.toml conversion --corner tt --at ratio_mvv=$(RATIO) --at span_mvv=$(SPAN)
+
+signoff:
+	signoff run signoff/easbridge.toml
+
+clean:
+	rm -rf build

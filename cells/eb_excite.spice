@@ -1,0 +1,20 @@
+* Bridge excitation switch
+
+.subckt eb_excite vdd vss excite_b exp
+
+* input buffer
+xn1 mid excite_b vss vss sg13_lv_nmos w=0.5u l=0.13u          ; small input load, about 2 fF on excite_b
+xp1 mid excite_b vdd vdd sg13_lv_pmos w=1u l=0.13u            ; twice the NMOS width for a centred threshold
+
+* gate driver
+xn2 gate mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2           ; pulls 0.7 pF of switch gate low in about 1 ns at slow
+xp2 gate mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2           ; turn-off edge comparable to turn-on edge
+cw1 mid vss 2f                                                ; wire load estimate
+cw2 gate vss 20f                                              ; wire load estimate, gate strap along the switch
+
+* excitation switch
+* Use L = 0.2 um, not minimum, because it cuts the off leakage at ff 85 C by about three for the same R_on.
+xsw exp gate vdd vdd sg13_lv_pmos w=256u l=0.2u ng=64         ; 3.9 kOhm um at ss 0 C and 1.08 V gives 15 Ohm, margin for metal
+cw3 exp vss 30f                                               ; wire load estimate, route to the pad
+
+.ends eb_excite

@@ -1,0 +1,106 @@
+* eb_int1 first integrator
+
+.subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
+
+* OTA1, inn is inverting with respect to y1p
+xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias eb_ota branch=2
+
+* capacitors and switches
+xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b eb_int1_network
+
+.ends eb_int1
+
+* Keep the network apart from the OTA so that a testbench can break the loop
+* at the OTA inputs and at its cmfb pin.
+.subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b
+
+* autozero capacitors, 64 units per side
+xcazp vg1p gaten cap_cmim w=51.59u l=51.59u  ; 4 pF, VG1p drives inn
+xcazn vg1n gatep cap_cmim w=51.59u l=51.59u  ; 4 pF, VG1n drives inp
+
+* integrating capacitors, 32 units per side
+xcf1p vg1p platep cap_cmim w=36.46u l=36.46u  ; 2 pF, a1 = Cref/Cf1 = 1/32
+xcf1n vg1n platen cap_cmim w=36.46u l=36.46u  ; 2 pF
+
+* transfer switches
+xmn_trp topp transfer1 vg1p vss sg13_lv_nmos w=1u l=0.13u  ; about 5 kOhm with the PMOS, small against the bridge arms
+xmp_trp topp transfer1_b vg1p vdd sg13_lv_pmos w=1u l=0.13u  ; same area as the NMOS so their injection cancels
+xmn_trn topn transfer1 vg1n vss sg13_lv_nmos w=1u l=0.13u  ; mirror of the p side
+xmp_trn topn transfer1_b vg1n vdd sg13_lv_pmos w=1u l=0.13u  ; mirror of the p side
+
+* Cf1 output switches, closed while hold1 is low
+xmn_hdp platep hold1_b y1p vss sg13_lv_nmos w=1u l=0.13u  ; pole with Cf1 above 10 MHz
+xmp_hdp platep hold1 y1p vdd sg13_lv_pmos w=1u l=0.13u  ; same area as the NMOS
+xmn_hdn platen hold1_b y1n vss sg13_lv_nmos w=1u l=0.13u  ; mirror of the p side
+xmp_hdn platen hold1 y1n vdd sg13_lv_pmos w=1u l=0.13u  ; mirror of the p side
+
+* autozero feedback, OTA1 in unity gain
+xmn_azp gaten az1 y1p vss sg13_lv_nmos w=0.5u l=0.13u  ; small, its release charge lands on C_AZ
+xmp_azp gaten az1_b y1p vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_azn gatep az1 y1n vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_azn gatep az1_b y1n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+
+* summing nodes tied to VCM during autozero
+xmn_tiep vg1p az1 vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; only has to settle 6 pF in 2 us
+xmp_tiep vg1p az1_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_tien vg1n az1 vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_tien vg1n az1_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+
+* Cf1 reset
+xmn_rsp platep reset vg1p vss sg13_lv_nmos w=0.5u l=0.13u  ; discharges 2 pF within 3 periods
+xmp_rsp platep reset_b vg1p vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_rsn platen reset vg1n vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_rsn platen reset_b vg1n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+
+* output load for phase margin while transfer1 is off and beta is near 1
+xcloadp y1p vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
+xcloadn y1n vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
+
+* Start every conversion with the common-mode loop at its operating point:
+* during reset the outputs sit on VCM and cmfb on vbcm, so the sense
+* capacitors take the charge they hold in operation. Without this the loop
+* needs about eight cycles to recover from an arbitrary charge on cmfb.
+xmn_ocmp y1p reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
+xmp_ocmp y1p reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_ocmn y1n reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_ocmn y1n reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+
+* common-mode sense capacitors
+xccp y1p cmfb cap_cmim w=12.86u l=12.86u  ; 4 units, large against the sink gate capacitance
+xccn y1n cmfb cap_cmim w=12.86u l=12.86u  ; 4 units
+
+* Refresh the common-mode capacitors during integrate2 and connect them during
+* autozero, when y1 carries no signal and any kick settles before transfer.
+xcsp cmsp cmfbp cap_cmim w=12.86u l=12.86u  ; 4 units, equal to the sense capacitor for a start-up within a few cycles
+xcsn cmsn cmfbn cap_cmim w=12.86u l=12.86u  ; 4 units
+xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, 250 fF only
+xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnop cmsp az1 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnop cmsp az1_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnon cmsn az1 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnon cmsn az1_b y1n vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnbp cmfbp az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnbp cmfbp az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnbn cmfbn az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnbn cmfbn az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+
+* wire loads
+cw_vg1p vg1p vss 10f  ; wire load estimate
+cw_vg1n vg1n vss 10f  ; wire load estimate
+cw_gatep gatep vss 5f  ; wire load estimate
+cw_gaten gaten vss 5f  ; wire load estimate
+cw_y1p y1p vss 10f  ; wire load estimate
+cw_y1n y1n vss 10f  ; wire load estimate
+
+.ends eb_int1_network

@@ -1,0 +1,258 @@
+// easbridge conversion controller
+
+`timescale 1ns / 1ps
+
+module eb_controller #(
+    parameter int WARMUP_CYCLES = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        span,
+    input  logic        short_mode,
+    input  logic        comp,
+    output logic        hold1,
+    output logic        az1,
+    output logic        reset,
+    output logic        share,
+    output logic        purge,
+    output logic        excite,
+    output logic        transfer1,
+    output logic        sample2,
+    output logic        integrate2,
+    output logic        strobe,
+    output logic        dac_p,
+    output logic        dac_n,
+    output logic        span_q,
+    output logic [15:0] code,
+    output logic        code_span,
+    output logic        code_short,
+    output logic        valid
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    WARMUP,
+    CONVERT
+  } state_t;
+
+  state_t      state;
+  logic [5:0]  period;
+  logic [7:0]  cycle;
+  logic [2:0]  warmup_count;
+  logic        short_q;
+  logic [7:0]  acc1;
+  logic [14:0] acc2;
+
+  // release reset on a clock edge
+  logic [1:0] reset_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
+
+  // synchronise the pins of the microcontroller
+  logic [1:0] enable_sync, span_sync, short_sync;
+  logic       enable_q, span_pin, short_pin;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      enable_sync <= 2'b00;
+      span_sync   <= 2'b00;
+      short_sync  <= 2'b00;
+    end else begin
+      enable_sync <= {enable_sync[0], enable};
+      span_sync   <= {span_sync[0], span};
+      short_sync  <= {short_sync[0], short_mode};
+    end
+  end
+
+  assign enable_q  = enable_sync[1];
+  assign span_pin  = span_sync[1];
+  assign short_pin = short_sync[1];
+
+  // period and cycle bookkeeping
+  logic last_period, last_cycle, first_cycle, running;
+  logic [7:0] cycles_minus_one;
+
+  assign running          = (state != IDLE);
+  assign last_period      = (period == 6'd63);
+  assign cycles_minus_one = short_q ? 8'd31 : 8'd255;
+  assign last_cycle       = (state == CONVERT) && (cycle == cycles_minus_one);
+  assign first_cycle      = (state == WARMUP) || (cycle == 8'd0);
+
+  // sequence states and count periods
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state        <= IDLE;
+      period       <= 6'd0;
+      cycle        <= 8'd0;
+      warmup_count <= 3'd0;
+      span_q       <= 1'b0;
+      short_q      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          period <= 6'd0;
+          cycle  <= 8'd0;
+          if (enable_q) begin
+            state        <= (WARMUP_CYCLES > 0) ? WARMUP : CONVERT;
+            warmup_count <= 3'd0;
+            span_q       <= span_pin;
+            short_q      <= short_pin;
+          end
+        end
+        WARMUP: begin
+          period <= period + 6'd1;
+          if (last_period) begin
+            warmup_count <= warmup_count + 3'd1;
+            if (warmup_count == 3'(WARMUP_CYCLES - 1)) begin
+              state   <= CONVERT;
+              cycle   <= 8'd0;
+              span_q  <= span_pin;
+              short_q <= short_pin;
+            end
+          end
+        end
+        default: begin
+          period <= period + 6'd1;
+          if (last_period) begin
+            if (last_cycle) begin
+              cycle <= 8'd0;
+              if (enable_q) begin
+                span_q  <= span_pin;
+                short_q <= short_pin;
+              end else begin
+                state <= IDLE;
+              end
+            end else begin
+              cycle <= cycle + 8'd1;
+            end
+          end
+        end
+      endcase
+    end
+  end
+
+  // decode the period that starts at the next rising edge
+  logic [5:0] next_period;
+  logic       next_running, next_first;
+
+  always_comb begin
+    next_running = running;
+    next_first   = first_cycle;
+    next_period  = period + 6'd1;
+    if (state == IDLE) begin
+      next_running = enable_q;
+      next_first   = 1'b1;
+      next_period  = 6'd0;
+    end else if (last_period) begin
+      if (state == WARMUP) next_first = 1'b1;
+      else if (last_cycle) begin
+        next_running = enable_q;
+        next_first   = 1'b1;
+      end else next_first = 1'b0;
+    end
+  end
+
+  // register whole-period phases
+  logic hold1_rise, az1_window;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      hold1_rise <= 1'b0;
+      az1_window <= 1'b0;
+      reset      <= 1'b0;
+      excite     <= 1'b0;
+      transfer1  <= 1'b0;
+      sample2    <= 1'b0;
+      integrate2 <= 1'b0;
+      strobe     <= 1'b0;
+    end else begin
+      hold1_rise <= next_running && (next_period < 6'd5);
+      az1_window <= next_running && (next_period < 6'd5);
+      reset      <= next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4);
+      excite     <= next_running && (next_period == 6'd6);
+      transfer1  <= next_running && (next_period >= 6'd8) && (next_period < 6'd24);
+      sample2    <= next_running && (next_period >= 6'd25) && (next_period < 6'd41);
+      integrate2 <= next_running && (next_period >= 6'd42) && (next_period < 6'd58);
+      strobe     <= next_running && (next_period == 6'd59);
+    end
+  end
+
+  // register half-period phases on the falling edge
+  logic hold1_fall;
+
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      hold1_fall <= 1'b0;
+      share      <= 1'b0;
+      purge      <= 1'b0;
+    end else begin
+      hold1_fall <= running && (period < 6'd5);
+      share      <= running && (period < 6'd6);
+      purge      <= running && (period < 6'd4);
+    end
+  end
+
+  // Both terms overlap by half a period at each end, so neither output can glitch.
+  assign hold1 = hold1_rise | hold1_fall;
+  assign az1   = az1_window & hold1_fall;
+
+  // decimate with two cascaded integrators
+  logic [7:0] acc1_next;
+  logic       decide;
+
+  assign acc1_next = acc1 + {7'd0, comp};
+  assign decide    = (state == CONVERT) && (period == 6'd60);
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      acc1  <= 8'd0;
+      acc2  <= 15'd0;
+      dac_p <= 1'b0;
+      dac_n <= 1'b0;
+    end else if (state != CONVERT) begin
+      acc1  <= 8'd0;
+      acc2  <= 15'd0;
+      dac_p <= 1'b0;
+      dac_n <= 1'b0;
+    end else if (decide) begin
+      if (last_cycle) begin
+        dac_p <= 1'b0;
+        dac_n <= 1'b0;
+      end else begin
+        acc1  <= acc1_next;
+        acc2  <= acc2 + 15'(acc1_next);
+        dac_p <= !comp;
+        dac_n <= comp;
+      end
+    end else if (last_period && last_cycle) begin
+      acc1 <= 8'd0;
+      acc2 <= 15'd0;
+    end
+  end
+
+  // publish the code with the span and length it was taken in
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      code       <= 16'd0;
+      code_span  <= 1'b0;
+      code_short <= 1'b0;
+      valid      <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      if (last_cycle && (period == 6'd62)) begin
+        code       <= (short_q ? 16'd16 : 16'd128) + {1'b0, acc2};
+        code_span  <= span_q;
+        code_short <= short_q;
+        valid      <= 1'b1;
+      end
+    end
+  end
+
+endmodule

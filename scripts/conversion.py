@@ -1,0 +1,135 @@
+"""easbridge conversion: block runs, model and transistors"""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+import measure
+import spice_run
+from frontend import WARMUP_CYCLES, characterise_frontend
+from spice_run import log
+
+CONVERSION_CYCLES = 32
+CHARACTERISATION_RATIOS = (0.0, 5.0)
+GAIN_POINTS = np.linspace(-0.2, 0.2, 9)
+CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid"]
+
+
+def ota_gain(environment):
+    """Open-loop gain of OTA1 against differential output, from its own sweep."""
+    directory = environment["directory"]
+    spice_run.run_deck(directory, "benches/ota.sp", "ota_sweep", environment, {})
+    try:
+        data = np.loadtxt(directory / "gain_vs_vout.txt", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"OTA sweep unreadable: {error}") from error
+    # drop the sweep ends, whose derivatives are one-sided
+    vout, gain_db = data[1:-1, 0], data[1:-1, 1]
+    return measure.gain_table(vout, gain_db, GAIN_POINTS)
+
+
+def model_code(environment, ratio_mvv, span_bit, frontend, gains):
+    """Code of the real-number model with the measured parameters."""
+    zero, five = frontend[0.0], frontend[5.0]
+    full_scale = measure.FULL_SCALE_MVV[40 if span_bit else 10]
+    slope = (five["input_term"] - zero["input_term"]) / (5.0 / full_scale)
+    offset_mvv = zero["input_term"] * full_scale / slope
+    reference = (zero["reference_term"] + five["reference_term"]) / 2.0
+    leak1 = measure.leakage([zero["y1"][1], five["y1"][1]], [zero["y1_held"][1], five["y1_held"][1]])
+    span_name = "wide" if span_bit else "narrow"
+    plusargs = {
+        "ratio_mvv": ratio_mvv,
+        "span": span_bit,
+        "short": 1,
+        "vex": five["vex"],
+        f"gain_{span_name}": slope,
+        f"offset_{span_name}_mvv": offset_mvv,
+        "reference_gain": reference,
+        "leak1": leak1,
+        "a2": five["integrator2_gain"],
+    }
+    for index, gain in enumerate(gains):
+        plusargs[f"ota_gain{index}"] = gain
+    log("model parameters: " + ", ".join(f"{key} {value}" for key, value in plusargs.items()))
+    output = spice_run.run_model(environment["directory"], plusargs)
+    figures = measure.parse_figures(output)
+    if "model_code" not in figures:
+        raise measure.MeasurementError("model printed no code")
+    return figures, offset_mvv, slope
+
+
+def transistor_code(environment, ratio_mvv, span_bit):
+    """Code of the whole circuit with the controller in co-simulation."""
+    directory = environment["directory"]
+    stop = 4.0e-6 + (WARMUP_CYCLES + CONVERSION_CYCLES) * measure.CYCLE + 2e-6
+    parameters = {
+        "ratio_mvv": ratio_mvv,
+        "span_bit": span_bit,
+        "period": f"{measure.PERIOD:.9e}",
+        "stop_time": f"{stop:.9e}",
+    }
+    started = time.process_time()
+    wall = time.time()
+    output = spice_run.run_deck(directory, "benches/conversion.sp", "conversion", environment, parameters)
+    cpu = time.process_time() - started
+    codes = measure.parse_codes(output)
+    if len(codes) != 1:
+        raise measure.MeasurementError(f"transistor run gave {len(codes)} codes")
+    table = measure.read_table(directory / "conversion.txt", CONVERSION_COLUMNS)
+    return {
+        "code": codes[0],
+        "peak_y1": float(np.max(np.abs(table["y1"]))),
+        "peak_y2": float(np.max(np.abs(table["y2"]))),
+        "seconds": time.time() - wall,
+    }
+
+
+def main():
+    environment = spice_run.signoff_environment()
+    ratio_mvv = float(os.environ.get("SIGNOFF_RATIO_MVV", "5"))
+    span_mvv = int(float(os.environ.get("SIGNOFF_SPAN_MVV", "10")))
+    if span_mvv not in measure.FULL_SCALE_MVV:
+        raise measure.MeasurementError(f"span {span_mvv} mV/V is not a span of the converter")
+    span_bit = 1 if span_mvv == 40 else 0
+    directory = environment["directory"]
+    log(f"conversion of {ratio_mvv} mV/V in the +/-{span_mvv} mV/V span at {environment['corner']}")
+
+    spice_run.prepare(directory)
+    spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
+
+    # block runs for the model
+    gains = ota_gain(environment)
+    frontend = {}
+    for ratio in CHARACTERISATION_RATIOS:
+        frontend[ratio] = characterise_frontend(environment, ratio, span_bit, f"frontend_{ratio:+.0f}")
+    model, offset_mvv, slope = model_code(environment, ratio_mvv, span_bit, frontend, gains)
+
+    # transistor conversion with the controller as built
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp")
+    transistor = transistor_code(environment, ratio_mvv, span_bit)
+    log(f"transistor code {transistor['code']}, model code {model['model_code']:.0f}")
+
+    middle = CONVERSION_CYCLES * (CONVERSION_CYCLES + 1) / 4.0
+    ratio = measure.FULL_SCALE_MVV[span_mvv] * (transistor["code"] - middle) / middle
+    print(f"code_error = {abs(transistor['code'] - model['model_code']):.0f}")
+    print(f"transistor_code = {transistor['code']}")
+    print(f"model_code = {model['model_code']:.0f}")
+    print(f"ratio_mvv = {ratio:.3f}")
+    print(f"peak_y1_v = {transistor['peak_y1']:.5f}")
+    print(f"peak_y2_v = {transistor['peak_y2']:.5f}")
+    print(f"model_peak_y1_v = {model['peak_y1']:.5f}")
+    print(f"model_peak_y2_v = {model['peak_y2']:.5f}")
+    print(f"frontend_offset_mvv = {offset_mvv:.5f}")
+    print(f"frontend_gain = {slope:.5f}")
+    print(f"transistor_seconds = {transistor['seconds']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice_run.RunError, measure.MeasurementError) as error:
+        log(f"error: {error}")
+        sys.exit(1)

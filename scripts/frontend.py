@@ -1,0 +1,124 @@
+"""easbridge front-end offset and supply benches"""
+
+import sys
+
+import numpy as np
+
+import measure
+import spice_run
+from spice_run import log
+
+WARMUP_CYCLES = 4
+# One warm-up cycle is enough from a solved operating point and keeps these runs short.
+CHARACTERISATION_WARMUP = 1
+FRONTEND_COLUMNS = ["y1", "y2", "vex", "transfer1", "integrate2"]
+SPANS = (10, 40)
+
+
+def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extra=None):
+    """Integrator steps of two conversion cycles with forced decisions."""
+    directory = environment["directory"]
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp",
+                              {"eb_cosim.WARMUP_CYCLES": CHARACTERISATION_WARMUP})
+    start = 4.0e-6 + CHARACTERISATION_WARMUP * measure.CYCLE
+    parameters = {
+        "ratio_mvv": ratio_mvv,
+        "span_bit": span_bit,
+        "period": f"{measure.PERIOD:.9e}",
+        "comp_flip": f"{start + 1.5 * measure.CYCLE:.9e}",
+        "stop_time": f"{start + 3.4 * measure.CYCLE:.9e}",
+    }
+    if vdd is not None:
+        parameters["vdd"] = vdd
+    parameters.update(extra or {})
+    spice_run.run_deck(directory, "benches/frontend.sp", name, environment, parameters)
+    table = measure.read_table(directory / "frontend.txt", FRONTEND_COLUMNS)
+    (directory / "frontend.txt").rename(directory / f"{name}.txt")
+    vdd = environment["vdd"]
+    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
+    if len(ends) < CHARACTERISATION_WARMUP + 3:
+        raise measure.MeasurementError(f"{name}: {len(ends)} transfers, expected {CHARACTERISATION_WARMUP + 3}")
+    cycle_ends = ends[CHARACTERISATION_WARMUP:CHARACTERISATION_WARMUP + 3]
+    # integrator 1 after transfer, seen by integrator 2 at the end of its sampling
+    y1 = measure.sample(table["time"], table["y1"], cycle_ends + 16.5 * measure.PERIOD)
+    y1_held = measure.sample(table["time"], table["y1"], cycle_ends[:2] + 47.5 * measure.PERIOD)
+    y2 = measure.sample(table["time"], table["y2"], cycle_ends + 35 * measure.PERIOD)
+    # excitation where the sampling ends, 6.5 periods into the cycle
+    vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.6 * measure.PERIOD)[0])
+    steps = [y1[1] - y1[0], y1[2] - y1[1]]
+    input_term, reference_term = measure.frontend_terms(steps, vex)
+    integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else 1.0
+    log(f"{name}: y1 {y1}, held {y1_held}, y2 {y2}, vex {vex:.4f} V")
+    return {
+        "table": table,
+        "transfer_ends": cycle_ends,
+        "input_term": input_term,
+        "reference_term": reference_term,
+        "y1": y1,
+        "y1_held": y1_held,
+        "vex": vex,
+        "integrator2_gain": integrator2_gain,
+    }
+
+
+def converted(environment, ratio_mvv, span_mvv, name, vdd=None):
+    """Ratio that the loop sees for a bridge input, in mV/V."""
+    if vdd is not None:
+        environment = dict(environment, vdd=vdd)
+    span_bit = 1 if span_mvv == 40 else 0
+    terms = characterise_frontend(environment, ratio_mvv, span_bit, name, vdd)
+    return measure.converted_ratio(terms["input_term"], terms["reference_term"], span_mvv)
+
+
+def offset(environment):
+    """Offset at zero input in both spans; the worse one is the figure."""
+    values = {span: converted(environment, 0.0, span, f"offset_{span}") for span in SPANS}
+    for span, value in values.items():
+        print(f"offset_{span}_mvv = {value:.5f}")
+    print(f"offset_mvv = {max(abs(value) for value in values.values()):.5f}")
+
+
+def supply(environment):
+    """Change of the +5 mV/V ratio between the ends of the supply range, worse span."""
+    changes = {}
+    for span in SPANS:
+        low = converted(environment, 5.0, span, f"supply_{span}_low", vdd=1.08)
+        high = converted(environment, 5.0, span, f"supply_{span}_high", vdd=1.32)
+        log(f"span {span}: {low:.4f} mV/V at 1.08 V, {high:.4f} mV/V at 1.32 V")
+        changes[span] = high - low
+        print(f"ratio_change_{span}_mvv = {changes[span]:.5f}")
+    print(f"ratio_change_mvv = {max(abs(value) for value in changes.values()):.5f}")
+
+
+def settling(environment):
+    """Error left at the end of transfer for the largest step, 10 kOhm arms."""
+    terms = characterise_frontend(environment, 10.0, 0, "settling", extra={"arm": "10k"})
+    table, end = terms["table"], terms["transfer_ends"][2]
+    start = end - 16 * measure.PERIOD
+    # three samples one period apart, the last just before the switches open
+    times = end - 5e-9 - measure.PERIOD * np.array([2.0, 1.0, 0.0])
+    samples = measure.sample(table["time"], table["y1"], times)
+    step = samples[-1] - measure.sample(table["time"], table["y1"], start)[0]
+    error = measure.settling_error(samples)
+    log(f"settling: step {step * 1e3:.3f} mV, samples {samples}, error {error * 1e6:.3f} uV")
+    print(f"step_mv = {step * 1e3:.4f}")
+    print(f"error_pct = {100.0 * error / abs(step):.6f}")
+
+
+def main():
+    modes = {"offset": offset, "supply": supply, "settling": settling}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        log("usage: frontend.py offset|supply|settling")
+        return 2
+    environment = spice_run.signoff_environment()
+    spice_run.prepare(environment["directory"])
+    modes[sys.argv[1]](environment)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice_run.RunError, measure.MeasurementError) as error:
+        log(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,136 @@
+"""easbridge waveform measurements"""
+
+import math
+import re
+
+import numpy as np
+
+PERIOD = 1.0 / 2.048e6
+CYCLE = 64 * PERIOD
+A1 = 1.0 / 32.0
+FULL_SCALE_MVV = {10: 1000.0 / 64.0, 40: 1000.0 / 16.0}
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file into named arrays."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    # wrdata repeats the time column before every vector
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise MeasurementError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return table
+
+
+def falling_edges(time, signal, threshold):
+    """Times where a signal crosses the threshold downwards, interpolated."""
+    above = signal > threshold
+    indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = []
+    for index in indices:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def rising_edges(time, signal, threshold):
+    return falling_edges(time, -np.asarray(signal), -threshold)
+
+
+def sample(time, signal, when):
+    """Linear interpolation of a signal at the given times."""
+    when = np.atleast_1d(when)
+    if len(when) and (when.min() < time[0] or when.max() > time[-1]):
+        raise MeasurementError("sample time outside the waveform")
+    return np.interp(when, time, signal)
+
+
+def frontend_terms(y1_steps, vex):
+    """Input and reference terms of integrator 1 from the steps of two cycles.
+
+    The first step has the reference subtracted, the second has it added, so
+    their mean is the input term and half their difference is the reference.
+    """
+    if len(y1_steps) != 2:
+        raise MeasurementError("two integrator steps are needed")
+    if not vex > 0.1:
+        raise MeasurementError(f"excitation {vex} V is not plausible")
+    subtracted, added = y1_steps
+    scale = A1 * vex
+    input_term = (subtracted + added) / 2.0 / scale
+    reference_term = (added - subtracted) / 2.0 / scale
+    if reference_term <= 0.0:
+        raise MeasurementError("reference charge has the wrong sign")
+    return input_term, reference_term
+
+
+def converted_ratio(input_term, reference_term, span_mvv):
+    """Ratio in mV/V as the loop sees it: input over reference, times full scale."""
+    return FULL_SCALE_MVV[span_mvv] * input_term / reference_term
+
+
+def leakage(held_before, held_after):
+    """Fraction of integrator state kept from one cycle to the next."""
+    held_before = np.asarray(held_before, dtype=float)
+    held_after = np.asarray(held_after, dtype=float)
+    if abs(held_before[1] - held_before[0]) < 1e-4:
+        raise MeasurementError("states too close to separate leakage from offset")
+    return (held_after[1] - held_after[0]) / (held_before[1] - held_before[0])
+
+
+def parse_codes(log_text):
+    """Codes reported by the co-simulated controller, in order."""
+    codes = [int(match) for match in re.findall(r"cosim code (\d+) span", log_text)]
+    return codes
+
+
+def parse_decisions(log_text):
+    return [int(match) for match in re.findall(r"cosim decision (\d) cycle", log_text)]
+
+
+def parse_figures(text):
+    """Lines 'name = number' of a log, as a dictionary."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            value = float(match.group(2))
+            if math.isfinite(value):
+                figures[match.group(1)] = value
+    return figures
+
+
+def gain_table(vout, gain_db, points):
+    """Open-loop gain in V/V at the requested output voltages."""
+    vout = np.asarray(vout, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if len(vout) < 3 or np.any(np.diff(vout) <= 0):
+        raise MeasurementError("gain sweep must rise in output voltage")
+    if np.any(np.asarray(points) < vout[0]) or np.any(np.asarray(points) > vout[-1]):
+        raise MeasurementError("gain requested outside the sweep")
+    return 10.0 ** (np.interp(points, vout, gain_db) / 20.0)
+
+
+def settling_error(samples):
+    """Remaining error of a geometric settling tail from three equally spaced samples."""
+    first, second, third = samples
+    last_step = third - second
+    previous_step = second - first
+    if previous_step == 0.0:
+        return abs(last_step)
+    ratio = last_step / previous_step
+    if not 0.0 <= ratio < 1.0:
+        # not settling geometrically: the last step bounds nothing, report it whole
+        return abs(last_step) + abs(previous_step)
+    return abs(last_step) * ratio / (1.0 - ratio)

@@ -1,0 +1,52 @@
+"""easbridge analog power in continuous conversion"""
+
+import sys
+
+import numpy as np
+
+import measure
+import spice_run
+from frontend import WARMUP_CYCLES
+from spice_run import log
+
+AVERAGED_CYCLES = 2
+
+
+def average_power(table, vdd, cycles):
+    """Mean supply power over whole cycles ending at the last end of transfer."""
+    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
+    if len(ends) < cycles + 1:
+        raise measure.MeasurementError(f"{len(ends)} transfers, {cycles + 1} needed")
+    start, stop = ends[-1 - cycles], ends[-1]
+    mask = (table["time"] >= start) & (table["time"] <= stop)
+    time, current = table["time"][mask], table["current"][mask]
+    charge = np.trapezoid(current, time)
+    return vdd * charge / (stop - start)
+
+
+def main():
+    environment = spice_run.signoff_environment()
+    directory = environment["directory"]
+    spice_run.prepare(directory)
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp")
+    stop = 4.0e-6 + (WARMUP_CYCLES + AVERAGED_CYCLES + 1) * measure.CYCLE
+    parameters = {
+        "ratio_mvv": 5.0,
+        "span_bit": 0,
+        "period": f"{measure.PERIOD:.9e}",
+        "stop_time": f"{stop:.9e}",
+    }
+    spice_run.run_deck(directory, "benches/power.sp", "power", environment, parameters)
+    table = measure.read_table(directory / "power.txt", ["current", "transfer1"])
+    power = average_power(table, environment["vdd"], AVERAGED_CYCLES)
+    log(f"analog power {power * 1e6:.3f} uW over {AVERAGED_CYCLES} cycles")
+    print(f"analog_uw = {power * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice_run.RunError, measure.MeasurementError) as error:
+        log(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,116 @@
+"""ngspice and Icarus runs inside a signoff run folder"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+COSIM_SOURCES = ["rtl/eb_controller.sv", "benches/logic/eb_cosim.sv"]
+MODEL_SOURCES = ["rtl/eb_controller.sv", "model/eb_model.sv", "benches/logic/eb_conversion_tb.sv"]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def signoff_environment():
+    """The files and conditions that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not started by signoff: missing " + ", ".join(missing))
+    return {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "directory": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def prepare(directory):
+    """Write the run folder's ngspice start-up file."""
+    directory.mkdir(parents=True, exist_ok=True)
+    osdi_folder = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi_folder / name}" for name in OSDI]
+    io_folder = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice"
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' '{io_folder}' )")
+    (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compile_verilog(directory, sources, output, parameters=None):
+    """Compile Verilog with Icarus into the run folder."""
+    command = ["iverilog", "-g2012", "-o", str(directory / output)]
+    command += [f"-P{name}={value}" for name, value in (parameters or {}).items()]
+    command += [str(ROOT / source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def run_deck(directory, deck, name, environment, parameters):
+    """Run one bench deck with the corner's models, cells and parameters."""
+    lines = (ROOT / deck).read_text().splitlines()
+    parameter_lines = [f".param {key} = {value}" for key, value in parameters.items()]
+
+    # ngspice expands no parameters inside .control, so put the values in as text
+    in_control = False
+    for index, line in enumerate(lines):
+        keyword = line.strip().lower()
+        if keyword.startswith(".control"):
+            in_control = True
+        elif keyword.startswith(".endc"):
+            in_control = False
+        elif in_control:
+            for key, value in parameters.items():
+                line = line.replace("{" + key + "}", str(value))
+            lines[index] = line
+
+    # the last definition of a parameter wins, so the run's values go at the end
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    text = [lines[0], f".include {environment['header']}", f".include {environment['netlist']}"]
+    text += body + parameter_lines + [".end"]
+
+    # A run that stops on a vanishing time step is repeated once with half the largest step.
+    for attempt in range(2):
+        deck_path = directory / f"{name}.sp"
+        deck_path.write_text("\n".join(text) + "\n")
+        log(f"running {name} ({deck})" + (", largest step halved" if attempt else ""))
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (directory / f"{name}.log").write_text(output)
+        stopped = "simulation(s) aborted" in output or "Timestep too small" in output
+        if result.returncode == 0 and not stopped:
+            return output
+        if attempt == 0 and "Timestep too small" in output:
+            text = [halve_step(line) for line in text]
+            continue
+        break
+    raise RunError(f"ngspice failed on {name}, see {directory / (name + '.log')}")
+
+
+def halve_step(line):
+    """Halve the step argument of a tran line, leave other lines alone."""
+    match = re.match(r"^(\s*\.?tran\s+)(\d+(?:\.\d+)?)(\w*)(\s.*)$", line, re.IGNORECASE)
+    if not match:
+        return line
+    return f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}"
+
+
+def run_model(directory, plusargs):
+    """Run the real-number model with the controller and return its output."""
+    command = ["vvp", "-N", str(directory / "eb_model.vvp")] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=directory)
+    (directory / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError("model run failed")
+    return result.stdout

@@ -1,0 +1,152 @@
+"""Tests of the waveform measurements"""
+
+import numpy as np
+import pytest
+
+import measure
+
+
+def test_falling_edges_interpolate_between_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.2, 1.2, 0.0, 0.0])
+    assert measure.falling_edges(time, signal, 0.6) == pytest.approx([2.5])
+    assert measure.rising_edges(time, signal, 0.6) == pytest.approx([0.5])
+
+
+def test_falling_edges_ignore_rising_ones():
+    time = np.linspace(0.0, 1.0, 11)
+    signal = np.where(time > 0.45, 1.0, 0.0)
+    assert len(measure.falling_edges(time, signal, 0.5)) == 0
+
+
+def test_sample_outside_waveform_fails():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, np.array([0.0, 1.0]), 2.0)
+
+
+def test_frontend_terms_known_answer():
+    vex = 1.2
+    scale = measure.A1 * vex
+    # input 0.32 of full scale, reference exactly one
+    steps = [scale * (0.32 - 1.0), scale * (0.32 + 1.0)]
+    input_term, reference_term = measure.frontend_terms(steps, vex)
+    assert input_term == pytest.approx(0.32)
+    assert reference_term == pytest.approx(1.0)
+
+
+def test_frontend_terms_reject_swapped_reference():
+    vex = 1.2
+    scale = measure.A1 * vex
+    steps = [scale * (0.32 + 1.0), scale * (0.32 - 1.0)]
+    with pytest.raises(measure.MeasurementError):
+        measure.frontend_terms(steps, vex)
+
+
+def test_frontend_terms_reject_missing_excitation():
+    with pytest.raises(measure.MeasurementError):
+        measure.frontend_terms([0.01, 0.02], 0.0)
+
+
+def test_converted_ratio_scales_by_span():
+    assert measure.converted_ratio(0.32, 1.0, 10) == pytest.approx(5.0)
+    assert measure.converted_ratio(0.08, 1.0, 40) == pytest.approx(5.0)
+    assert measure.converted_ratio(0.32, 2.0, 10) == pytest.approx(2.5)
+
+
+def test_leakage_separates_gain_from_offset():
+    before = [0.010, 0.030]
+    after = [0.010 * 0.99 + 0.001, 0.030 * 0.99 + 0.001]
+    assert measure.leakage(before, after) == pytest.approx(0.99)
+    assert measure.leakage(before[::-1], after[::-1]) == pytest.approx(0.99)
+
+
+def test_leakage_needs_distinct_states():
+    with pytest.raises(measure.MeasurementError):
+        measure.leakage([0.01, 0.01], [0.01, 0.01])
+
+
+def test_parse_codes_and_decisions():
+    text = "x\ncosim decision 1 cycle 0 at 5\ncosim code 348 span 0 short 1 at 100\ncosim decision 0 cycle 1 at 9\n"
+    assert measure.parse_codes(text) == [348]
+    assert measure.parse_decisions(text) == [1, 0]
+    assert measure.parse_codes("garbled cosim code span") == []
+
+
+def test_parse_figures_takes_only_clean_lines():
+    text = "gain = 62.5\nnoise: 3\nbad = nan\n  offset_mvv = -1.5e-2 \nname = 1 2\n"
+    assert measure.parse_figures(text) == {"gain": 62.5, "offset_mvv": -0.015}
+
+
+def test_gain_table_interpolates_in_decibels():
+    vout = [-0.2, 0.0, 0.2]
+    gain_db = [40.0, 60.0, 40.0]
+    table = measure.gain_table(vout, gain_db, [0.0, 0.1, -0.2])
+    assert table == pytest.approx([1000.0, 10 ** 2.5, 100.0])
+
+
+def test_gain_table_rejects_bad_sweeps():
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_table([0.2, 0.0, -0.2], [40, 60, 40], [0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_table([-0.1, 0.0, 0.1], [40, 60, 40], [0.2])
+
+
+def test_settling_error_of_an_exponential():
+    tau, step = 1.0, 0.075
+    times = np.array([5.0, 6.0, 7.0])
+    samples = step * (1.0 - np.exp(-times / tau))
+    expected = step * np.exp(-7.0 / tau)
+    assert measure.settling_error(samples) == pytest.approx(expected, rel=1e-9)
+    # falling step settles the same way
+    assert measure.settling_error(-samples) == pytest.approx(expected, rel=1e-9)
+
+
+def test_settling_error_of_a_ringing_tail_is_not_small():
+    samples = [1.0, 1.001, 0.9995]
+    assert measure.settling_error(samples) >= 0.0015
+
+
+def test_read_table_rejects_wrong_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("0 1 0 2\n1 1 1 2\n")
+    assert measure.read_table(path, ["a", "b"])["b"] == pytest.approx([2.0, 2.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, ["a", "b", "c"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "missing.txt", ["a"])
+    path.write_text("0 1 0 garbled\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, ["a", "b"])
+
+
+def test_average_power_of_a_pulsed_current():
+    import power
+
+    period = measure.CYCLE
+    time = np.linspace(0.0, 3.2 * period, 32001)
+    transfer = np.where((time % period) < 0.5 * period, 1.2, 0.0)
+    # 1 uA steady plus 240 uA for 1/64 of each cycle
+    pulse = np.where((time % period) > 0.6 * period, 1.0, 0.0) * np.where((time % period) < 0.6 * period + period / 64, 1.0, 0.0)
+    current = 1e-6 + 240e-6 * pulse
+    table = {"time": time, "transfer1": transfer, "current": current}
+    expected = 1.2 * (1e-6 + 240e-6 / 64)
+    assert power.average_power(table, 1.2, 2) == pytest.approx(expected, rel=1e-2)
+
+
+def test_average_power_needs_enough_cycles():
+    import power
+
+    time = np.linspace(0.0, 1.0, 11)
+    table = {"time": time, "transfer1": np.zeros(11), "current": np.ones(11)}
+    with pytest.raises(measure.MeasurementError):
+        power.average_power(table, 1.2, 2)
+
+
+def test_halve_step_touches_only_tran_lines():
+    import spice_run
+
+    assert spice_run.halve_step("tran 200n 1.4e-4") == "tran 100n 1.4e-4"
+    assert spice_run.halve_step(".tran 50n 10u uic") == ".tran 25n 10u uic"
+    assert spice_run.halve_step("save v(tran)") == "save v(tran)"
+    assert spice_run.halve_step("* tran 200n 1u") == "* tran 200n 1u"

@@ -1,0 +1,77 @@
+# Design notes
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix
+that the design or its benches carry now.
+
+## OTA gain short of 54 dB
+
+The first OTA gave 53.8 dB at tt and 50.6 dB at the fast corner. The NMOS devices of the
+kit have an intrinsic gain of only 30 to 40 at any length, and the folding sinks were close
+to triode when hot. The sinks now have L = 8 um and the NMOS cascodes L = 6 um, the output
+branch runs at 0.25 uA, and about 0.2 V is kept across the sinks.
+
+## Integrator 1 phase margin with transfer open
+
+With transfer1 open the feedback factor of integrator 1 is near one and its load is light,
+which gave 56 degrees at tt. A 0.5 pF capacitor on each side of y1 brings it to 73 degrees.
+
+## Common-mode recovery of the integrators
+
+From an arbitrary charge on the common-mode feedback capacitors the outputs sat near a rail
+and took about eight cycles to recover. During reset both integrators now tie their
+outputs to VCM and their common-mode control to the OTA's own nominal bias, so each
+conversion starts from the operating point.
+
+## Bias sinks out of saturation
+
+The first cascode bias left only 0.10 to 0.13 V across the output sinks. The cascode bias
+diode is now W/L = 1/100, which gives about 0.2 V.
+
+## Bias start-up at the slow corner
+
+The start-up pull-up, biased at a quarter of the supply, gave only 4 pA at the slow corner,
+too little to lift its node. It is biased at 3/8 of the supply now.
+
+## Excitation switch leakage
+
+At L = 0.13 um the excitation switch leaked 663 nA at ff and 85 C, about 18% of the average
+bridge current. It is now 256 um / 0.2 um, with 15 Ohm at the slow corner and 202 nA of
+leakage hot.
+
+## Controller pins sampled by several flip-flops
+
+When enable rose close to a clock edge, the state register and the phase registers could
+see different values, and the first cycle after enable ran with its phases half a period
+apart. The controller now passes enable, span and short_mode through two-stage
+synchronisers, and releases its reset on a clock edge.
+
+## Analog pad cell in the bench
+
+With the kit's sg13g2_IOPadAnalog on the four bridge pins, the operating point of the whole
+converter failed and each transient step took seven times longer, because every clamp
+finger is a separate high-voltage device. The pad bench measures the cell at each corner
+(0.26 pF and under 1.2 nA at the pin). The bench board loads each pin with 0.3 pF and keeps
+the kit's secondary-protection resistor on the two sense pins.
+
+## Time steps of the whole converter
+
+Three causes made the transistor conversion slow. The 2 nH supply bond wire rang against
+the chip with every switching edge, so the bench now feeds the converter from the host
+chip's rail with 1 nF of decoupling. XSPICE parts reduce the time-step tolerance trtol to 1,
+so the decks set xtrtol back to 7. Gear integration then stopped with a zero time step at
+the bond-wire node, so the decks use trapezoidal integration. Together this took a cycle
+from about 75 s to 16 s of CPU time at tt.
+
+## VCM dip at the start of each cycle
+
+When the top plates are purged and the summing nodes tied during autozero, VCM drops by
+about 55 mV and recovers in about 5 us, before autozero ends. The common-mode charge of the
+sampling network flows into the 10 pF VCM decoupling. The disturbance is common mode, so it
+cancels to first order. It is not fixed yet.
+
+## Start-up circuit not proven by the start-up row
+
+With the start-up transistor removed, the bias still settles within 5 us at every corner,
+because in these models leakage starts the core and there is no stable zero-current state.
+The start-up row therefore cannot show that the start-up circuit works, and a planted fault
+that removes it would not be caught by that row.
