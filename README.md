@@ -50,17 +50,21 @@ yet, or whose part is not built, stand in signoff/pending.
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | conversion_typical, +5 mV/V, narrow span | within 2 codes of the model | transistor 348, model 348 | tt | schematic, `signoff sim ... conversion --corner tt --at ratio_mvv=5 --at span_mvv=10` |
+| conversion_corners, +5 mV/V, narrow span | within 2 codes of the model | transistor 349, model 348 at slow and at fast | slow, fast | schematic, the same command at `--corner slow` and `--corner fast` |
+| offset, worse span, 8 mismatch samples | at most 0.25 mV/V | 0.035 to 0.65 mV/V, missed | tt | schematic, bench offset |
+| supply_ratio, worse span | at most 0.05 mV/V | 0.078 mV/V (wide span), missed | tt | schematic, bench supply |
 | ota_gain | at least 54 dB | 63.6 dB tt, 58.2 dB fast | tt, fast | schematic, bench ota |
 | stability_int1 | at least 60 deg | 89.9 deg tt, 87.9 deg fast | tt, fast | schematic, bench stability |
 | stability_int2 | at least 60 deg | 81.8 deg tt, 81.3 deg fast | tt, fast | schematic, bench stability |
 | stability_cm | at least 45 deg | 61.8 deg tt, 65.7 deg fast | tt, fast | schematic, bench stability |
 | startup | at most 31.25 us | 0.34 us tt, 0.19 us fast (1 us ramp) | tt, fast | schematic, bench startup |
-| settling | at most 0.01% | 0.0028% | tt | schematic, bench settling |
+| settling | at most 0.01% | 0.000014% | tt | schematic, bench settling |
 | power_analog | part of 30 uW | 11.8 uW | tt | schematic, bench power |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | none | RTL, bench logic |
 
 The transistor conversion of 32 cycles, with four warm-up cycles, took 410 s of wall time
-on one core of the development machine at tt.
+at tt, 364 s at slow and 491 s at fast, each on one core of the development machine while
+other runs shared it.
 
 ## Sign-off
 
