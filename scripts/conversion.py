@@ -1,7 +1,6 @@
 """easbridge conversion: block runs, model and transistors"""
 
 import os
-import sys
 import time
 
 import numpy as np
@@ -70,10 +69,8 @@ def transistor_code(environment, ratio_mvv, span_bit):
         "period": f"{measure.PERIOD:.9e}",
         "stop_time": f"{stop:.9e}",
     }
-    started = time.process_time()
     wall = time.time()
     output = spice_run.run_deck(directory, "benches/conversion.sp", "conversion", environment, parameters)
-    cpu = time.process_time() - started
     codes = measure.parse_codes(output)
     if len(codes) != 1:
         raise measure.MeasurementError(f"transistor run gave {len(codes)} codes")
@@ -128,8 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice_run.RunError, measure.MeasurementError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    spice_run.run_command(main)

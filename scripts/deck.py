@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice_run.RunError as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    spice_run.run_command(main)

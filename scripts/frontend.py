@@ -75,7 +75,7 @@ def offset(environment):
     values = {span: converted(environment, 0.0, span, f"offset_{span}") for span in SPANS}
     for span, value in values.items():
         print(f"offset_{span}_mvv = {value:.5f}")
-    print(f"offset_mvv = {max(abs(value) for value in values.values()):.5f}")
+    print(f"offset_mvv = {measure.worst_magnitude(values.values()):.5f}")
 
 
 def supply(environment):
@@ -87,7 +87,7 @@ def supply(environment):
         log(f"span {span}: {low:.4f} mV/V at 1.08 V, {high:.4f} mV/V at 1.32 V")
         changes[span] = high - low
         print(f"ratio_change_{span}_mvv = {changes[span]:.5f}")
-    print(f"ratio_change_mvv = {max(abs(value) for value in changes.values()):.5f}")
+    print(f"ratio_change_mvv = {measure.worst_magnitude(changes.values()):.5f}")
 
 
 def settling(environment):
@@ -117,8 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice_run.RunError, measure.MeasurementError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    spice_run.run_command(main)

@@ -175,7 +175,7 @@ def measure(cfg, loops):
         w(f"let fc_{tag} = crossing")
         w(f"let lowgain_{tag} = gain_mag[0]")
         w(f"let lowphase_{tag} = gain_phase[0]")
-        w(f"if crossing < 0 | gain_mag[0] < 10 | abs(gain_phase[0]) > 100")
+        w("if crossing < 0 | gain_mag[0] < 10 | abs(gain_phase[0]) > 100")
         w(f"  let pm_{tag} = -999")
         w("end")
         w(f'echo "{tag}: gain $&lowgain_{tag} at $&lowphase_{tag} deg at 10 kHz, crossing $&fc_{tag} Hz, margin $&pm_{tag} deg"')

@@ -80,6 +80,14 @@ def converted_ratio(input_term, reference_term, span_mvv):
     return FULL_SCALE_MVV[span_mvv] * input_term / reference_term
 
 
+def worst_magnitude(values):
+    """Largest magnitude of a set of signed figures."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError("no finite figures to pick the worst from")
+    return max(abs(value) for value in values)
+
+
 def leakage(held_before, held_after):
     """Fraction of integrator state kept from one cycle to the next."""
     held_before = np.asarray(held_before, dtype=float)

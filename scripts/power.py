@@ -1,6 +1,5 @@
 """easbridge analog power in continuous conversion"""
 
-import sys
 
 import numpy as np
 
@@ -45,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice_run.RunError, measure.MeasurementError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    spice_run.run_command(main)

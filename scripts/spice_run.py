@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -114,3 +116,12 @@ def run_model(directory, plusargs):
     if result.returncode != 0:
         raise RunError("model run failed")
     return result.stdout
+
+
+def run_command(main):
+    """Run a bench command; a failed run or measurement exits with status 1."""
+    try:
+        sys.exit(main())
+    except (RunError, measure.MeasurementError) as error:
+        log(f"error: {error}")
+        sys.exit(1)

@@ -150,3 +150,17 @@ def test_halve_step_touches_only_tran_lines():
     assert spice_run.halve_step(".tran 50n 10u uic") == ".tran 25n 10u uic"
     assert spice_run.halve_step("save v(tran)") == "save v(tran)"
     assert spice_run.halve_step("* tran 200n 1u") == "* tran 200n 1u"
+
+
+def test_worst_magnitude_in_both_orders():
+    assert measure.worst_magnitude([0.1, -0.3]) == pytest.approx(0.3)
+    assert measure.worst_magnitude([-0.3, 0.1]) == pytest.approx(0.3)
+    assert measure.worst_magnitude([0.2, 0.05]) == pytest.approx(0.2)
+    assert measure.worst_magnitude([0.05, 0.2]) == pytest.approx(0.2)
+
+
+def test_worst_magnitude_rejects_missing_figures():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([0.1, float("nan")])

@@ -75,3 +75,18 @@ With the start-up transistor removed, the bias still settles within 5 us at ever
 because in these models leakage starts the core and there is no stable zero-current state.
 The start-up row therefore cannot show that the start-up circuit works, and a planted fault
 that removes it would not be caught by that row.
+
+## Offset with mismatch
+
+The offset bench gives 0.035 to 0.65 mV/V over eight mismatch samples at tt, against
+0.25 mV/V, and the wide span is the worse one in most samples. Without mismatch the
+integrator state moves by about 2 uV across autozero and the hold of Cf1, but with mismatch
+it moves by up to about 1.4 mV, which repeats every cycle as an offset. The mechanism has
+not been isolated yet. The row stays on the pending list with its figure.
+
+## Supply sensitivity of the wide span
+
+From 1.08 to 1.32 V the +5 mV/V ratio moves by 0.078 mV/V in the wide span and by 0.0004
+mV/V in the narrow span at tt, against 0.05 mV/V. A charge error that does not scale with
+the excitation counts four times in the wide span, where the input capacitance is a
+quarter. The row stays on the pending list with its figure.
