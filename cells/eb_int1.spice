@@ -59,14 +59,8 @@ xmp_rsn platen reset_b vg1n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p s
 xcloadp y1p vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
 xcloadn y1n vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
 
-* Start every conversion with the common-mode loop at its operating point:
-* during reset the outputs sit on VCM and cmfb on vbcm, so the sense
-* capacitors take the charge they hold in operation. Without this the loop
-* needs about eight cycles to recover from an arbitrary charge on cmfb.
-xmn_ocmp y1p reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
-xmp_ocmp y1p reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
-xmn_ocmn y1n reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
-xmp_ocmn y1n reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+* Start every conversion with the common-mode control at its operating point.
+* The outputs stay free, so autozero settles C_AZ during reset too.
 xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 

@@ -9,8 +9,8 @@ import spice_run
 from spice_run import log
 
 WARMUP_CYCLES = 4
-# One warm-up cycle is enough from a solved operating point and keeps these runs short.
-CHARACTERISATION_WARMUP = 1
+# Two warm-up cycles let autozero settle from the operating point and keep these runs short.
+CHARACTERISATION_WARMUP = 2
 FRONTEND_COLUMNS = ["y1", "y2", "vex", "transfer1", "integrate2"]
 SPANS = (10, 40)
 

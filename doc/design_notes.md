@@ -19,8 +19,17 @@ which gave 56 degrees at tt. A 0.5 pF capacitor on each side of y1 brings it to 
 
 From an arbitrary charge on the common-mode feedback capacitors the outputs sat near a rail
 and took about eight cycles to recover. During reset both integrators now tie their
-outputs to VCM and their common-mode control to the OTA's own nominal bias, so each
-conversion starts from the operating point.
+common-mode control to the OTA's own nominal bias, and integrator 2 also ties its outputs
+to VCM, so each conversion starts from the operating point.
+
+## Autozero spoiled in the first cycle of a conversion
+
+Integrator 1 first tied its outputs to VCM during reset as well. Reset overlaps autozero,
+so C_AZ saw the outputs held instead of the OTA in unity gain, and only one period was left
+after reset to store the offset. With mismatch the summing node of the first cycle sat
+about 1 mV off, which the first cycle, the one with the largest weight in the code,
+integrated. Integrator 1 now leaves its outputs free during reset. In the mismatch sample
+that showed it, the wide-span offset fell from 0.65 to 0.24 mV/V.
 
 ## Bias sinks out of saturation
 
