@@ -29,8 +29,8 @@ def ota_gain(environment):
     return measure.gain_table(vout, gain_db, GAIN_POINTS)
 
 
-def model_code(environment, ratio_mvv, span_bit, frontend, gains):
-    """Code of the real-number model with the measured parameters."""
+def model_parameters(span_bit, frontend, gains):
+    """Plus-arguments of the model from the block runs of one corner."""
     zero, five = frontend[0.0], frontend[5.0]
     full_scale = measure.FULL_SCALE_MVV[40 if span_bit else 10]
     slope = (five["input_term"] - zero["input_term"]) / (5.0 / full_scale)
@@ -39,9 +39,7 @@ def model_code(environment, ratio_mvv, span_bit, frontend, gains):
     leak1 = measure.leakage([zero["y1"][1], five["y1"][1]], [zero["y1_held"][1], five["y1_held"][1]])
     span_name = "wide" if span_bit else "narrow"
     plusargs = {
-        "ratio_mvv": ratio_mvv,
         "span": span_bit,
-        "short": 1,
         "vex": five["vex"],
         f"gain_{span_name}": slope,
         f"offset_{span_name}_mvv": offset_mvv,
@@ -52,11 +50,25 @@ def model_code(environment, ratio_mvv, span_bit, frontend, gains):
     for index, gain in enumerate(gains):
         plusargs[f"ota_gain{index}"] = gain
     log("model parameters: " + ", ".join(f"{key} {value}" for key, value in plusargs.items()))
-    output = spice_run.run_model(environment["directory"], plusargs)
+    return plusargs, offset_mvv, slope
+
+
+def characterise(environment, span_bit):
+    """Block runs of one corner: OTA sweep and two front-end runs."""
+    gains = ota_gain(environment)
+    frontend = {}
+    for ratio in CHARACTERISATION_RATIOS:
+        frontend[ratio] = characterise_frontend(environment, ratio, span_bit, f"frontend_{ratio:+.0f}")
+    return model_parameters(span_bit, frontend, gains)
+
+
+def model_code(environment, ratio_mvv, plusargs, short=1):
+    """Code of the real-number model with the measured parameters."""
+    output = spice_run.run_model(environment["directory"], dict(plusargs, ratio_mvv=ratio_mvv, short=short))
     figures = measure.parse_figures(output)
     if "model_code" not in figures:
         raise measure.MeasurementError("model printed no code")
-    return figures, offset_mvv, slope
+    return figures
 
 
 def transistor_code(environment, ratio_mvv, span_bit):
@@ -97,11 +109,8 @@ def main():
     spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
 
     # block runs for the model
-    gains = ota_gain(environment)
-    frontend = {}
-    for ratio in CHARACTERISATION_RATIOS:
-        frontend[ratio] = characterise_frontend(environment, ratio, span_bit, f"frontend_{ratio:+.0f}")
-    model, offset_mvv, slope = model_code(environment, ratio_mvv, span_bit, frontend, gains)
+    plusargs, offset_mvv, slope = characterise(environment, span_bit)
+    model = model_code(environment, ratio_mvv, plusargs)
 
     # transistor conversion with the controller as built
     spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp")

@@ -164,3 +164,34 @@ def test_worst_magnitude_rejects_missing_figures():
         measure.worst_magnitude([])
     with pytest.raises(measure.MeasurementError):
         measure.worst_magnitude([0.1, float("nan")])
+
+
+def test_inl_of_a_straight_line_is_zero():
+    import linearity
+
+    ratios = np.linspace(-10.0, 10.0, 21)
+    middle = 256 * 257 / 4.0
+    codes = middle * (1.0 + 0.98 * ratios / 15.625) + 3.0
+    inl, _ = linearity.inl_percent(ratios, codes, 256, 15.625)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_finds_a_bump_of_known_size():
+    import linearity
+
+    ratios = np.linspace(-10.0, 10.0, 21)
+    middle = 256 * 257 / 4.0
+    converted = ratios.copy()
+    converted[15] += 0.02
+    codes = middle * (1.0 + converted / 15.625)
+    inl, where = linearity.inl_percent(ratios, codes, 256, 15.625)
+    # a 0.02 mV/V bump over a 20 mV/V span, less what the fitted line takes of it
+    assert 0.085 < inl < 0.1
+    assert where == pytest.approx(ratios[15])
+
+
+def test_inl_rejects_mismatched_points():
+    import linearity
+
+    with pytest.raises(measure.MeasurementError):
+        linearity.inl_percent([0.0, 1.0], [1.0, 2.0, 3.0], 256, 15.625)
