@@ -195,3 +195,36 @@ def test_inl_rejects_mismatched_points():
 
     with pytest.raises(measure.MeasurementError):
         linearity.inl_percent([0.0, 1.0], [1.0, 2.0, 3.0], 256, 15.625)
+
+
+def test_mim_unit_is_the_design_unit():
+    import noise
+
+    assert noise.mim_capacitance(6.4, 6.4) == pytest.approx(62.46e-15, rel=1e-3)
+
+
+def test_decimation_factor_tends_to_four_thirds_over_n():
+    import noise
+
+    assert noise.decimation_factor(1) == pytest.approx(1.0)
+    assert noise.decimation_factor(256) * 256 == pytest.approx(4.0 / 3.0, rel=5e-3)
+
+
+def test_cycle_noise_known_parts():
+    import noise
+
+    # 4 pF at 300 K gives 2kT/C = 2.07e-9 V^2, 45.5 uV
+    total, parts = noise.cycle_noise(300.0, 4e-12, 0.0, 2e-12, 100e-6, 30e-6)
+    assert parts["sampling"] == pytest.approx(45.5e-6, rel=1e-2)
+    assert parts["ota_transfer"] == pytest.approx(50e-6)
+    assert parts["autozero"] == pytest.approx(30e-6)
+    assert total == pytest.approx((2 * 45.5e-6 ** 2 + 50e-6 ** 2 + 30e-6 ** 2) ** 0.5, rel=1e-2)
+
+
+def test_instance_capacitance_needs_the_instance():
+    import noise
+
+    text = "xcazp vg1p gaten cap_cmim w=51.59u l=51.59u  ; 4 pF\n"
+    assert noise.instance_capacitance(text, "xcazp") == pytest.approx(4.0e-12, rel=1e-2)
+    with pytest.raises(measure.MeasurementError):
+        noise.instance_capacitance(text, "xcf1p")
