@@ -28,12 +28,12 @@ xcsp_a topp inp eb_cap16
 xcsn_a topn inn eb_cap16
 
 * input capacitors, 48 more units per side in the narrow span
-xcsp_b1 topp_b inp eb_cap16
-xcsp_b2 topp_b inp eb_cap16
-xcsp_b3 topp_b inp eb_cap16
-xcsn_b1 topn_b inn eb_cap16
-xcsn_b2 topn_b inn eb_cap16
-xcsn_b3 topn_b inn eb_cap16
+xcsp_b1 topp_b inp_b eb_cap16
+xcsp_b2 topp_b inp_b eb_cap16
+xcsp_b3 topp_b inp_b eb_cap16
+xcsn_b1 topn_b inn_b eb_cap16
+xcsn_b2 topn_b inn_b eb_cap16
+xcsn_b3 topn_b inn_b eb_cap16
 
 * reference capacitors, one unit per side
 xcrefp topp refp cap_cmim w=6.4u l=6.4u                 ; same unit as the input capacitors
@@ -45,9 +45,21 @@ xsppp topp span topp_b vdd sg13_lv_pmos w=4u l=0.13u     ; passes the top plates
 xspnn topn span_b topn_b vss sg13_lv_nmos w=2u l=0.13u
 xsppn topn span topn_b vdd sg13_lv_pmos w=4u l=0.13u
 
-* park the extra units at VCM in the wide span
+* park the extra units in the wide span, top plates at VCM
 xpkp topp_b span vcm vss sg13_lv_nmos w=0.5u l=0.13u    ; static, only holds the plates
 xpkn topn_b span vcm vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Cut the extra units off the bridge as well in the wide span. Left on it, each
+* excitation edge kicked their top plates 0.6 V through the park switch, below
+* ground, and the off span switch then leaked the sampled charge. The gates pass
+* the bridge common mode at mid-supply, where both halves are weakest at ss, 0 C
+* and 1.08 V, so they are sized to settle 3 pF to 0.01% in the 244 ns of sampling.
+xbtnp inp span_b inp_b vss sg13_lv_nmos w=12u l=0.13u   ; static, six times the width that read 5% low at the slow corner
+xbtpp inp span inp_b vdd sg13_lv_pmos w=24u l=0.13u
+xbtnn inn span_b inn_b vss sg13_lv_nmos w=12u l=0.13u
+xbtpn inn span inn_b vdd sg13_lv_pmos w=24u l=0.13u
+xbgp inp_b span vss vss sg13_lv_nmos w=0.5u l=0.13u     ; grounds the parked bottom plates
+xbgn inn_b span vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * short the top plates while sampling
 xshn topp share topn vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum size keeps injection low
@@ -74,6 +86,8 @@ cw1 topp vss 10f                                          ; wire load estimate, 
 cw2 topn vss 10f                                          ; wire load estimate, top-plate bus
 cw3 topp_b vss 8f                                         ; wire load estimate
 cw4 topn_b vss 8f                                         ; wire load estimate
+cw7 inp_b vss 8f                                          ; wire load estimate
+cw8 inn_b vss 8f                                          ; wire load estimate
 cw5 refp vss 3f                                           ; wire load estimate
 cw6 refn vss 3f                                           ; wire load estimate
 .ends eb_sampler

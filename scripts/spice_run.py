@@ -82,22 +82,33 @@ def run_deck(directory, deck, name, environment, parameters):
     text = [lines[0], f".include {environment['header']}", f".include {environment['netlist']}"]
     text += body + parameter_lines + [".end"]
 
-    # A run that stops on a vanishing time step is repeated once with half the largest step.
-    for attempt in range(2):
+    # A run that stops on a vanishing time step is repeated with half the largest
+    # step, then once more with trapezoidal integration as well.
+    retries = [("largest step halved", halve_step), ("trapezoidal integration", trapezoidal)]
+    note = ""
+    for attempt in range(len(retries) + 1):
         deck_path = directory / f"{name}.sp"
         deck_path.write_text("\n".join(text) + "\n")
-        log(f"running {name} ({deck})" + (", largest step halved" if attempt else ""))
+        log(f"running {name} ({deck}){note}")
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (directory / f"{name}.log").write_text(output)
         stopped = "simulation(s) aborted" in output or "Timestep too small" in output
         if result.returncode == 0 and not stopped:
             return output
-        if attempt == 0 and "Timestep too small" in output:
-            text = [halve_step(line) for line in text]
-            continue
-        break
+        if attempt == len(retries) or "Timestep too small" not in output:
+            break
+        label, change = retries[attempt]
+        note += ", " + label
+        text = [change(line) for line in text]
     raise RunError(f"ngspice failed on {name}, see {directory / (name + '.log')}")
+
+
+def trapezoidal(line):
+    """Drop a gear method from an .option line, leave other lines alone."""
+    if line.strip().lower().startswith(".option"):
+        return re.sub(r"\s+method=gear\b", "", line, flags=re.IGNORECASE)
+    return line
 
 
 def halve_step(line):

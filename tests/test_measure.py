@@ -228,3 +228,11 @@ def test_instance_capacitance_needs_the_instance():
     assert noise.instance_capacitance(text, "xcazp") == pytest.approx(4.0e-12, rel=1e-2)
     with pytest.raises(measure.MeasurementError):
         noise.instance_capacitance(text, "xcf1p")
+
+
+def test_trapezoidal_touches_only_option_lines():
+    import spice_run
+
+    assert spice_run.trapezoidal(".option method=gear reltol=1e-3") == ".option reltol=1e-3"
+    assert spice_run.trapezoidal("* .option method=gear") == "* .option method=gear"
+    assert spice_run.trapezoidal(".option reltol=1e-3") == ".option reltol=1e-3"

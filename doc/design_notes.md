@@ -65,11 +65,14 @@ the kit's secondary-protection resistor on the two sense pins.
 ## Time steps of the whole converter
 
 Three causes made the transistor conversion slow. The 2 nH supply bond wire rang against
-the chip with every switching edge, so the bench now feeds the converter from the host
-chip's rail with 1 nF of decoupling. XSPICE parts reduce the time-step tolerance trtol to 1,
-so the decks set xtrtol back to 7. Gear integration then stopped with a zero time step at
-the bond-wire node, so the decks use trapezoidal integration. Together this took a cycle
-from about 75 s to 16 s of CPU time at tt.
+the chip with every switching edge, so the bench added 1 nF of rail decoupling. XSPICE
+parts reduce the time-step tolerance trtol to 1,
+so the decks set xtrtol back to 7. The bond wire on the supply then stopped Gear
+integration with a vanishing time step, so the converter is fed from the host chip's rail
+without one. Together this took a cycle from about 75 s to about 6 s of CPU time at tt. A
+few mismatch samples still stop on a vanishing time step at a switching edge, so the bench
+scripts repeat such a run with half the largest step, then with trapezoidal integration,
+and the run's log says which settings gave the result.
 
 ## VCM dip at the start of each cycle
 
@@ -85,17 +88,18 @@ because in these models leakage starts the core and there is no stable zero-curr
 The start-up row therefore cannot show that the start-up circuit works, and a planted fault
 that removes it would not be caught by that row.
 
-## Offset with mismatch
+## Wide-span offset and supply sensitivity
 
-The offset bench gives 0.035 to 0.65 mV/V over eight mismatch samples at tt, against
-0.25 mV/V, and the wide span is the worse one in most samples. Without mismatch the
-integrator state moves by about 2 uV across autozero and the hold of Cf1, but with mismatch
-it moves by up to about 1.4 mV, which repeats every cycle as an offset. The mechanism has
-not been isolated yet. The row stays on the pending list with its figure.
+After the autozero fix the narrow span held its offset under 0.09 mV/V in all 24 mismatch
+samples, but the wide span reached 1.96 mV/V at the slow corner and its +5 mV/V ratio moved
+by 0.10 mV/V across the supply range. The 48 parked input units keep their bottom plates on
+the bridge, and their top plates were held at VCM by a 0.5 um switch. Each excitation edge
+pushed their charge through that switch, so their top plates swung about 0.6 V, below
+ground at the falling edge, and the span switch beside the floating sampling plate turned
+weakly on and leaked part of the sampled charge. The park switches are now 6 um wide, which
+keeps the parked plates within about 0.15 V of VCM.
 
-## Supply sensitivity of the wide span
-
-From 1.08 to 1.32 V the +5 mV/V ratio moves by 0.078 mV/V in the wide span and by 0.0004
-mV/V in the narrow span at tt, against 0.05 mV/V. A charge error that does not scale with
-the excitation counts four times in the wide span, where the input capacitance is a
-quarter. The row stays on the pending list with its figure.
+A first attempt cut the parked units off the bridge with transmission gates in series with
+their bottom plates. It fixed the offset (0.16 mV/V worst over all corners) but the gates sit
+at mid-supply in the narrow span, and at the slow corner and 1.08 V they were too weak to
+settle 3 pF in the sampling window: the narrow-span ratio read 4.76 instead of 5.02 mV/V.
