@@ -34,7 +34,8 @@ that covers the case. A run marked *not built yet* is on the pending list.
      - In the wide span, unused input units left on the top plate multiply every charge
        error by four.
      - serious
-     - The wide span cuts 48 of the 64 units off at the top plate and parks them at VCM.
+     - The wide span cuts 48 of the 64 units off the top plate and the bridge, and parks
+       their top plates at VCM and their bottom plates at ground.
      - ``offset`` and ``supply_ratio`` run both spans and report the worse.
    * - 4
      - A span or length pin that changes mid-conversion changes the running conversion,

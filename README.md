@@ -42,29 +42,47 @@ ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below is from the first transistor-level cut, simulated on schematics with
-estimated wire loads (no block is drawn yet). The runs are the configuration
-signoff/easbridge.toml under `signoff sim`, at the corners named. Rows that are not met
-yet, or whose part is not built, stand in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of this revision, that
+is `signoff run signoff/easbridge.toml` at the three corners of the specification (tt at
+1.2 V and 27 C, ss at 1.08 V and 0 C, ff at 1.32 V and 85 C). The circuits are the first
+transistor-level cut, simulated as schematics with estimated wire loads; no block is drawn
+yet. Noise and linearity are model figures whose parameters come from transistor runs at
+the same corner. Rows that are not met yet, or whose part is not built, stand in
+signoff/pending.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| conversion_typical, +5 mV/V, narrow span | within 2 codes of the model | transistor 348, model 348 | tt | schematic, `signoff sim ... conversion --corner tt --at ratio_mvv=5 --at span_mvv=10` |
-| conversion_corners, +5 mV/V, narrow span | within 2 codes of the model | transistor 349, model 348 at slow and at fast | slow, fast | schematic, the same command at `--corner slow` and `--corner fast` |
-| offset, worse span, 8 mismatch samples | at most 0.25 mV/V | 0.035 to 0.65 mV/V, missed | tt | schematic, bench offset |
-| supply_ratio, worse span | at most 0.05 mV/V | 0.078 mV/V (wide span), missed | tt | schematic, bench supply |
-| ota_gain | at least 54 dB | 63.6 dB tt, 58.2 dB fast | tt, fast | schematic, bench ota |
-| stability_int1 | at least 60 deg | 89.9 deg tt, 87.9 deg fast | tt, fast | schematic, bench stability |
-| stability_int2 | at least 60 deg | 81.8 deg tt, 81.3 deg fast | tt, fast | schematic, bench stability |
-| stability_cm | at least 45 deg | 61.8 deg tt, 65.7 deg fast | tt, fast | schematic, bench stability |
-| startup | at most 31.25 us | 0.34 us tt, 0.19 us fast (1 us ramp) | tt, fast | schematic, bench startup |
-| settling | at most 0.01% | 0.000014% | tt | schematic, bench settling |
-| power_analog | part of 30 uW | 11.8 uW | tt | schematic, bench power |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | none | RTL, bench logic |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| ota_gain | at least 54 dB | 63.6 dB | 63.9 dB | 58.2 dB | schematic |
+| stability_int1 | at least 60 deg | 89.9 deg | 97.6 deg | 87.9 deg | schematic |
+| stability_int2 | at least 60 deg | 81.8 deg | 87.0 deg | 81.3 deg | schematic |
+| stability_cm | at least 45 deg | 61.8 deg | 60.3 deg | 65.7 deg | schematic |
+| startup, 1 us ramp (1 ms ramp) | at most 31.25 us | 0.34 us (0) | 0.54 us (0) | 0.19 us (0) | schematic |
+| settling, 10 kOhm arms | at most 0.01% | 0.00086% | 0.00028% | 0.00008% | schematic |
+| offset, worse span, 8 mismatch samples | at most 0.25 mV/V | 0.068 mV/V | 0.172 mV/V | 0.051 mV/V | schematic |
+| supply_ratio, worse span | at most 0.05 mV/V | 0.020 mV/V | 0.029 mV/V | 0.002 mV/V | schematic |
+| noise, 256 cycles | at most 15 uV rms | 8.74 uV rms | | | model estimate |
+| inl, 256 cycles | at most 0.05% of span | 0.0045% | 0.0060% | 0.0034% | model |
+| power_analog | part of 30 uW | 11.8 uW | | | schematic |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL |
 
-The transistor conversion of 32 cycles, with four warm-up cycles, took 410 s of wall time
-at tt, 364 s at slow and 491 s at fast, each on one core of the development machine while
-other runs shared it.
+The conversions of 32 cycles agree with the model to the code in that run:
+
+| Input | Span | Corner | Transistor code | Model code | Ratio from the transistor code |
+|---|---|---|---|---|---|
+| +5 mV/V | +/-10 mV/V | tt | 348 | 348 | 4.972 mV/V |
+| 0 | +/-10 mV/V | tt | 264 | 264 | 0.000 mV/V |
+| -7 mV/V | +/-10 mV/V | tt | 146 | 146 | -6.984 mV/V |
+| +5 mV/V | +/-40 mV/V | tt | 285 | 285 | 4.972 mV/V |
+| 0 | +/-40 mV/V | tt | 264 | 264 | 0.000 mV/V |
+| -7 mV/V | +/-40 mV/V | tt | 234 | 234 | -7.102 mV/V |
+| +5 mV/V | +/-10 mV/V | slow | 349 | 349 | 5.031 mV/V |
+| +5 mV/V | +/-10 mV/V | fast | 348 | 348 | 4.972 mV/V |
+
+Each transistor conversion, four warm-up cycles and 32 conversion cycles, took 190 to
+236 s of wall time on one core, with the other runs of the sign-off sharing the eight cores
+of the development machine. The whole of .ci/run took 14 minutes there. The noise estimate
+adds the sampling and transfer kT/C of the input capacitors to the OTA noise of the transfer
+and autozero phases from .noise (8.7 uV rms against a stretch goal of 8 uV).
 
 ## Sign-off
 
@@ -123,7 +141,8 @@ Two commands do all the set-up on a fresh machine with the tools above:
     make test           # unit tests of the measurement scripts and the controller benches
 
 `make convert` prints the transistor code, the model code and the converted ratio.
-`make signoff` runs the whole sign-off, which takes about half an hour on eight cores.
+`make signoff` runs the whole sign-off, which takes about a quarter of an hour on eight
+cores.
 .ci/run installs the packages, runs `make test`, runs `signoff run` on each configuration
 in signoff/ and prints signoff/pending.
 
@@ -144,8 +163,10 @@ in signoff/ and prints signoff/pending.
 
 The bench bridge has four 5 kOhm arms and reaches the chip through 0.1 Ohm, 1 nH and 0.5 pF
 of package per pin. Each pin is loaded with 0.3 pF, the loading of the kit's analog pad
-cell sg13g2_IOPadAnalog measured by the pad bench (0.26 pF, below 1.2 nA of leakage at every
-corner), and the two sense pins keep the kit's 2 um rppd secondary-protection resistor. The
+cell sg13g2_IOPadAnalog that the pad bench measures (`signoff sim signoff/easbridge.toml pad
+--corner CORNER` gave 0.26 pF at each corner and a leakage of 0.13, 0.05 and -1.1 nA at tt,
+slow and fast), and the two sense pins keep the kit's 2 um rppd secondary-protection
+resistor. The
 pad cell itself is not simulated in the converter benches, because its separate clamp
 fingers made the operating point fail and the transient seven times slower. The converter
 is fed from a rail with 0.5 Ohm of source resistance and 1 nF of decoupling.
