@@ -37,6 +37,8 @@ def model_parameters(span_bit, frontend, gains):
     offset_mvv = zero["input_term"] * full_scale / slope
     reference = (zero["reference_term"] + five["reference_term"]) / 2.0
     leak1 = measure.leakage([zero["y1"][1], five["y1"][1]], [zero["y1_held"][1], five["y1_held"][1]])
+    if five["integrator2_gain"] is None:
+        raise measure.MeasurementError("integrator 1 too small at +5 mV/V to measure integrator 2")
     span_name = "wide" if span_bit else "narrow"
     plusargs = {
         "span": span_bit,

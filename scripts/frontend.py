@@ -47,7 +47,8 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
     vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.6 * measure.PERIOD)[0])
     steps = [y1[1] - y1[0], y1[2] - y1[1]]
     input_term, reference_term = measure.frontend_terms(steps, vex)
-    integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else 1.0
+    # integrator 2 gain only where y1 is large enough to divide by
+    integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else None
     log(f"{name}: y1 {y1}, held {y1_held}, y2 {y2}, vex {vex:.4f} V")
     return {
         "table": table,

@@ -66,13 +66,13 @@ the kit's secondary-protection resistor on the two sense pins.
 
 Three causes made the transistor conversion slow. The 2 nH supply bond wire rang against
 the chip with every switching edge, so the bench added 1 nF of rail decoupling. XSPICE
-parts reduce the time-step tolerance trtol to 1,
-so the decks set xtrtol back to 7. The bond wire on the supply then stopped Gear
-integration with a vanishing time step, so the converter is fed from the host chip's rail
-without one. Together this took a cycle from about 75 s to about 6 s of CPU time at tt. A
-few mismatch samples still stop on a vanishing time step at a switching edge, so the bench
-scripts repeat such a run with half the largest step, then with trapezoidal integration,
-and the run's log says which settings gave the result.
+parts reduce the time-step tolerance trtol to 1, so the decks set xtrtol back to 7. The
+bond wire on the supply then stopped Gear integration with a vanishing time step, so the
+converter is fed from the host chip's rail without one. Together this took a cycle from
+about 75 s to about 6 s of CPU time at tt. A few mismatch samples still stop on a
+vanishing time step at a switching edge, so the bench scripts repeat such a run with half
+the largest step, then with trapezoidal integration, and the run's log says which settings
+gave the result.
 
 ## VCM dip at the start of each cycle
 
@@ -92,14 +92,18 @@ that removes it would not be caught by that row.
 
 After the autozero fix the narrow span held its offset under 0.09 mV/V in all 24 mismatch
 samples, but the wide span reached 1.96 mV/V at the slow corner and its +5 mV/V ratio moved
-by 0.10 mV/V across the supply range. The 48 parked input units keep their bottom plates on
-the bridge, and their top plates were held at VCM by a 0.5 um switch. Each excitation edge
-pushed their charge through that switch, so their top plates swung about 0.6 V, below
-ground at the falling edge, and the span switch beside the floating sampling plate turned
-weakly on and leaked part of the sampled charge. The park switches are now 6 um wide, which
-keeps the parked plates within about 0.15 V of VCM.
+by 0.10 mV/V across the supply range. The 48 parked input units had their bottom plates on
+the bridge and their top plates held at VCM by a 0.5 um switch, so each excitation edge
+pushed their charge through that switch and swung their top plates by up to 0.6 V, below
+ground at the falling edge. The span switch between those plates and the floating
+sampling plate was then most likely no longer fully off, and leaked part of the sampled
+charge.
 
-A first attempt cut the parked units off the bridge with transmission gates in series with
-their bottom plates. It fixed the offset (0.16 mV/V worst over all corners) but the gates sit
-at mid-supply in the narrow span, and at the slow corner and 1.08 V they were too weak to
-settle 3 pF in the sampling window: the narrow-span ratio read 4.76 instead of 5.02 mV/V.
+Three attempts were recorded. Transmission gates of 2/4 um in series with the parked
+bottom plates, which ground them in the wide span, brought the offset to 0.16 mV/V worst,
+but in the narrow span these gates pass the bridge common mode at mid-supply, and at the
+slow corner and 1.08 V they did not settle 3 pF in the sampling window (the narrow-span
+ratio read 4.76 instead of 5.02 mV/V). Keeping the bottom plates on the bridge and widening
+the park switches to 6 um fixed tt and fast but left 1.6 mV/V at the slow corner. The gates
+are now 12/24 um, which meets both rows at every corner: offset 0.17 mV/V worst (slow) and
+supply change 0.029 mV/V worst (slow).
