@@ -51,9 +51,9 @@ xpkn topn_b span vcm vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Cut the extra units off the bridge as well in the wide span. Left on it, each
 * excitation edge kicked their top plates 0.6 V through the park switch, below
-* ground, and the off span switch then leaked the sampled charge. The gates pass
-* the bridge common mode at mid-supply, where both halves are weakest at ss, 0 C
-* and 1.08 V, so they are sized to settle 3 pF to 0.01% in the 244 ns of sampling.
+* ground, and the wide-span offset reached 2 mV/V. The gates pass the bridge common
+* mode at mid-supply, where both halves are weakest at ss, 0 C and 1.08 V; at 2/4 um
+* they did not settle 3 pF in the 244 ns of sampling there.
 xbtnp inp span_b inp_b vss sg13_lv_nmos w=12u l=0.13u   ; static, six times the width that read 5% low at the slow corner
 xbtpp inp span inp_b vdd sg13_lv_pmos w=24u l=0.13u
 xbtnn inn span_b inn_b vss sg13_lv_nmos w=12u l=0.13u
