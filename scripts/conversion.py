@@ -119,8 +119,7 @@ def main():
     transistor = transistor_code(environment, ratio_mvv, span_bit)
     log(f"transistor code {transistor['code']}, model code {model['model_code']:.0f}")
 
-    middle = CONVERSION_CYCLES * (CONVERSION_CYCLES + 1) / 4.0
-    ratio = measure.FULL_SCALE_MVV[span_mvv] * (transistor["code"] - middle) / middle
+    ratio = float(measure.code_to_ratio(transistor["code"], CONVERSION_CYCLES, measure.FULL_SCALE_MVV[span_mvv]))
     print(f"code_error = {abs(transistor['code'] - model['model_code']):.0f}")
     print(f"transistor_code = {transistor['code']}")
     print(f"model_code = {model['model_code']:.0f}")

@@ -15,11 +15,9 @@ POINTS = np.linspace(-SPAN_MVV, SPAN_MVV, 41)
 def inl_percent(ratios, codes, cycles, full_scale):
     """Largest deviation of the converted ratio from its best straight line, in % of the span."""
     ratios = np.asarray(ratios, dtype=float)
-    codes = np.asarray(codes, dtype=float)
     if len(ratios) != len(codes) or len(ratios) < 3:
         raise measure.MeasurementError("linearity needs at least three matching points")
-    middle = cycles * (cycles + 1) / 4.0
-    converted = full_scale * (codes - middle) / middle
+    converted = measure.code_to_ratio(codes, cycles, full_scale)
     slope, intercept = np.polyfit(ratios, converted, 1)
     residual = converted - (slope * ratios + intercept)
     span = ratios.max() - ratios.min()

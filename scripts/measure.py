@@ -80,6 +80,12 @@ def converted_ratio(input_term, reference_term, span_mvv):
     return FULL_SCALE_MVV[span_mvv] * input_term / reference_term
 
 
+def code_to_ratio(code, cycles, full_scale):
+    """Ratio in mV/V of an unsigned code of a conversion of the given length."""
+    middle = cycles * (cycles + 1) / 4.0
+    return full_scale * (np.asarray(code, dtype=float) - middle) / middle
+
+
 def worst_magnitude(values):
     """Largest magnitude of a set of signed figures."""
     values = list(values)

@@ -1,6 +1,5 @@
 """easbridge analog power in continuous conversion"""
 
-
 import numpy as np
 
 import measure

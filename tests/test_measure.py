@@ -236,3 +236,9 @@ def test_trapezoidal_touches_only_option_lines():
     assert spice_run.trapezoidal(".option method=gear reltol=1e-3") == ".option reltol=1e-3"
     assert spice_run.trapezoidal("* .option method=gear") == "* .option method=gear"
     assert spice_run.trapezoidal(".option reltol=1e-3") == ".option reltol=1e-3"
+
+
+def test_code_to_ratio_known_answers():
+    assert measure.code_to_ratio(264, 32, 15.625) == pytest.approx(0.0)
+    assert measure.code_to_ratio(348, 32, 15.625) == pytest.approx(15.625 * 84 / 264)
+    assert measure.code_to_ratio(264 - 84, 32, 62.5) == pytest.approx(-62.5 * 84 / 264)
