@@ -1,5 +1,21 @@
 * eb_int1 first integrator
 
+* four parallel capacitor units
+.subckt eb_int1_cap4 top bottom
+xu0 top bottom cap_cmim w=6.4u l=6.4u  ; 62.5 fF unit, the same as the sampling units
+xu1 top bottom cap_cmim w=6.4u l=6.4u
+xu2 top bottom cap_cmim w=6.4u l=6.4u
+xu3 top bottom cap_cmim w=6.4u l=6.4u
+.ends eb_int1_cap4
+
+* sixteen parallel capacitor units
+.subckt eb_int1_cap16 top bottom
+xq0 top bottom eb_int1_cap4
+xq1 top bottom eb_int1_cap4
+xq2 top bottom eb_int1_cap4
+xq3 top bottom eb_int1_cap4
+.ends eb_int1_cap16
+
 .subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
 
@@ -18,12 +34,20 @@ xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 a
 + reset reset_b transfer1 transfer1_b integrate2 integrate2_b
 
 * autozero capacitors, 64 units per side
-xcazp vg1p gaten cap_cmim w=51.59u l=51.59u  ; 4 pF, VG1p drives inn
-xcazn vg1n gatep cap_cmim w=51.59u l=51.59u  ; 4 pF, VG1n drives inp
+xcazp1 vg1p gaten eb_int1_cap16  ; 4 pF in all, VG1p drives inn
+xcazp2 vg1p gaten eb_int1_cap16
+xcazp3 vg1p gaten eb_int1_cap16
+xcazp4 vg1p gaten eb_int1_cap16
+xcazn1 vg1n gatep eb_int1_cap16  ; 4 pF in all, VG1n drives inp
+xcazn2 vg1n gatep eb_int1_cap16
+xcazn3 vg1n gatep eb_int1_cap16
+xcazn4 vg1n gatep eb_int1_cap16
 
 * integrating capacitors, 32 units per side
-xcf1p vg1p platep cap_cmim w=36.46u l=36.46u  ; 2 pF, a1 = Cref/Cf1 = 1/32
-xcf1n vg1n platen cap_cmim w=36.46u l=36.46u  ; 2 pF
+xcf1p1 vg1p platep eb_int1_cap16  ; 2 pF in all, a1 = Cref/Cf1 = 1/32
+xcf1p2 vg1p platep eb_int1_cap16
+xcf1n1 vg1n platen eb_int1_cap16  ; 2 pF in all
+xcf1n2 vg1n platen eb_int1_cap16
 
 * transfer switches
 xmn_trp topp transfer1 vg1p vss sg13_lv_nmos w=1u l=0.13u  ; about 5 kOhm with the PMOS, small against the bridge arms
@@ -56,8 +80,10 @@ xmn_rsn platen reset vg1n vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p sid
 xmp_rsn platen reset_b vg1n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 
 * output load for phase margin while transfer1 is off and beta is near 1
-xcloadp y1p vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
-xcloadn y1n vss cap_cmim w=18.2u l=18.2u  ; 8 units, 0.5 pF
+xcloadp1 y1p vss eb_int1_cap4  ; 0.5 pF in all
+xcloadp2 y1p vss eb_int1_cap4
+xcloadn1 y1n vss eb_int1_cap4  ; 0.5 pF in all
+xcloadn2 y1n vss eb_int1_cap4
 
 * Start every conversion with the common-mode control at its operating point.
 * The outputs stay free, so autozero settles C_AZ during reset too.
@@ -65,13 +91,13 @@ xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
 * common-mode sense capacitors
-xccp y1p cmfb cap_cmim w=12.86u l=12.86u  ; 4 units, large against the sink gate capacitance
-xccn y1n cmfb cap_cmim w=12.86u l=12.86u  ; 4 units
+xccp y1p cmfb eb_int1_cap4  ; 250 fF
+xccn y1n cmfb eb_int1_cap4
 
 * Refresh the common-mode capacitors during integrate2 and connect them during
 * autozero, when y1 carries no signal and any kick settles before transfer.
-xcsp cmsp cmfbp cap_cmim w=12.86u l=12.86u  ; 4 units, equal to the sense capacitor for a start-up within a few cycles
-xcsn cmsn cmfbn cap_cmim w=12.86u l=12.86u  ; 4 units
+xcsp cmsp cmfbp eb_int1_cap4  ; equal to the sense capacitor for a start-up within a few cycles
+xcsn cmsn cmfbn eb_int1_cap4
 xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, 250 fF only
 xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
@@ -89,12 +115,5 @@ xmp_cnbp cmfbp az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NM
 xmn_cnbn cmfbn az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
 xmp_cnbn cmfbn az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 
-* wire loads
-cw_vg1p vg1p vss 10f  ; wire load estimate
-cw_vg1n vg1n vss 10f  ; wire load estimate
-cw_gatep gatep vss 5f  ; wire load estimate
-cw_gaten gaten vss 5f  ; wire load estimate
-cw_y1p y1p vss 10f  ; wire load estimate
-cw_y1n y1n vss 10f  ; wire load estimate
 
 .ends eb_int1_network

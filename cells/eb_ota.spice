@@ -29,10 +29,10 @@ xmn_diobcm vbcm vbcm vss vss sg13_lv_nmos w=2u l=8u  ; one sink finger, same den
 * NMOS cascode bias
 xmp_feedcn vcn ibias vdd vdd sg13_lv_pmos w=1.5u l=4u  ; one 0.125 uA unit
 xmn_cbias vcn vcn dropn vss sg13_lv_nmos w=3u l=6u  ; one cascode finger, same density as the output cascodes
-xr_dropn dropn vss vss rhigh w=0.5u l=60u b=7  ; about 1.75 MOhm, 0.22 V across the folding sinks keeps them out of triode when hot
+xr_dropn dropn vss vss rhigh w=0.5u l=60u b=7  ; 1.43 MOhm, 0.18 V at one 0.125 uA unit keeps the folding sinks out of triode when hot
 
 * PMOS cascode bias
-xr_dropp vdd dropp vdd rhigh w=0.5u l=50u b=7  ; about 1.5 MOhm, 0.19 V across the output sources
+xr_dropp vdd dropp vdd rhigh w=0.5u l=50u b=7  ; 1.20 MOhm, 0.15 V at one 0.125 uA unit across the output sources
 xmp_cbias vcp vcp dropp vdd sg13_lv_pmos w=1.5u l=2u  ; one cascode finger, same density as the output cascodes
 xmn_sinkcp vcp vbcm vss vss sg13_lv_nmos w=2u l=8u  ; one sink finger, 0.125 uA
 

@@ -40,7 +40,7 @@ xcrefp topp refp cap_cmim w=6.4u l=6.4u                 ; same unit as the input
 xcrefn topn refn cap_cmim w=6.4u l=6.4u
 
 * connect the extra units in the narrow span
-xspnp topp span_b topp_b vss sg13_lv_nmos w=2u l=0.13u   ; static, 300 ohm with the PMOS beside it
+xspnp topp span_b topp_b vss sg13_lv_nmos w=2u l=0.13u   ; static, about 3 kOhm with the PMOS beside it at the slow corner
 xsppp topp span topp_b vdd sg13_lv_pmos w=4u l=0.13u     ; passes the top plates at VCM + VEX/2
 xspnn topn span_b topn_b vss sg13_lv_nmos w=2u l=0.13u
 xsppn topn span topn_b vdd sg13_lv_pmos w=4u l=0.13u
@@ -81,13 +81,4 @@ xrnep refn dacn_b exp vdd sg13_lv_pmos w=1u l=0.13u
 xrnnn refn dacn_b exn vss sg13_lv_nmos w=0.5u l=0.13u
 xrnnp refn dacn exn vdd sg13_lv_pmos w=1u l=0.13u
 
-* wire loads
-cw1 topp vss 10f                                          ; wire load estimate, top-plate bus
-cw2 topn vss 10f                                          ; wire load estimate, top-plate bus
-cw3 topp_b vss 8f                                         ; wire load estimate
-cw4 topn_b vss 8f                                         ; wire load estimate
-cw7 inp_b vss 8f                                          ; wire load estimate
-cw8 inn_b vss 8f                                          ; wire load estimate
-cw5 refp vss 3f                                           ; wire load estimate
-cw6 refn vss 3f                                           ; wire load estimate
 .ends eb_sampler
