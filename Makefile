@@ -5,7 +5,7 @@ RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build test convert signoff clean
+.PHONY: all build deps test convert signoff clean
 
 all: build
 
@@ -16,7 +16,11 @@ build:
 	iverilog -g2012 -o $(BUILD)/eb_model.vvp rtl/eb_controller.sv model/eb_model.sv benches/logic/eb_conversion_tb.sv
 	yosys -q -l $(BUILD)/synth.log -p "read_slang rtl/eb_controller.sv; synth -top eb_controller; check -assert"
 
-test: build
+# install the Python packages that the scripts and tests import
+deps:
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	cd scripts && $(PYTHON) logic_bench.py
 

@@ -13,9 +13,13 @@ easbridge 32-cycle conversion
 * comparator decides
 rcomp decision comp 100
 
+* time points around each sampling and strobe, written by the bench script
+.include forced_points.inc
+
 .control
-save xdut.y1p xdut.y1n xdut.y2p xdut.y2n exp_pad exn_pad transfer1_i valid
+save xdut.y1p xdut.y1n xdut.y2p xdut.y2n exp_pad exn_pad transfer1_i valid strobe_i decision
 tran 200n {stop_time}
 wrdata conversion.txt v(xdut.y1p)-v(xdut.y1n) v(xdut.y2p)-v(xdut.y2n) v(exp_pad)-v(exn_pad) v(transfer1_i) v(valid)
++ v(strobe_i) v(decision)
 .endc
 .end

@@ -14,6 +14,9 @@ easbridge front-end characterisation
 vcomp comp_source 0 pwl(0 {vdd} {comp_flip} {vdd} {comp_flip + 2n} 0)
 rcomp comp_source comp 1k
 
+* time points through each sampling, written by the bench script
+.include forced_points.inc
+
 .control
 save xdut.y1p xdut.y1n xdut.y2p xdut.y2n exp_pad exn_pad transfer1_i integrate2_i
 tran 200n {stop_time}

@@ -3,8 +3,16 @@
 .subckt eb_excite vdd vss excite_b exp
 
 * input buffer
-xn1 mid excite_b vss vss sg13_lv_nmos w=0.5u l=0.13u          ; small input load, about 2 fF on excite_b
-xp1 mid excite_b vdd vdd sg13_lv_pmos w=1u l=0.13u            ; twice the NMOS width for a centred threshold
+xn1 early excite_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; small input load, about 2 fF on excite_b
+xp1 early excite_b vdd vdd sg13_lv_pmos w=1u l=0.13u          ; twice the NMOS width for a centred threshold
+
+* Delay both edges by a few nanoseconds. The share switch opens on the clock edge
+* that ends the excitation, and must be open before the bridge outputs start to fall.
+xn3 slow early vss vss sg13_lv_nmos w=0.5u l=1u               ; long channel, a few uA into the delay capacitor
+xp3 slow early vdd vdd sg13_lv_pmos w=1u l=1u
+xcd slow vss cap_cmim w=6.4u l=6.4u                           ; one 62.5 fF unit, 2 to 5 ns with the long-channel stage
+xn4 mid slow vss vss sg13_lv_nmos w=0.5u l=0.13u              ; restores a sharp edge
+xp4 mid slow vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * gate driver
 xn2 gate mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2           ; pulls 0.7 pF of switch gate low in about 1 ns at slow

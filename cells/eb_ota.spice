@@ -36,10 +36,5 @@ xr_dropp vdd dropp vdd rhigh w=0.5u l=50u b=7  ; 1.20 MOhm, 0.15 V at one 0.125 
 xmp_cbias vcp vcp dropp vdd sg13_lv_pmos w=1.5u l=2u  ; one cascode finger, same density as the output cascodes
 xmn_sinkcp vcp vbcm vss vss sg13_lv_nmos w=2u l=8u  ; one sink finger, 0.125 uA
 
-* wire loads
-cw_foldp foldp vss 2f  ; wire load estimate
-cw_foldn foldn vss 2f  ; wire load estimate
-cw_outp outp vss 5f  ; wire load estimate
-cw_outn outn vss 5f  ; wire load estimate
 
 .ends eb_ota

@@ -26,10 +26,10 @@ module eb_model (
   real vex;
   real gain_narrow, gain_wide;
   real offset_narrow_mvv, offset_wide_mvv;
+  logic have_narrow, have_wide;
   real reference_gain;
-  real leak1, leak2;
+  real leak1;
   real a2;
-  real comparator_offset;
   real ota_vout[GAIN_POINTS];
   real ota_gain[GAIN_POINTS];
 
@@ -37,38 +37,27 @@ module eb_model (
   integer index;
   real value;
 
-  // read parameters, defaults ideal
+  // stop on a parameter that the run did not give
+  function automatic real required(input string name);
+    real found;
+    if (!$value$plusargs({name, "=%f"}, found)) $fatal(1, "eb_model: missing plusarg +%s", name);
+    return found;
+  endfunction
+
+  // read parameters; each span's gain and offset only where that span is used
   initial begin
-    ratio_mvv         = 0.0;
-    vex               = 1.2;
-    gain_narrow       = 1.0;
-    gain_wide         = 1.0;
-    offset_narrow_mvv = 0.0;
-    offset_wide_mvv   = 0.0;
-    reference_gain    = 1.0;
-    leak1             = 1.0;
-    leak2             = 1.0;
-    a2                = 1.0;
-    comparator_offset = 0.0;
+    ratio_mvv      = required("ratio_mvv");
+    vex            = required("vex");
+    reference_gain = required("reference_gain");
+    leak1          = required("leak1");
+    a2             = required("a2");
+    have_narrow    = $value$plusargs("gain_narrow=%f", gain_narrow)
+        && $value$plusargs("offset_narrow_mvv=%f", offset_narrow_mvv);
+    have_wide      = $value$plusargs("gain_wide=%f", gain_wide)
+        && $value$plusargs("offset_wide_mvv=%f", offset_wide_mvv);
     for (index = 0; index < GAIN_POINTS; index = index + 1) begin
       ota_vout[index] = -0.2 + 0.05 * index;
-      ota_gain[index] = 1.0e9;
-    end
-    void'($value$plusargs("ratio_mvv=%f", ratio_mvv));
-    void'($value$plusargs("vex=%f", vex));
-    void'($value$plusargs("gain_narrow=%f", gain_narrow));
-    void'($value$plusargs("gain_wide=%f", gain_wide));
-    void'($value$plusargs("offset_narrow_mvv=%f", offset_narrow_mvv));
-    void'($value$plusargs("offset_wide_mvv=%f", offset_wide_mvv));
-    void'($value$plusargs("reference_gain=%f", reference_gain));
-    void'($value$plusargs("leak1=%f", leak1));
-    void'($value$plusargs("leak2=%f", leak2));
-    void'($value$plusargs("a2=%f", a2));
-    void'($value$plusargs("comparator_offset=%f", comparator_offset));
-    for (index = 0; index < GAIN_POINTS; index = index + 1) begin
-      value = ota_gain[index];
-      void'($value$plusargs($sformatf("ota_gain%0d=%%f", index), value));
-      ota_gain[index] = value;
+      ota_gain[index] = required($sformatf("ota_gain%0d", index));
     end
     y1      = 0.0;
     y2      = 0.0;
@@ -107,6 +96,9 @@ module eb_model (
   // transfer the sampled charge into integrator 1
   always @(negedge transfer1) begin
     real full_scale, gain, offset_mvv, load_ratio, feedback, step;
+    if (span_q ? !have_wide : !have_narrow)
+      $fatal(1, "eb_model: missing plusargs +gain_%s and +offset_%s_mvv", span_q ? "wide" : "narrow",
+             span_q ? "wide" : "narrow");
     full_scale = span_q ? FULL_SCALE_WIDE : FULL_SCALE_NARROW;
     gain       = span_q ? gain_wide : gain_narrow;
     offset_mvv = span_q ? offset_wide_mvv : offset_narrow_mvv;
@@ -121,13 +113,13 @@ module eb_model (
 
   // integrate y1 into integrator 2
   always @(negedge integrate2) begin
-    y2 = leak2 * y2 + a2 * y1;
+    y2 = y2 + a2 * y1;
     y2 = y2 * (1.0 - swing_loss(y2, 2.0));
     if (y2 > peak_y2) peak_y2 = y2;
     if (-y2 > peak_y2) peak_y2 = -y2;
   end
 
   // quantize the sum of both integrators
-  always @(posedge strobe) comp = (y1 + y2 + comparator_offset) > 0.0;
+  always @(posedge strobe) comp = (y1 + y2) > 0.0;
 
 endmodule

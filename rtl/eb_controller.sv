@@ -160,12 +160,13 @@ module eb_controller #(
   end
 
   // register whole-period phases
-  logic hold1_rise, az1_window;
+  logic hold1_rise, az1_window, share_rise;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       hold1_rise <= 1'b0;
       az1_window <= 1'b0;
+      share_rise <= 1'b0;
       reset      <= 1'b0;
       excite     <= 1'b0;
       transfer1  <= 1'b0;
@@ -175,6 +176,7 @@ module eb_controller #(
     end else begin
       hold1_rise <= next_running && (next_period < 6'd5);
       az1_window <= next_running && (next_period < 6'd5);
+      share_rise <= next_running && (next_period < 6'd7);
       reset      <= next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4);
       excite     <= next_running && (next_period == 6'd6);
       transfer1  <= next_running && (next_period >= 6'd8) && (next_period < 6'd24);
@@ -185,16 +187,16 @@ module eb_controller #(
   end
 
   // register half-period phases on the falling edge
-  logic hold1_fall;
+  logic hold1_fall, share_fall;
 
   always_ff @(negedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       hold1_fall <= 1'b0;
-      share      <= 1'b0;
+      share_fall <= 1'b0;
       purge      <= 1'b0;
     end else begin
       hold1_fall <= running && (period < 6'd5);
-      share      <= running && (period < 6'd6);
+      share_fall <= running && (period < 6'd7);
       purge      <= running && (period < 6'd4);
     end
   end
@@ -202,6 +204,11 @@ module eb_controller #(
   // Both terms overlap by half a period at each end, so neither output can glitch.
   assign hold1 = hold1_rise | hold1_fall;
   assign az1   = az1_window & hold1_fall;
+
+  // Open the share switch on the edge that ends the excitation, so the input
+  // capacitors sample for the whole pulse; eb_excite turns the bridge off a few
+  // nanoseconds after that edge.
+  assign share = share_rise & share_fall;
 
   // decimate with two cascaded integrators
   logic [7:0] acc1_next;

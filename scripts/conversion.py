@@ -1,19 +1,25 @@
 """easbridge conversion: block runs, model and transistors"""
 
-import os
 import time
 
 import numpy as np
 
 import measure
 import spice_run
-from frontend import WARMUP_CYCLES, characterise_frontend
+from frontend import SAMPLING_STEP, WARMUP_CYCLES, characterise_frontend, sampling_windows
 from spice_run import log
 
 CONVERSION_CYCLES = 32
 CHARACTERISATION_RATIOS = (0.0, 5.0)
 GAIN_POINTS = np.linspace(-0.2, 0.2, 9)
-CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid"]
+# The comparator regenerates within about 1 ns of the strobe, which a run at
+# reltol=1e-3 steps over, so time points are forced every 40 ps from 0.5 ns
+# before to 2.6 ns after each strobe edge.
+STROBE_PERIOD = 59
+STROBE_BEFORE = 0.5e-9
+STROBE_AFTER = 2.6e-9
+STROBE_STEP = 40e-12
+CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid", "strobe", "decision"]
 
 
 def ota_gain(environment):
@@ -83,13 +89,25 @@ def transistor_code(environment, ratio_mvv, span_bit):
         "period": f"{measure.PERIOD:.9e}",
         "stop_time": f"{stop:.9e}",
     }
+    strobes = spice_run.phase_windows(stop, STROBE_PERIOD, STROBE_PERIOD, STROBE_BEFORE, STROBE_AFTER)
+    samplings = sampling_windows(stop)
+    (directory / "forced_points.inc").write_text(
+        spice_run.forced_points([(strobes, STROBE_STEP), (samplings, SAMPLING_STEP)]))
     wall = time.time()
     output = spice_run.run_deck(directory, "benches/conversion.sp", "conversion", environment, parameters)
     codes = measure.parse_codes(output)
     if len(codes) != 1:
         raise measure.MeasurementError(f"transistor run gave {len(codes)} codes")
     table = measure.read_table(directory / "conversion.txt", CONVERSION_COLUMNS)
+    strobes = measure.rising_edges(table["time"], table["strobe"], environment["vdd"] / 2)
+    spice_run.check_schedule(strobes, STROBE_PERIOD)
+    errors = measure.decision_errors(table["time"], table["y1"] + table["y2"], table["decision"], strobes,
+                                     environment["vdd"])
+    for when, value in errors:
+        log(f"decision against the input: strobe at {when * 1e6:.3f} us, y1 + y2 = {value * 1e3:+.2f} mV")
     return {
+        "decision_errors": len(errors),
+        "strobes": len(strobes),
         "code": codes[0],
         "peak_y1": float(np.max(np.abs(table["y1"]))),
         "peak_y2": float(np.max(np.abs(table["y2"]))),
@@ -99,8 +117,8 @@ def transistor_code(environment, ratio_mvv, span_bit):
 
 def main():
     environment = spice_run.signoff_environment()
-    ratio_mvv = float(os.environ.get("SIGNOFF_RATIO_MVV", "5"))
-    span_mvv = int(float(os.environ.get("SIGNOFF_SPAN_MVV", "10")))
+    ratio_mvv = spice_run.parameter("ratio_mvv")
+    span_mvv = int(spice_run.parameter("span_mvv"))
     if span_mvv not in measure.FULL_SCALE_MVV:
         raise measure.MeasurementError(f"span {span_mvv} mV/V is not a span of the converter")
     span_bit = 1 if span_mvv == 40 else 0
@@ -130,6 +148,8 @@ def main():
     print(f"model_peak_y2_v = {model['peak_y2']:.5f}")
     print(f"frontend_offset_mvv = {offset_mvv:.5f}")
     print(f"frontend_gain = {slope:.5f}")
+    print(f"decision_errors = {transistor['decision_errors']}")
+    print(f"strobes = {transistor['strobes']}")
     print(f"transistor_seconds = {transistor['seconds']:.1f}")
     return 0
 

@@ -13,6 +13,19 @@ WARMUP_CYCLES = 4
 CHARACTERISATION_WARMUP = 2
 FRONTEND_COLUMNS = ["y1", "y2", "vex", "transfer1", "integrate2"]
 SPANS = (10, 40)
+# inputs at the edges of each span's range, 64% of full scale
+GAIN_INPUT_MVV = {10: 10.0, 40: 40.0}
+
+# At the run's usual steps the bridge outputs overshoot by a numerical error of up
+# to 1.5% while the input capacitors sample, so the step is held to 2 ns from the
+# start of the excitation (period 6) until 20 ns after the share switch opens (7).
+SAMPLING_STEP = 2e-9
+TRANSFER_END_PERIOD = 24
+
+
+def sampling_windows(stop):
+    """Windows of forced time points through the sampling of every cycle."""
+    return spice_run.phase_windows(stop, 6.0, 7.0, 2e-9, 20e-9)
 
 
 def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extra=None):
@@ -31,25 +44,36 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
     if vdd is not None:
         parameters["vdd"] = vdd
     parameters.update(extra or {})
+    (directory / "forced_points.inc").write_text(
+        spice_run.forced_points([(sampling_windows(float(parameters["stop_time"])), SAMPLING_STEP)]))
     spice_run.run_deck(directory, "benches/frontend.sp", name, environment, parameters)
     table = measure.read_table(directory / "frontend.txt", FRONTEND_COLUMNS)
     (directory / "frontend.txt").rename(directory / f"{name}.txt")
-    vdd = environment["vdd"]
+    terms = frontend_cycles(table, environment["vdd"], CHARACTERISATION_WARMUP)
+    log(f"{name}: y1 {terms['y1']}, held {terms['y1_held']}, y2 {terms['y2']}, vex {terms['vex']:.4f} V")
+    return terms
+
+
+def frontend_cycles(table, vdd, warmup):
+    """Input and reference terms from the three cycles after warm-up.
+
+    Each cycle is found by the end of its transfer (period 24). Integrator 1 is read
+    where integrator 2 ends its sampling, its held value in the next cycle's period 7.5,
+    integrator 2 after its integration, and the excitation just before sampling ends.
+    """
     ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
-    if len(ends) < CHARACTERISATION_WARMUP + 3:
-        raise measure.MeasurementError(f"{name}: {len(ends)} transfers, expected {CHARACTERISATION_WARMUP + 3}")
-    cycle_ends = ends[CHARACTERISATION_WARMUP:CHARACTERISATION_WARMUP + 3]
-    # integrator 1 after transfer, seen by integrator 2 at the end of its sampling
+    if len(ends) < warmup + 3:
+        raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + 3}")
+    spice_run.check_schedule(ends, TRANSFER_END_PERIOD)
+    cycle_ends = ends[warmup:warmup + 3]
     y1 = measure.sample(table["time"], table["y1"], cycle_ends + 16.5 * measure.PERIOD)
     y1_held = measure.sample(table["time"], table["y1"], cycle_ends[:2] + 47.5 * measure.PERIOD)
     y2 = measure.sample(table["time"], table["y2"], cycle_ends + 35 * measure.PERIOD)
-    # excitation where the sampling ends, 6.5 periods into the cycle
-    vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.6 * measure.PERIOD)[0])
+    vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.1 * measure.PERIOD)[0])
     steps = [y1[1] - y1[0], y1[2] - y1[1]]
     input_term, reference_term = measure.frontend_terms(steps, vex)
     # integrator 2 gain only where y1 is large enough to divide by
     integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else None
-    log(f"{name}: y1 {y1}, held {y1_held}, y2 {y2}, vex {vex:.4f} V")
     return {
         "table": table,
         "transfer_ends": cycle_ends,
@@ -57,6 +81,7 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
         "reference_term": reference_term,
         "y1": y1,
         "y1_held": y1_held,
+        "y2": y2,
         "vex": vex,
         "integrator2_gain": integrator2_gain,
     }
@@ -106,10 +131,47 @@ def settling(environment):
     print(f"error_pct = {100.0 * error / abs(step):.6f}")
 
 
+def ratio_gain(low, high, span_mvv):
+    """Slope of the ratio that the loop sees against the bridge ratio, from two inputs."""
+    (low_ratio, low_terms), (high_ratio, high_terms) = low, high
+    if not high_ratio > low_ratio:
+        raise measure.MeasurementError("the gain needs two inputs in rising order")
+    seen = [measure.converted_ratio(terms["input_term"], terms["reference_term"], span_mvv)
+            for terms in (low_terms, high_terms)]
+    return (seen[1] - seen[0]) / (high_ratio - low_ratio)
+
+
+def sampling_difference(short_arms, long_arms):
+    """Change of the input term between two bridge resistances, in % of the input term."""
+    if abs(short_arms) < 1e-3:
+        raise measure.MeasurementError("input term too small to compare the sampling")
+    return 100.0 * (long_arms - short_arms) / abs(short_arms)
+
+
+def gain(environment):
+    """Front-end gain before trim in both spans, and the sampling error of 10 kOhm arms."""
+    gains, terms = {}, {}
+    for span in SPANS:
+        edge = GAIN_INPUT_MVV[span]
+        span_bit = 1 if span == 40 else 0
+        for ratio in (-edge, edge):
+            terms[span, ratio] = characterise_frontend(environment, ratio, span_bit, f"gain_{span}_{ratio:+.0f}")
+        gains[span] = ratio_gain((-edge, terms[span, -edge]), (edge, terms[span, edge]), span)
+        print(f"frontend_gain_{span} = {gains[span]:.6f}")
+    print(f"frontend_gain_error_pct = {100.0 * measure.worst_magnitude(g - 1.0 for g in gains.values()):.5f}")
+
+    # the same narrow-span input through arms of twice the resistance
+    edge = GAIN_INPUT_MVV[10]
+    long_arms = characterise_frontend(environment, edge, 0, f"gain_10_{edge:+.0f}_10k", extra={"arm": "10k"})
+    difference = sampling_difference(terms[10, edge]["input_term"], long_arms["input_term"])
+    print(f"sampling_difference_pct = {difference:.5f}")
+    print(f"sampling_error_pct = {abs(difference):.5f}")
+
+
 def main():
-    modes = {"offset": offset, "supply": supply, "settling": settling}
+    modes = {"offset": offset, "supply": supply, "settling": settling, "gain": gain}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        log("usage: frontend.py offset|supply|settling")
+        log("usage: frontend.py offset|supply|settling|gain")
         return 2
     environment = spice_run.signoff_environment()
     spice_run.prepare(environment["directory"])

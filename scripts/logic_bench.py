@@ -13,6 +13,21 @@ BENCHES = {
     "unknown_outputs": ["rtl/eb_controller.sv", "benches/logic/eb_reset_tb.sv"],
 }
 
+# The controller bench checks the controller around an ideal modulator, so every
+# model parameter is given its ideal value here.
+IDEAL_MODEL = {
+    "ratio_mvv": 0.0,
+    "vex": 1.2,
+    "reference_gain": 1.0,
+    "leak1": 1.0,
+    "a2": 1.0,
+    "gain_narrow": 1.0,
+    "offset_narrow_mvv": 0.0,
+    "gain_wide": 1.0,
+    "offset_wide_mvv": 0.0,
+}
+IDEAL_MODEL.update({f"ota_gain{index}": 1e9 for index in range(9)})
+
 
 def run_bench(figure, sources, directory):
     """Compile and run one testbench, returning its figure."""
@@ -22,7 +37,8 @@ def run_bench(figure, sources, directory):
     if result.returncode != 0:
         raise RunError(f"iverilog: {result.stderr.strip()}")
     log(f"running {sources[-1]}")
-    result = subprocess.run(["vvp", "-N", str(binary)], capture_output=True, text=True)
+    plusargs = [f"+{name}={value}" for name, value in IDEAL_MODEL.items()]
+    result = subprocess.run(["vvp", "-N", str(binary)] + plusargs, capture_output=True, text=True)
     for line in result.stdout.splitlines():
         if not line.startswith(figure):
             log(line)

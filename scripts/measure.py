@@ -113,6 +113,25 @@ def parse_decisions(log_text):
     return [int(match) for match in re.findall(r"cosim decision (\d) cycle", log_text)]
 
 
+def decision_errors(time, comparator_input, decision, strobes, vdd, margin=1e-3, settle=None):
+    """Strobes whose latched decision disagrees with the sign of the comparator input.
+
+    The input (y1 + y2) is read 1 ns before each strobe edge, the decision half a
+    period after it. Inputs within the margin are not counted either way.
+    """
+    settle = 0.5 * PERIOD if settle is None else settle
+    strobes = np.asarray(strobes, dtype=float)
+    if len(strobes) == 0:
+        raise MeasurementError("no strobe in the waveform")
+    before = sample(time, comparator_input, strobes - 1e-9)
+    latched = sample(time, decision, strobes + settle)
+    if np.any(np.abs(latched - vdd / 2) < 0.25 * vdd):
+        raise MeasurementError("a decision is neither high nor low half a period after its strobe")
+    decided_high = latched > vdd / 2
+    wrong = (np.abs(before) > margin) & (decided_high != (before > 0))
+    return [(float(when), float(value)) for when, value in zip(strobes[wrong], before[wrong])]
+
+
 def parse_figures(text):
     """Lines 'name = number' of a log, as a dictionary."""
     figures = {}

@@ -1,7 +1,6 @@
 """easbridge input-referred noise estimate at 256 cycles"""
 
 import math
-import os
 import re
 
 import measure
@@ -50,7 +49,7 @@ def main():
     environment = spice_run.signoff_environment()
     directory = environment["directory"]
     spice_run.prepare(directory)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = spice_run.parameter("temp") + 273.15
 
     # capacitors of the schematic
     sampler = environment["netlist"].read_text()

@@ -38,6 +38,18 @@ def signoff_environment():
     }
 
 
+def parameter(name):
+    """A bench parameter that signoff passes as SIGNOFF_<NAME>; missing is an error."""
+    key = "SIGNOFF_" + name.upper()
+    text = os.environ.get(key)
+    if text is None or not text.strip():
+        raise RunError(f"missing bench parameter {key}")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise RunError(f"bench parameter {key} is not a number: {text!r}") from error
+
+
 def prepare(directory):
     """Write the run folder's ngspice start-up file."""
     directory.mkdir(parents=True, exist_ok=True)
@@ -117,6 +129,58 @@ def halve_step(line):
     if not match:
         return line
     return f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}"
+
+
+# The controller's clock edges fall at whole periods, period 0 of the first cycle
+# starts at edge 9, and a phase reaches the drivers' inputs 1.5 ns after its edge.
+FIRST_CYCLE_EDGE = 9
+PHASE_DELAY = 1.5e-9
+
+
+def phase_windows(stop, start_period, end_period, before, after):
+    """Time windows around one stretch of every cycle, in seconds, up to the stop time."""
+    windows = []
+    cycle = 0
+    while True:
+        origin = (FIRST_CYCLE_EDGE + 64 * cycle) * measure.PERIOD + PHASE_DELAY
+        start = origin + start_period * measure.PERIOD - before
+        end = origin + end_period * measure.PERIOD + after
+        if end >= stop:
+            return windows
+        windows.append((start, end))
+        cycle += 1
+
+
+def forced_points(windows_and_steps):
+    """Lines of a dummy PWL source with a corner every step inside each window.
+
+    ngspice lands a time point on every corner, so inside the windows the step
+    cannot exceed the given one.
+    """
+    windows = sorted((start, end, step) for windows, step in windows_and_steps for start, end in windows)
+    points = ["0 0"]
+    last = 0.0
+    for start, end, step in windows:
+        if start <= last:
+            raise RunError("forced time-point windows overlap")
+        count = int(round((end - start) / step))
+        for index in range(count + 1):
+            points.append(f"{start + index * step:.6e} {1e-3 if index % 2 else 0}")
+        last = start + (count + 1) * step
+        points.append(f"{last:.6e} 0")
+    lines = ["vforce forced 0 pwl("]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rforce forced 0 1meg"]
+    return "\n".join(lines) + "\n"
+
+
+def check_schedule(edges, period, tolerance=1e-9):
+    """Edges of a phase of the run fall where phase_windows expects them."""
+    for edge in edges:
+        offset = (edge - PHASE_DELAY) / measure.PERIOD - FIRST_CYCLE_EDGE - period
+        cycles = round(offset / 64.0)
+        if abs(offset - 64.0 * cycles) * measure.PERIOD > tolerance:
+            raise measure.MeasurementError(f"phase edge at {edge * 1e6:.4f} us is off the expected clock schedule")
 
 
 def run_model(directory, plusargs):

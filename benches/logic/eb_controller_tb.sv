@@ -45,7 +45,7 @@ module eb_controller_tb;
       0: expected_phase = half < 11;
       1: expected_phase = half >= 1 && half < 10;
       2: expected_phase = first && half >= 2 && half < 8;
-      3: expected_phase = half >= 1 && half < 13;
+      3: expected_phase = half >= 1 && half < 14;
       4: expected_phase = half >= 1 && half < 9;
       5: expected_phase = half >= 12 && half < 14;
       6: expected_phase = half >= 16 && half < 48;
@@ -88,6 +88,7 @@ module eb_controller_tb;
     if (purge && !share) fail("purge outside share");
     if (az1 && !hold1) fail("az1 outside hold1");
     if (excite && transfer1) fail("excite overlaps transfer1");
+    if (excite && !share) fail("excite outside share");
     if (sample2 && integrate2) fail("sample2 overlaps integrate2");
   end
 

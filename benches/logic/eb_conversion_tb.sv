@@ -36,10 +36,8 @@ module eb_conversion_tb;
   // run the requested conversions
   initial begin
     integer span_bit, short_bit;
-    span_bit  = 0;
-    short_bit = 1;
-    void'($value$plusargs("span=%d", span_bit));
-    void'($value$plusargs("short=%d", short_bit));
+    if (!$value$plusargs("span=%d", span_bit)) $fatal(1, "eb_conversion_tb: missing plusarg +span");
+    if (!$value$plusargs("short=%d", short_bit)) $fatal(1, "eb_conversion_tb: missing plusarg +short");
     void'($value$plusargs("conversions=%d", conversions));
     span       = span_bit[0];
     short_mode = short_bit[0];
