@@ -5,7 +5,7 @@ RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build deps test convert signoff clean
+.PHONY: all build deps test convert crossings signoff clean
 
 all: build
 
@@ -26,6 +26,10 @@ test: deps build
 
 convert:
 	signoff sim signoff/easbridge.toml conversion --corner tt --at ratio_mvv=$(RATIO) --at span_mvv=$(SPAN)
+
+# each block's shortest bench and one conversion at the corner crossings, into doc/crossings.md
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 signoff:
 	signoff run signoff/easbridge.toml

@@ -18,7 +18,7 @@ rcomp decision comp 100
 
 .control
 save xdut.y1p xdut.y1n xdut.y2p xdut.y2n exp_pad exn_pad transfer1_i valid strobe_i decision
-tran 200n {stop_time}
+tran 200n {stop_time} {tran_options}
 wrdata conversion.txt v(xdut.y1p)-v(xdut.y1n) v(xdut.y2p)-v(xdut.y2n) v(exp_pad)-v(exn_pad) v(transfer1_i) v(valid)
 + v(strobe_i) v(decision)
 .endc

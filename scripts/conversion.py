@@ -1,5 +1,6 @@
 """easbridge conversion: block runs, model and transistors"""
 
+import sys
 import time
 
 import numpy as np
@@ -19,6 +20,11 @@ STROBE_PERIOD = 59
 STROBE_BEFORE = 0.5e-9
 STROBE_AFTER = 2.6e-9
 STROBE_STEP = 40e-12
+# From the operating point, or from a 1 us supply ramp with every capacitor discharged
+STARTS = {
+    "operating": {"supply_start": "{vdd}", "tran_options": ""},
+    "discharged": {"supply_start": 0, "tran_options": "0 200n uic"},
+}
 CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid", "strobe", "decision"]
 
 
@@ -79,7 +85,7 @@ def model_code(environment, ratio_mvv, plusargs, short=1):
     return figures
 
 
-def transistor_code(environment, ratio_mvv, span_bit):
+def transistor_code(environment, ratio_mvv, span_bit, start):
     """Code of the whole circuit with the controller in co-simulation."""
     directory = environment["directory"]
     stop = 4.0e-6 + (WARMUP_CYCLES + CONVERSION_CYCLES) * measure.CYCLE + 2e-6
@@ -89,6 +95,7 @@ def transistor_code(environment, ratio_mvv, span_bit):
         "period": f"{measure.PERIOD:.9e}",
         "stop_time": f"{stop:.9e}",
     }
+    parameters.update(STARTS[start])
     strobes = spice_run.phase_windows(stop, STROBE_PERIOD, STROBE_PERIOD, STROBE_BEFORE, STROBE_AFTER)
     samplings = sampling_windows(stop)
     (directory / "forced_points.inc").write_text(
@@ -116,6 +123,10 @@ def transistor_code(environment, ratio_mvv, span_bit):
 
 
 def main():
+    start = sys.argv[1] if len(sys.argv) > 1 else None
+    if len(sys.argv) != 2 or start not in STARTS:
+        log("usage: conversion.py " + "|".join(STARTS))
+        return 2
     environment = spice_run.signoff_environment()
     ratio_mvv = spice_run.parameter("ratio_mvv")
     span_mvv = int(spice_run.parameter("span_mvv"))
@@ -123,7 +134,8 @@ def main():
         raise measure.MeasurementError(f"span {span_mvv} mV/V is not a span of the converter")
     span_bit = 1 if span_mvv == 40 else 0
     directory = environment["directory"]
-    log(f"conversion of {ratio_mvv} mV/V in the +/-{span_mvv} mV/V span at {environment['corner']}")
+    log(f"conversion of {ratio_mvv} mV/V in the +/-{span_mvv} mV/V span at {environment['corner']}, "
+        f"starting from the {start} state")
 
     spice_run.prepare(directory)
     spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
@@ -134,7 +146,7 @@ def main():
 
     # transistor conversion with the controller as built
     spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp")
-    transistor = transistor_code(environment, ratio_mvv, span_bit)
+    transistor = transistor_code(environment, ratio_mvv, span_bit, start)
     log(f"transistor code {transistor['code']}, model code {model['model_code']:.0f}")
 
     ratio = float(measure.code_to_ratio(transistor["code"], CONVERSION_CYCLES, measure.FULL_SCALE_MVV[span_mvv]))

@@ -43,6 +43,8 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
     }
     if vdd is not None:
         parameters["vdd"] = vdd
+    # the rail starts at its final value, after any change of vdd above
+    parameters["supply_start"] = "{vdd}"
     parameters.update(extra or {})
     (directory / "forced_points.inc").write_text(
         spice_run.forced_points([(sampling_windows(float(parameters["stop_time"])), SAMPLING_STEP)]))

@@ -9,8 +9,6 @@ from spice_run import ROOT, log
 
 BOLTZMANN = 1.380649e-23
 CYCLES = 256
-INPUT_UNITS = 64
-REFERENCE_UNITS = 1
 LOAD_PER_SIDE = 1.0e-12
 SWITCH_OHMS = 10e3
 
@@ -20,12 +18,69 @@ def mim_capacitance(width_um, length_um):
     return 1.5e-15 * width_um * length_um + 40e-18 * 2.0 * (width_um + length_um)
 
 
-def instance_capacitance(text, instance):
-    """Capacitance of one cap_cmim instance of a netlist."""
-    match = re.search(rf"^{instance}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.MULTILINE)
-    if not match:
-        raise measure.MeasurementError(f"no cap_cmim instance {instance}")
-    return mim_capacitance(float(match.group(1)), float(match.group(2)))
+def subcircuits(text):
+    """Subcircuits of a SPICE text: name to (ports, element lines), continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    circuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            circuits[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            circuits[current][1].append(line)
+    return circuits
+
+
+def mim_units(circuits, name, nets=None, prefix=""):
+    """Every cap_cmim of a subcircuit, flattened, as (top net, bottom net, capacitance).
+
+    Inner nets are named as the extraction names them, instance and net joined by '_'.
+    """
+    if name not in circuits:
+        raise measure.MeasurementError(f"no subcircuit {name} in the netlist")
+    ports, body = circuits[name]
+    nets = nets or {port: port for port in ports}
+    units = []
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        values = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
+        pins = [word.lower() for word in words[1:] if "=" not in word]
+        model = pins.pop()
+        mapped = [nets.get(pin, prefix + pin) for pin in pins]
+        if model == "cap_cmim":
+            units.append((mapped[0], mapped[1], mim_capacitance(length_um(values["w"]), length_um(values["l"]))))
+        elif model in circuits:
+            child = dict(zip(circuits[model][0], mapped))
+            units += mim_units(circuits, model, child, prefix + words[0].lower() + "_")
+    return units
+
+
+def length_um(text):
+    """A SPICE length such as 6.4u or 6.4e-6, in um."""
+    text = text.lower().strip("{}")
+    if text.endswith("u"):
+        return float(text[:-1])
+    return float(text) * 1e6
+
+
+def capacitance_between(units, top, bottoms):
+    """Summed capacitance of the units from one top-plate net to any of the bottom-plate nets."""
+    total = sum(value for first, second, value in units if first == top and second in bottoms)
+    if total <= 0.0:
+        raise measure.MeasurementError(f"no capacitor units from {top} to {', '.join(sorted(bottoms))}")
+    return total
 
 
 def decimation_factor(cycles):
@@ -51,16 +106,19 @@ def main():
     spice_run.prepare(directory)
     temperature = spice_run.parameter("temp") + 273.15
 
-    # capacitors of the schematic
-    sampler = environment["netlist"].read_text()
-    integrator = (ROOT / "cells" / "eb_int1.spice").read_text()
-    unit = instance_capacitance(sampler, "xu0")
-    c_sample = INPUT_UNITS * unit
-    c_reference = REFERENCE_UNITS * unit
-    c_autozero = instance_capacitance(integrator, "xcazp")
-    c_feedback = instance_capacitance(integrator, "xcf1p")
-    log(f"Cs {c_sample * 1e12:.3f} pF, Cref {c_reference * 1e15:.1f} fF, C_AZ {c_autozero * 1e12:.3f} pF, "
-        f"Cf1 {c_feedback * 1e12:.3f} pF")
+    # drawn capacitors of the front end, or the schematic's until it is drawn
+    text = environment["netlist"].read_text()
+    circuits = subcircuits(text)
+    if "eb_frontend" not in circuits:
+        for level in ("cells/eb_int1.spice", "cells/eb_frontend.spice"):
+            circuits.update(subcircuits((ROOT / level).read_text()))
+    units = mim_units(circuits, "eb_frontend")
+    c_sample = capacitance_between(units, "topp", {"inp", "xsampler_inp_b"})
+    c_reference = capacitance_between(units, "topp", {"xsampler_refp"})
+    c_autozero = capacitance_between(units, "xint1_xnetwork_vg1p", {"xint1_gaten"})
+    c_feedback = capacitance_between(units, "xint1_xnetwork_vg1p", {"xint1_xnetwork_platep"})
+    log(f"{len(units)} capacitor units: Cs {c_sample * 1e12:.3f} pF, Cref {c_reference * 1e15:.1f} fF, "
+        f"C_AZ {c_autozero * 1e12:.3f} pF, Cf1 {c_feedback * 1e12:.3f} pF")
 
     # OTA noise in both configurations
     parameters = {

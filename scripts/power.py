@@ -32,6 +32,7 @@ def main():
         "ratio_mvv": 5.0,
         "span_bit": 0,
         "period": f"{measure.PERIOD:.9e}",
+        "supply_start": "{vdd}",
         "stop_time": f"{stop:.9e}",
     }
     spice_run.run_deck(directory, "benches/power.sp", "power", environment, parameters)

@@ -221,13 +221,34 @@ def test_cycle_noise_known_parts():
     assert total == pytest.approx((2 * 45.5e-6 ** 2 + 50e-6 ** 2 + 30e-6 ** 2) ** 0.5, rel=1e-2)
 
 
-def test_instance_capacitance_needs_the_instance():
+def test_mim_units_flatten_with_extraction_names():
     import noise
 
-    text = "xcazp vg1p gaten cap_cmim w=51.59u l=51.59u  ; 4 pF\n"
-    assert noise.instance_capacitance(text, "xcazp") == pytest.approx(4.0e-12, rel=1e-2)
+    text = """.subckt pair top bottom
+xu0 top bottom cap_cmim w=6.4u l=6.4u
+xu1 top bottom cap_cmim w=6.4u l=6.4u
+.ends pair
+.subckt block a b
+xp a inner pair
+xs a hidden nest
+xq inner
++ b pair
+xr a b cap_cmim w=12.8u l=6.4u ; wider unit
+.ends block
+.subckt nest top bottom
+xu top bottom cap_cmim w=6.4u l=6.4u
+.ends nest
+"""
+    units = noise.mim_units(noise.subcircuits(text), "block")
+    assert len(units) == 6
+    assert noise.capacitance_between(units, "a", {"hidden"}) == pytest.approx(62.46e-15, rel=1e-3)
+    assert noise.capacitance_between(units, "a", {"inner"}) == pytest.approx(2 * 62.46e-15, rel=1e-3)
+    assert noise.capacitance_between(units, "inner", {"b"}) == pytest.approx(2 * 62.46e-15, rel=1e-3)
+    assert noise.capacitance_between(units, "a", {"b"}) == pytest.approx(noise.mim_capacitance(12.8, 6.4))
     with pytest.raises(measure.MeasurementError):
-        noise.instance_capacitance(text, "xcf1p")
+        noise.capacitance_between(units, "b", {"a"})
+    with pytest.raises(measure.MeasurementError):
+        noise.mim_units(noise.subcircuits(text), "missing")
 
 
 def test_trapezoidal_touches_only_option_lines():

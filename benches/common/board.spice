@@ -2,7 +2,8 @@
 
 * The converter sits on the 1.2 V rail of its host chip, whose regulator and the
 * decoupling of the other blocks hold it, so the rail has no bond wire of its own.
-vsupply vdd_source 0 {vdd}
+* A bench that powers up from discharged capacitors starts the rail at 0 and runs with uic.
+vsupply vdd_source 0 pwl(0 {supply_start} 1u {vdd})
 rsupply vdd_source vdd 0.5
 crail vdd rail_esr 1n
 rrail rail_esr vss 0.5
