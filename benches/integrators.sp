@@ -2,76 +2,107 @@
 
 .include cells/eb_int1.spice
 .include cells/eb_int2.spice
+.include cells/eb_frontend.spice
+.include cells/easbridge.spice
 
 .option method=gear reltol=1e-4
-.param tclk=488.28125n tcycle={64*tclk} vstep=15m
+.param tclk=488.28125n tcycle={64*tclk} tstart=1u ratio_mvv=5
 
-* supply ramp, common mode and bias
-vsupply vdd 0 pwl(0 0 200n {vdd})
-vvcm vcmsrc 0 0.45
-rvcm vcmsrc vcm 100
-ibias1 ibias1 0 0.5u
-ibias2 ibias2 0 0.5u
+* host rail ramped from 0 V, with the decoupling of the bench board
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+rsupply vdd_source vdd 0.5
+crail vdd rail_esr 1n
+rrail rail_esr vss 0.5
+rvss vss 0 0.1
 
-* phase drivers with 2 ns edges and 200 Ohm source resistance
-.subckt phase out out_b vdd on=0 off=1 period=64
-vtrue a 0 pulse(0 {vdd} {on*488.28125n} 2n 2n {(off-on)*488.28125n-2n} {period*488.28125n})
-vcomp b 0 pulse({vdd} 0 {on*488.28125n} 2n 2n {(off-on)*488.28125n-2n} {period*488.28125n})
-rtrue a out 200
-rcomp b out_b 200
+* Bridge with 5 kOhm arms, package and pads of the bench board
+.param arm = 5k
+.param imbalance = {ratio_mvv / 1000}
+rarm1 exp_board inp_board {arm * (1 - imbalance)}
+rarm2 inp_board exn_board {arm * (1 + imbalance)}
+rarm3 exp_board inn_board {arm * (1 + imbalance)}
+rarm4 inn_board exn_board {arm * (1 - imbalance)}
+rreturn exn_board 0 0.05
+rexp_pkg exp_board exp_lead 0.1
+lexp_pkg exp_lead exp_pad 1n
+cexp_pkg exp_lead 0 0.5p
+rexn_pkg exn_board exn_lead 0.1
+lexn_pkg exn_lead exn_pad 1n
+cexn_pkg exn_lead 0 0.5p
+rinp_pkg inp_board inp_lead 0.1
+linp_pkg inp_lead inp_pad 1n
+cinp_pkg inp_lead 0 0.5p
+rinn_pkg inn_board inn_lead 0.1
+linn_pkg inn_lead inn_pad 1n
+cinn_pkg inn_lead 0 0.5p
+cpad_exp exp_pad 0 0.3p
+cpad_exn exn_pad 0 0.3p
+cpad_inp inp_pad 0 0.3p
+cpad_inn inn_pad 0 0.3p
+xsecondary_inp inp_pad inp 0 rppd l=2u w=1u
+xsecondary_inn inn_pad inn 0 rppd l=2u w=1u
+
+* One controller output with 1 ns edges through 200 Ohm, as on the bench board.
+* Times are in clock periods from the start of each cycle.
+.subckt phase out on=0 off=1 period=64
+vlevel level 0 pulse(0 {vdd} {tstart + on*tclk} 1n 1n {(off - on)*tclk - 1n} {period*tclk})
+rout level out 200
 .ends phase
-xhold1 hold1 hold1_b vdd phase on=0.01 off=5.5
-xaz1 az1 az1_b vdd phase on=0.5 off=5
-xreset reset reset_b vdd phase on=1 off=4 period=6400
-xtransfer1 transfer1 transfer1_b vdd phase on=8 off=24
-xsample2 sample2 sample2_b vdd phase on=25 off=41
-xintegrate2 integrate2 integrate2_b vdd phase on=42 off=58
 
-* Stand in for the sampler: the top plates are purged to VCM from 0.5 to 6.5
-* and the bottom plates carry +/-vstep/2 during excite, so transfer pulls
-* Cs vstep/2 out of VG1p and pushes it into VG1n.
-.model purge_switch sw(vt=0.6 vh=0.1 ron=1k roff=1e13)
-vpurge purge 0 pulse(0 1.2 {0.5*tclk} 2n 2n {6*tclk} {tcycle})
-spurgep topp vcm purge 0 purge_switch
-spurgen topn vcm purge 0 purge_switch
-vbottomp bottomp 0 pulse(0 {vstep/2} {6*tclk} 2n 2n {tclk} {tcycle})
-vbottomn bottomn 0 pulse(0 {-vstep/2} {6*tclk} 2n 2n {tclk} {tcycle})
-xcsp topp bottomp cap_cmim w=51.59u l=51.59u
-xcsn topn bottomn cap_cmim w=51.59u l=51.59u
+* Phases of the cycle table. Reset comes in the first cycle only, and both
+* reference plates stay on the bridge return, so the integrators take the
+* bridge input alone.
+xhold1 hold1_i phase on=0 off=5.5
+xaz1 az1_i phase on=0.5 off=5
+xreset reset_i phase on=1 off=4 period=6400
+xshare share_i phase on=0.5 off=6.5
+xpurge purge_i phase on=0.5 off=4.5
+xexcite excite_i phase on=6 off=7
+xtransfer1 transfer1_i phase on=8 off=24
+xsample2 sample2_i phase on=25 off=41
+xintegrate2 integrate2_i phase on=42 off=58
+xstrobe strobe_i phase on=59 off=60
+rdacp dacp_i 0 200
+rdacn dacn_i 0 200
+rspan span_i 0 200
 
-* integrators and comparator input pairs
-xint1 vdd 0 topp topn y1p y1n vcm ibias1 hold1 hold1_b az1 az1_b reset reset_b
-+ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b eb_int1
-xint2 vdd 0 y1p y1n y2p y2n vcm ibias2 reset reset_b sample2 sample2_b integrate2 integrate2_b eb_int2
-ccompy1p y1p 0 25f
-ccompy1n y1n 0 25f
-ccompy2p y2p 0 25f
-ccompy2n y2n 0 25f
+* Run the whole converter without its controller. The real sampling network
+* takes the bridge, eb_bias biases and eb_drivers switch both integrators, and
+* the comparator loads them.
+xdut vdd vss exp_pad exn_pad inp inn hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i
++ sample2_i integrate2_i strobe_i dacp_i dacn_i span_i decision easbridge
+cdecision decision 0 5f
 
 .control
-tran 5n 94u uic
-let y1 = v(y1p) - v(y1n)
-let y2 = v(y2p) - v(y2n)
+save xdut.y1p xdut.y1n xdut.y2p xdut.y2n inp inn
+tran 5n 95u uic
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let vin = v(inp) - v(inn)
 
 * Start from a supply ramp with every node at 0 V, as at power-up, and
 * measure the third cycle, after the bias and common mode have settled.
 * Read the values off a uniform time grid; meas would print extra lines.
-linearize y1 y2
+linearize y1 y2 vin
 let grid = 5e-9
 let tclk = 488.28125e-9
-let y1_before = y1[floor((128 + 7.9)*tclk/grid)]
-let y1_late = y1[floor((128 + 20)*tclk/grid)]
-let y1_end = y1[floor((128 + 24)*tclk/grid)]
-let y2_before = y2[floor((64 + 58.5)*tclk/grid)]
-let y2_after = y2[floor((128 + 58.5)*tclk/grid)]
+let tstart = 1e-6
+let vin_sampled = vin[floor((tstart + (128 + 6.45)*tclk)/grid)]
+let y1_before = y1[floor((tstart + (128 + 7.9)*tclk)/grid)]
+let y1_late = y1[floor((tstart + (128 + 20)*tclk)/grid)]
+let y1_end = y1[floor((tstart + (128 + 23.95)*tclk)/grid)]
+let y2_before = y2[floor((tstart + (64 + 58.5)*tclk)/grid)]
+let y2_after = y2[floor((tstart + (128 + 58.5)*tclk)/grid)]
 
-* Expect y1 to rise by 2 Q / Cf1 = (Cs / Cf1) vstep = 2 vstep.
+* Expect y1 to rise by (Cs / Cf1) times the sampled input, twice the input.
 let y1_step = y1_end - y1_before
 let y1_step_mv = 1e3*y1_step
-let y1_step_ratio = y1_step/(2*15e-3)
+let vin_mv = 1e3*vin_sampled
+let y1_step_ratio = y1_step/(2*vin_sampled)
 let transfer_settle_pct = 100*abs(y1_end - y1_late)/abs(y1_step)
 let y2_step_ratio = (y2_after - y2_before)/y1_end
 if abs(y1_step_ratio - 1) < 0.2 & abs(y2_step_ratio - 1) < 0.2
+  echo "vin_mv = $&vin_mv"
   echo "y1_step_mv = $&y1_step_mv"
   echo "y1_step_ratio = $&y1_step_ratio"
   echo "transfer_settle_pct = $&transfer_settle_pct"

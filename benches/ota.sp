@@ -2,13 +2,15 @@
 
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-* supply and bias
+* supplies, each OTA on its own so that its current can be read
+vsupply vdd 0 {vdd}
 vsupply1 vdd1 0 {vdd}
 vsupply2 vdd2 0 {vdd}
-ibias1 ibias1 0 0.5u
-ibias2 ibias2 0 0.5u
-cbias1 ibias1 0 1p
-cbias2 ibias2 0 1p
+
+* bias and common mode from the chip's generator
+xbias vdd 0 vcm ib1 ib2 eb_bias
+vmeter1 ibias1 ib1 0
+vmeter2 ibias2 ib2 0
 
 * differential output target, swept by .dc
 vtarget target 0 0
@@ -19,31 +21,35 @@ xota1 vdd1 0 inp1 inn1 outp1 outn1 cmfb1 vbcm1 ibias1 eb_ota branch=2
 * OTA2 under test
 xota2 vdd2 0 inp2 inn2 outp2 outn2 cmfb2 vbcm2 ibias2 eb_ota branch=1
 
-* Servo the inputs so that the differential output follows the target; the
-* OTA gain is then the slope of output against input along the sweep.
+* Servo the inputs around VCM so that the differential output follows the
+* target. The OTA gain is then the slope of output against input along the
+* sweep. The servo is a fixture of the .dc sweep, as no switched-capacitor
+* loop holds an operating point in .dc.
 bservo1 servo1 0 v = (v(target) - v(outp1) + v(outn1))
-bdrivep1 drvp1 0 v = 0.45 + 0.5*v(servo1)
-bdriven1 drvn1 0 v = 0.45 - 0.5*v(servo1)
+bdrivep1 drvp1 0 v = v(vcm) + 0.5*v(servo1)
+bdriven1 drvn1 0 v = v(vcm) - 0.5*v(servo1)
 rsrcp1 drvp1 inp1 10k
 rsrcn1 drvn1 inn1 10k
 bservo2 servo2 0 v = (v(target) - v(outp2) + v(outn2))
-bdrivep2 drvp2 0 v = 0.45 + 0.5*v(servo2)
-bdriven2 drvn2 0 v = 0.45 - 0.5*v(servo2)
+bdrivep2 drvp2 0 v = v(vcm) + 0.5*v(servo2)
+bdriven2 drvn2 0 v = v(vcm) - 0.5*v(servo2)
 rsrcp2 drvp2 inp2 10k
 rsrcn2 drvn2 inn2 10k
 
-* Hold the output common mode at 0.45 V the way the switched-capacitor
-* feedback does: cmfb sits at vbcm plus the common-mode error.
-bcm1 cmsrc1 0 v = v(vbcm1) + 0.5*(v(outp1) + v(outn1)) - 0.45
+* Hold the output common mode at VCM as the switched-capacitor feedback does
+* once its capacitors have settled: cmfb sits at vbcm plus the common-mode
+* error. A fixture of the .dc sweep, like the input servo.
+bcm1 cmsrc1 0 v = v(vbcm1) + 0.5*(v(outp1) + v(outn1)) - v(vcm)
 rcm1 cmsrc1 cmfb1 10k
-bcm2 cmsrc2 0 v = v(vbcm2) + 0.5*(v(outp2) + v(outn2)) - 0.45
+bcm2 cmsrc2 0 v = v(vbcm2) + 0.5*(v(outp2) + v(outn2)) - v(vcm)
 rcm2 cmsrc2 cmfb2 10k
 
-* loads as in the integrators
-cloadp1 outp1 0 1.7p
-cloadn1 outn1 0 1.7p
-cloadp2 outp2 0 0.3p
-cloadn2 outn2 0 0.3p
+* Load both outputs with the comparator's input pairs, idle as between strobes.
+* The integrators' capacitors carry no current in .dc.
+vstrobe strobe 0 0
+vstrobe_b strobe_b 0 {vdd}
+xcomparator vdd 0 outp1 outn1 outp2 outn2 strobe strobe_b decision eb_comparator
+cdecision decision 0 5f
 
 .control
 * sweep the differential output beyond +/-0.2 V for central differences
@@ -70,7 +76,7 @@ wrdata gain_vs_vout.txt ota1_gain_db ota2_gain_db
 
 * check that the servo tracked and the common mode settled
 let track_err = maximum(abs(vod1 - target_v)) + maximum(abs(vod2 - target_v))
-let cm_err = maximum(abs(vocm1 - 0.45))
+let cm_err = maximum(abs(vocm1 - v(vcm)))
 if track_err > 5e-3 | cm_err > 20e-3
   echo "error: output did not follow the target (tracking $&track_err V, common mode $&cm_err V)"
   quit 1
@@ -92,6 +98,16 @@ let ota2_dc_gain_min_db = minimum(swing2)
 let ota1_current_ua = idd1[index_0] * 1e6
 let ota2_current_ua = idd2[index_0] * 1e6
 
+* Refuse a bias that never started
+let ib1_ua = i(vmeter1)*1e6
+let ib2_ua = i(vmeter2)*1e6
+let ib1_at_zero = ib1_ua[index_0]
+let ib2_at_zero = ib2_ua[index_0]
+if ib1_at_zero < 0.1 | ib2_at_zero < 0.1
+  echo "error: eb_bias did not start (ib1 $&ib1_at_zero uA, ib2 $&ib2_at_zero uA)"
+  quit 1
+end
+
 * gain table, OTA1
 let gain_vout_m100_db = gain1_db[index_m100]
 let gain_vout_m50_db = gain1_db[index_m50]
@@ -99,6 +115,7 @@ let gain_vout_0_db = gain1_db[index_0]
 let gain_vout_p50_db = gain1_db[index_p50]
 let gain_vout_p100_db = gain1_db[index_p100]
 let vocm_at_zero = vocm1[index_0]
+let vcm_at_zero = v(vcm)[index_0]
 
 echo "dc_gain_db = $&dc_gain_db"
 echo "dc_gain_min_db = $&dc_gain_min_db"
@@ -110,6 +127,9 @@ echo "gain_vout_p100_db = $&gain_vout_p100_db"
 echo "ota2_dc_gain_db = $&ota2_dc_gain_db"
 echo "ota2_dc_gain_min_db = $&ota2_dc_gain_min_db"
 echo "output_cm_v = $&vocm_at_zero"
+echo "vcm_v = $&vcm_at_zero"
+echo "ib1_ua = $&ib1_at_zero"
+echo "ib2_ua = $&ib2_at_zero"
 echo "ota1_current_ua = $&ota1_current_ua"
 echo "ota2_current_ua = $&ota2_current_ua"
 .endc

@@ -2,13 +2,13 @@ OTA1 noise in transfer and autozero
 
 .option reltol=1e-4
 
-* supplies and bias
+* supply
 vsupply vdd 0 {vdd}
-vcommon vcm 0 0.45
-ibias1 ibias1 0 0.5u
-ibias2 ibias2 0 0.5u
-cbias1 ibias1 0 1p
-cbias2 ibias2 0 1p
+
+* Bias and common mode from the chip's generator, one for each configuration.
+* ib2 feeds OTA2, which is left out; its sink is a branch of its own.
+xbias1 vdd 0 vcm1 ibias1 ib2_open1 eb_bias
+xbias2 vdd 0 vcm ibias2 ib2_open2 eb_bias
 
 * Transfer: C_AZ in series with each input, the sampling network on the summing node
 * and Cf1 in feedback. Teraohm resistors only set the operating point.
@@ -22,11 +22,14 @@ csamplen vg1n 0 {c_in}
 vinput source 0 dc 0 ac 1
 rdcp1 gaten1 outp1 1t
 rdcn1 gatep1 outn1 1t
-rvgp1 vg1p vcm 1t
-rvgn1 vg1n vcm 1t
+rvgp1 vg1p vcm1 1t
+rvgn1 vg1n vcm1 1t
 cloadp1 outp1 0 {c_load}
 cloadn1 outn1 0 {c_load}
-bcm1 cmsource1 0 v = v(vbcm1) + 0.5 * (v(outp1) + v(outn1)) - 0.45
+
+* Hold the output common mode at VCM as the switched-capacitor feedback does
+* once settled, a fixture of the operating point
+bcm1 cmsource1 0 v = v(vbcm1) + 0.5 * (v(outp1) + v(outn1)) - v(vcm1)
 rcm1 cmsource1 cmfb1 10k
 
 * Autozero: unity gain through the autozero switches, summing nodes tied to VCM
@@ -43,7 +46,7 @@ cloadn2 outn2 0 {c_load}
 
 * The offset stored is the difference of the two C_AZ voltages.
 bstored stored 0 v = v(vg2p) - v(gaten2) - v(vg2n) + v(gatep2)
-bcm2 cmsource2 0 v = v(vbcm2) + 0.5 * (v(outp2) + v(outn2)) - 0.45
+bcm2 cmsource2 0 v = v(vbcm2) + 0.5 * (v(outp2) + v(outn2)) - v(vcm)
 rcm2 cmsource2 cmfb2 10k
 
 .control

@@ -90,9 +90,12 @@ xcloadn2 y1n vss eb_int1_cap4
 xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
-* common-mode sense capacitors
-xccp y1p cmfb eb_int1_cap4  ; 250 fF
-xccn y1n cmfb eb_int1_cap4
+* Sense the output common mode. The two folding-sink gates put about 1.1 pF on
+* cmfb, so 4 units pass about 0.3 of the common mode. Eight units passed 0.5 and
+* added about 5 deg of differential margin at fast, but lost 1 deg of common-mode
+* margin and took a third instead of half of a common-mode error off each cycle.
+xccp y1p cmfb eb_int1_cap4  ; 250 fF, equal to the refresh capacitor so that each cycle halves a common-mode error
+xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
 * Refresh the common-mode capacitors during integrate2 and connect them during
 * autozero, when y1 carries no signal and any kick settles before transfer.

@@ -63,9 +63,12 @@ xmp_ocmn y2n reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
-* common-mode sense capacitors
-xccp y2p cmfb cap_cmim w=12.86u l=12.86u  ; 4 units, large against the sink gate capacitance
-xccn y2n cmfb cap_cmim w=12.86u l=12.86u  ; 4 units
+* Sense the output common mode. The two folding-sink gates put about 0.55 pF on
+* cmfb, so 4 units pass about half of the common mode. Eight units passed 0.65 and
+* added about 10 deg of differential margin at fast, but lost 1 deg of common-mode
+* margin and took a third instead of half of a common-mode error off each cycle.
+xccp y2p cmfb cap_cmim w=12.86u l=12.86u  ; 250 fF, equal to the refresh capacitor so that each cycle halves a common-mode error
+xccn y2n cmfb cap_cmim w=12.86u l=12.86u  ; matched to xccp
 
 * Connect the common-mode capacitors during sample2, when the summing nodes
 * are idle, and refresh them during integrate2.

@@ -1,15 +1,43 @@
 """Writes benches/stability.sp, the loop-stability deck of both integrators"""
 
 import sys
+
+# Every configuration of the static phases that the controller holds for a
+# period or longer, with the loops measured in it. Integrator 1 has no
+# differential loop while Cf1 and the autozero switches are both open. The
+# sampler's own phases reach the integrators only through transfer1, so hold
+# also stands for the periods of excite.
 configs = [
     # name, phases high, loops measured
-    ("az", ["hold1", "az1"], ["int1_dm", "int1_cm", "int2_cm"]),
-    ("transfer", ["transfer1"], ["int1_dm", "int1_cm", "int2_cm"]),
+    ("cf1_open", ["hold1"], ["int1_cm", "int2_dm", "int2_cm"]),
+    ("autozero", ["hold1", "az1", "share", "purge"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
+    ("reset", ["hold1", "az1", "reset", "share", "purge"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
+    ("hold", [], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
+    ("transfer", ["transfer1"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
+    ("transfer_wide", ["transfer1", "span"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
     ("sample", ["sample2"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
     ("integrate", ["integrate2"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
-    ("hold", ["hold1"], ["int1_cm"]),
+    ("strobe", ["strobe"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
 ]
-phases = ["hold1", "az1", "reset", "transfer1", "sample2", "integrate2"]
+
+# Loops that a closed switch holds down in a configuration. Such a loop has no
+# gain at low frequency; where it reaches one at all, the margin is taken at
+# every crossing, and where it never does, it cannot ring whatever its phase
+# and counts as 180 degrees. An output common mode held this way is not the
+# loop's own and is not checked against VCM.
+held = {
+    ("reset", "int1_cm"),  # cmfb tied to vbcm
+    ("reset", "int2_dm"),  # outputs tied to VCM
+    ("reset", "int2_cm"),  # cmfb tied to vbcm, outputs tied to VCM
+}
+
+phases = ["hold1", "az1", "reset", "share", "purge", "excite", "transfer1", "sample2", "integrate2",
+          "strobe", "dacp", "dacn", "span"]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
 
 out = []
 w = out.append
@@ -21,28 +49,55 @@ w("""* Loop stability of both integrators
 
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* supply, common mode and bias
+* supply, bias and common mode from the chip's generator
 vsupply vdd 0 {vdd}
-vvcm vcmsrc 0 0.45
-rvcm vcmsrc vcm 100
-ibias1 ibias1 0 0.5u
-ibias2 ibias2 0 0.5u
-cbias1 ibias1 0 1p
-cbias2 ibias2 0 1p
+xbias vdd 0 vcm ib1 ib2 eb_bias
+vmeter1 ibias1 ib1 0
+vmeter2 ibias2 ib2 0
 
-* static phases, each set by a 0/1 control source""")
+* Hold each phase input of the drivers at 0 or vdd through the 200 Ohm of a
+* controller output, set by a 0/1 control source.""")
 for p in phases:
     w(f"vctl_{p} ctl_{p} 0 0")
-    w(f"b{p} {p}_drv 0 v = {{vdd}}*v(ctl_{p})")
-    w(f"b{p}_b {p}_b_drv 0 v = {{vdd}}*(1 - v(ctl_{p}))")
-    w(f"r{p} {p}_drv {p} 100")
-    w(f"r{p}_b {p}_b_drv {p}_b 100")
+    w(f"b{p} {p}_level 0 v = {{vdd}}*v(ctl_{p})")
+    w(f"r{p} {p}_level {p}_i 200")
 w("""
-* sampler load on the top plates, Cs plus Cref per side with the bridge arm
-rarmp topp_arm 0 5k
-rarmn topn_arm 0 5k
-cseriesp topp topp_arm 4.125p
-cseriesn topn topn_arm 4.125p
+* phase buffers
+xdrivers vdd 0 hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i sample2_i
++ integrate2_i strobe_i dacp_i dacn_i span_i
++ hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b excite excite_b
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b strobe strobe_b
++ dacp dacp_b dacn dacn_b span span_b eb_drivers
+
+* bridge excitation and sampling network on the top plates
+xexcite vdd 0 excite_b exp eb_excite
+xsampler vdd 0 inp inn exp exn topp topn vcm share share_b purge purge_b
++ dacp dacp_b dacn dacn_b span span_b eb_sampler
+
+* Balanced bridge with 5 kOhm arms, package and pads of the bench board
+rarm1 exp_board inp_board 5k
+rarm2 inp_board exn_board 5k
+rarm3 exp_board inn_board 5k
+rarm4 inn_board exn_board 5k
+rreturn exn_board 0 0.05
+rexp_pkg exp_board exp_lead 0.1
+lexp_pkg exp_lead exp 1n
+cexp_pkg exp_lead 0 0.5p
+rexn_pkg exn_board exn_lead 0.1
+lexn_pkg exn_lead exn 1n
+cexn_pkg exn_lead 0 0.5p
+rinp_pkg inp_board inp_lead 0.1
+linp_pkg inp_lead inp_pad 1n
+cinp_pkg inp_lead 0 0.5p
+rinn_pkg inn_board inn_lead 0.1
+linn_pkg inn_lead inn_pad 1n
+cinn_pkg inn_lead 0 0.5p
+cpad_exp exp 0 0.3p
+cpad_exn exn 0 0.3p
+cpad_inp inp_pad 0 0.3p
+cpad_inn inn_pad 0 0.3p
+xsecondary_inp inp_pad inp 0 rppd l=2u w=1u
+xsecondary_inn inn_pad inn 0 rppd l=2u w=1u
 
 * Integrator 1: network and OTA1 with probes at the OTA inputs and cmfb pin.
 * The probes carry no DC; x is the return side, y the OTA side.
@@ -67,12 +122,23 @@ iinj2p 0 y2ip dc 0 ac 0
 iinj2n 0 y2in dc 0 ac 0
 iinj2c 0 y2c dc 0 ac 0
 
-* Set the operating point the switched capacitors hold in operation: OTA
-* inputs at the crossed outputs and cmfb where the common-mode capacitors
-* settle. The 1 GOhm servo resistors sit on the low-impedance side of each
-* probe and act below a few kHz only. The common-mode servo has a gain of 10
-* so that the cmfb gate leakage (up to 60 pA) across 1 GOhm moves the output
-* common mode by a few mV only.
+* comparator on y1 and y2, strobe low
+xcomparator vdd 0 y1p y1n y2p y2n strobe strobe_b decision eb_comparator
+cdecision decision 0 5f
+
+* wire loads of the top level, as in easbridge
+cw1 y1p 0 15f
+cw2 y1n 0 15f
+cw3 y2p 0 10f
+cw4 y2n 0 10f
+cw5 vcm 0 20f
+
+* Set the operating point that the switched capacitors hold in operation, a
+* fixture of the .ac runs: OTA inputs at the crossed outputs and cmfb where the
+* common-mode capacitors settle. The 1 GOhm servo resistors sit on the
+* low-impedance side of each probe and act below a few kHz only. The
+* common-mode servo has a gain of 10 so that the cmfb gate leakage (up to 60 pA)
+* across 1 GOhm moves the output common mode by a few mV only.
 bservo1p servo1p 0 v = v(y1n)
 bservo1n servo1n 0 v = v(y1p)
 bservo1c servo1c 0 v = v(vbcm1) + 10*(0.5*(v(y1p) + v(y1n)) - v(vcm))
@@ -107,19 +173,14 @@ rdc16 xnet2.cmsn vcm 1e9
 rdc17 xnet2.cmfbp vbcm2 1e9
 rdc18 xnet2.cmfbn vbcm2 1e9
 
-* comparator input pairs, about 50 fF each
-ccompy1p y1p 0 25f
-ccompy1n y1n 0 25f
-ccompy2p y2p 0 25f
-ccompy2n y2n 0 25f
-
 .control
 """)
 
+
 def inject(loops, kind, on):
-    for lp in loops:
-        stage = lp[3]
-        if lp.endswith("dm"):
+    for loop in loops:
+        stage = loop[3]
+        if loop.endswith("dm"):
             w(f"alter {kind}inj{stage}p acmag = {0.5 if on else 0}")
             w(f"alter {kind}inj{stage}n acmag = {0.5 if on else 0}")
             if on:
@@ -128,17 +189,17 @@ def inject(loops, kind, on):
             w(f"alter {kind}inj{stage}c acmag = {1 if on else 0}")
 
 
-def measure(cfg, loops):
+def measure(config, loops):
     w("* inject voltage into every loop at once; the loops do not couple")
     inject(loops, "v", True)
     w("ac dec 20 10k 100meg")
     w("set voltage_plot = $curplot")
-    for lp in loops:
-        stage = lp[3]
-        if lp.endswith("dm"):
-            w(f"let tv_{lp} = -(v(x{stage}p) - v(x{stage}n))/(v(y{stage}ip) - v(y{stage}in))")
+    for loop in loops:
+        stage = loop[3]
+        if loop.endswith("dm"):
+            w(f"let tv_{loop} = -(v(x{stage}p) - v(x{stage}n))/(v(y{stage}ip) - v(y{stage}in))")
         else:
-            w(f"let tv_{lp} = -v(x{stage}c)/v(y{stage}c)")
+            w(f"let tv_{loop} = -v(x{stage}c)/v(y{stage}c)")
     inject(loops, "v", False)
     w("")
     w("* then current")
@@ -146,82 +207,110 @@ def measure(cfg, loops):
     w("ac dec 20 10k 100meg")
     inject(loops, "i", False)
     w("")
-    for lp in loops:
-        stage = lp[3]
-        tag = f"{cfg}_{lp}"
+    for loop in loops:
+        stage = loop[3]
+        tag = f"{config}_{loop}"
         w(f"* margin of {tag}")
-        if lp.endswith("dm"):
+        if loop.endswith("dm"):
             w(f"let ireturn = i(vinj{stage}p) - i(vinj{stage}n)")
         else:
             w(f"let ireturn = i(vinj{stage}c)")
         w("let ti = -ireturn/(1 + ireturn)")
-        w(f"let tv = {{$voltage_plot}}.tv_{lp}")
+        w(f"let tv = {{$voltage_plot}}.tv_{loop}")
         w("let loop_gain = (tv*ti - 1)/(tv + ti + 2)")
         w("let gain_mag = mag(loop_gain)")
         w("let gain_phase = 180/pi*cph(loop_gain)")
+        w("* margin at every unity-gain crossing, the smallest kept")
         w("let crossing = -1")
-        w("let phase_there = 0")
+        w("let margin = 999")
         w("let point = 1")
         w("while point < length(gain_mag)")
-        w("  if crossing < 0 & gain_mag[point] < 1 & gain_mag[point - 1] >= 1")
+        w("  if (gain_mag[point] - 1)*(gain_mag[point - 1] - 1) < 0")
         w("    let share = log(gain_mag[point - 1])/(log(gain_mag[point - 1]) - log(gain_mag[point]))")
         w("    let crossing = real(frequency[point - 1])*(real(frequency[point])/real(frequency[point - 1]))^share")
         w("    let phase_there = gain_phase[point - 1] + share*(gain_phase[point] - gain_phase[point - 1])")
+        w("    let margin_there = 180 + phase_there")
+        w("    if phase_there > 0")
+        w("      let margin_there = 180 - phase_there")
+        w("    end")
+        w("    if margin_there < margin")
+        w("      let margin = margin_there")
+        w("    end")
         w("  end")
         w("  let point = point + 1")
         w("end")
-        w(f"let pm_{tag} = 180 + phase_there")
-        w(f"set pm_{tag} = $&pm_{tag}")
+        w(f"let pm_{tag} = margin")
         w(f"let fc_{tag} = crossing")
         w(f"let lowgain_{tag} = gain_mag[0]")
         w(f"let lowphase_{tag} = gain_phase[0]")
-        w("if crossing < 0 | gain_mag[0] < 10 | abs(gain_phase[0]) > 100")
-        w(f"  let pm_{tag} = -999")
-        w("end")
-        w(f'echo "{tag}: gain $&lowgain_{tag} at $&lowphase_{tag} deg at 10 kHz, crossing $&fc_{tag} Hz, margin $&pm_{tag} deg"')
+        w(f"let peak_{tag} = maximum(gain_mag)")
+        if (config, loop) in held:
+            w(f"if crossing < 0 & peak_{tag} < 1")
+            w(f"  let pm_{tag} = 180")
+            w("end")
+            w(f'echo "{tag}: held, peak gain $&peak_{tag}, last crossing $&fc_{tag} Hz, margin $&pm_{tag} deg"')
+        else:
+            w("if crossing < 0 | gain_mag[0] < 10 | abs(gain_phase[0]) > 100")
+            w(f"  let pm_{tag} = -999")
+            w("end")
+            w(f'echo "{tag}: gain $&lowgain_{tag} at $&lowphase_{tag} deg at 10 kHz, '
+              f'crossing $&fc_{tag} Hz, margin $&pm_{tag} deg"')
+        w(f"set pm_{tag} = $&pm_{tag}")
         w("")
 
 
-w("set cm_flag = 0")
+w("set op_flag = 0")
 w("")
-for cfg, high, loops in configs:
-    w(f"* configuration {cfg}")
+for config, high, loops in configs:
+    log(f"writing configuration {config}")
+    w(f"* configuration {config}")
     for p in phases:
         w(f"alter vctl_{p} dc = {1 if p in high else 0}")
     w("op")
     w("let y1_common = (v(y1p) + v(y1n))/2")
     w("let y2_common = (v(y2p) + v(y2n))/2")
-    w(f'echo "{cfg}: output common mode $&y1_common V and $&y2_common V"')
-    w("if abs(y1_common - 0.45) > 0.03 | abs(y2_common - 0.45) > 0.03")
-    w("  set cm_flag = 1")
+    w("let vcm_level = v(vcm)")
+    w(f'echo "{config}: output common mode $&y1_common V and $&y2_common V, VCM $&vcm_level V"')
+    w("let ib1_level = i(vmeter1)")
+    w("let ib2_level = i(vmeter2)")
+    w(f'echo "{config}: bias $&ib1_level A and $&ib2_level A"')
+    for stage in "12":
+        if (config, f"int{stage}_cm") not in held:
+            w(f"if abs(y{stage}_common - vcm_level) > 0.03")
+            w("  set op_flag = 1")
+            w("end")
+    w("if ib1_level < 0.1u | ib2_level < 0.1u")
+    w("  set op_flag = 1")
     w("end")
     w("")
-    measure(cfg, loops)
+    measure(config, loops)
+
 
 def worst(name, tags):
     w(f"let {name} = $pm_{tags[0]}")
-    for t in tags[1:]:
-        w(f"if $pm_{t} < {name}")
-        w(f"  let {name} = $pm_{t}")
+    for tag in tags[1:]:
+        w(f"if $pm_{tag} < {name}")
+        w(f"  let {name} = $pm_{tag}")
         w("end")
 
 
-int1 = [f"{c}_int1_dm" for c in ("az", "transfer")]
-int1_idle = [f"{c}_int1_dm" for c in ("sample", "integrate")]
-int2 = ["integrate_int2_dm"]
-int2_idle = ["sample_int2_dm"]
-cm = [f"{c}_{l}" for c, _, ls in configs for l in ls if l.endswith("cm")]
+def tags(kind):
+    return [f"{config}_{loop}" for config, _, loops in configs for loop in loops if loop == kind]
+
+
 w("* worst margins")
-worst("int1_pm_deg", int1)
-worst("int1_idle_pm_deg", int1_idle)
-worst("int2_pm_deg", int2)
-worst("int2_idle_pm_deg", int2_idle)
-worst("cm_pm_deg", cm)
-w('if int1_pm_deg > -999 & int2_pm_deg > -999 & cm_pm_deg > -999 & $cm_flag = 0')
-for n in ["int1_pm_deg", "int1_idle_pm_deg", "int2_pm_deg", "int2_idle_pm_deg", "cm_pm_deg"]:
-    w(f'  echo "{n} = $&{n}"')
+worst("int1_pm_deg", tags("int1_dm"))
+worst("int2_pm_deg", tags("int2_dm"))
+worst("int1_cm_pm_deg", tags("int1_cm"))
+worst("int2_cm_pm_deg", tags("int2_cm"))
+worst("cm_pm_deg", tags("int1_cm") + tags("int2_cm"))
+w('if int1_pm_deg > -999 & int2_pm_deg > -999 & cm_pm_deg > -999 & $op_flag = 0')
+for name in ["int1_pm_deg", "int2_pm_deg", "int1_cm_pm_deg", "int2_cm_pm_deg", "cm_pm_deg"]:
+    w(f'  echo "{name} = $&{name}"')
 w("else")
-w('  echo "error: a loop had no unity-gain crossing, a wrong sign or an output common mode off by more than 30 mV"')
+w('  echo "error: a loop had no unity-gain crossing or a wrong sign, an output common mode '
+  'was more than 30 mV off VCM, or the bias had not started"')
 w("end")
 w(".endc\n\n.end")
 open(sys.argv[1], "w").write("\n".join(out) + "\n")
+log(f"wrote {sys.argv[1]}")

@@ -83,10 +83,33 @@ cancels to first order. It is not fixed yet.
 
 ## Start-up circuit not proven by the start-up row
 
-With the start-up transistor removed, the bias still settles within 5 us at every corner,
-because in these models leakage starts the core and there is no stable zero-current state.
-The start-up row therefore cannot show that the start-up circuit works, and a planted fault
-that removes it would not be caught by that row.
+With the start-up transistor removed, the bias still settled within 5 us at every corner,
+because the supply ramp coupled the core out of its zero-current state. The start-up bench
+now shorts both diodes of the core with two switch transistors through the ramp and
+releases them when it ends, so the core starts from zero current. It reads the drain
+current of the kick device inside the kit's model, and a start-up counts as finished only
+once that current is below 1% of an output current. With the kick device connected to
+nothing (its source on vbp), the core still leaks into operation 7.3 us after the ramp at
+tt and 1.1 us at fast, which the row cannot see, and only after 91 us at the slow corner.
+The planted start-up fault, the kick device's gate on vcn instead of x, fails the row at
+every corner.
+
+## Common-mode sense capacitors
+
+The gates of the two folding sinks put about 1.1 pF on cmfb in OTA1 and 0.55 pF in OTA2,
+so the 250 fF sense capacitors pass about 0.3 and 0.5 of the output common mode. Eight
+units a side were tried in both integrators against the four of the first cut, with the
+stability bench and with a copy of the integrators bench that recorded the output common
+mode from power-up.
+
+| Sense capacitors | Common-mode margin, tt and fast | Differential margin at fast, integrator 1 and 2 | Common-mode error left after each cycle |
+|---|---|---|---|
+| 4 units | 60.9 and 57.2 deg | 63.4 and 61.6 deg | 0.44 to 0.53 |
+| 8 units | 60.2 and 56.4 deg | 68.7 and 72.3 deg | 0.65 to 0.68 |
+
+The extra differential margin of eight units comes only from the load they add to the
+outputs. Four units stay, equal to the refresh capacitors, so that each cycle halves a
+common-mode error.
 
 ## Wide-span offset and supply sensitivity
 
