@@ -1,6 +1,5 @@
 * eb_bias start-up on a supply ramp
 
-.param ramp_us=1
 .csparam ramp_time={ramp_us}
 .option method=gear reltol=1e-4
 

@@ -94,9 +94,11 @@ def run_deck(directory, deck, name, environment, parameters):
     text = [lines[0], f".include {environment['header']}", f".include {environment['netlist']}"]
     text += body + parameter_lines + [".end"]
 
-    # A run that stops on a vanishing time step is repeated with half the largest
-    # step, then once more with trapezoidal integration as well.
-    retries = [("largest step halved", halve_step), ("trapezoidal integration", trapezoidal)]
+    # A run that stops on a vanishing time step is repeated with a tighter relative
+    # tolerance, then with half the largest step, then with trapezoidal integration.
+    # Which settings gave the result is logged.
+    retries = [("reltol 1e-4", tighter_tolerance), ("largest step halved", halve_step),
+               ("trapezoidal integration", trapezoidal)]
     note = ""
     for attempt in range(len(retries) + 1):
         deck_path = directory / f"{name}.sp"
@@ -114,6 +116,13 @@ def run_deck(directory, deck, name, environment, parameters):
         note += ", " + label
         text = [change(line) for line in text]
     raise RunError(f"ngspice failed on {name}, see {directory / (name + '.log')}")
+
+
+def tighter_tolerance(line):
+    """Set reltol to 1e-4 on an .option line, leave other lines alone."""
+    if line.strip().lower().startswith(".option"):
+        return re.sub(r"\breltol=\S+", "reltol=1e-4", line, flags=re.IGNORECASE)
+    return line
 
 
 def trapezoidal(line):

@@ -251,6 +251,13 @@ xu top bottom cap_cmim w=6.4u l=6.4u
         noise.mim_units(noise.subcircuits(text), "missing")
 
 
+def test_tighter_tolerance_touches_only_option_lines():
+    import spice_run
+
+    assert spice_run.tighter_tolerance(".option method=gear reltol=1e-3 xtrtol=7") == ".option method=gear reltol=1e-4 xtrtol=7"
+    assert spice_run.tighter_tolerance("* reltol=1e-3") == "* reltol=1e-3"
+
+
 def test_trapezoidal_touches_only_option_lines():
     import spice_run
 
