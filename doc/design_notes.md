@@ -130,3 +130,47 @@ ratio read 4.76 instead of 5.02 mV/V). Keeping the bottom plates on the bridge a
 the park switches to 6 um fixed tt and fast but left 1.6 mV/V at the slow corner. The gates
 are now 12/24 um, which meets both rows at every corner: offset 0.17 mV/V worst (slow) and
 supply change 0.029 mV/V worst (slow).
+
+## Comparator decisions stepped over
+
+At reltol=1e-3 the conversion bench took only a handful of time steps across the
+comparator's 1 ns regeneration, and in the +5 mV/V narrow-span conversion at tt three of
+36 decisions went against the sign of y1 + y2 (by +15.2, +30.2 and +3.0 mV), while the
+codes still agreed with the model because the loop shapes such errors. The conversion
+bench now forces a time point every 40 ps from 0.5 ns before to 2.6 ns after each strobe
+edge with a dummy PWL source, and counts the decisions against the sign of y1 + y2 read
+1 ns before the strobe. The same conversion then made no wrong decision, in 139 s of
+transistor run instead of 100 s (`signoff sim signoff/easbridge.toml conversion --corner
+tt`, ratio 5, narrow span).
+
+## Sampled input overshoot from the time step
+
+The first sampling-settling comparison read the input term 1.19% higher with 10 kOhm arms
+than with 5 kOhm arms. The bridge outputs appeared to overshoot their final value by up to
+1.5% while the input capacitors sampled, and the overshoot did not change when the share
+switch, the span switches or the reference capacitors were changed or the pad capacitance
+was removed. The same deck with a 2 ns time step showed a plain exponential settling, so
+the overshoot was an error of the integration at the run's usual steps. The front-end and
+conversion benches now force a time point every 2 ns from the start of the excitation to
+20 ns after the share switch opens, in every cycle.
+
+## Sampling too short for 10 kOhm arms
+
+With the time step held, the input term with 10 kOhm arms was still 0.066% below the one
+with 5 kOhm arms at tt, because the sampling window was only the first half of the 488 ns
+excitation pulse, about 7 time constants of the differential sampling loop with 10 kOhm
+arms. The share switch now opens on the clock edge that ends the excitation, and eb_excite
+delays both edges of the bridge switch by a few nanoseconds with a long-channel inverter
+and one capacitor unit, so the top plates are isolated before the bridge outputs start to
+fall. The input capacitors now sample for nearly the whole pulse, and the difference fell to
+0.0014% at tt (`signoff sim signoff/easbridge.toml gain --corner tt`). The excitation pulse
+stays one period long.
+
+## Vanishing time steps
+
+Runs of the whole converter stop now and then with a vanishing time step at node vdd, at
+times that are neither clock nor phase edges. Identical decks with only the saved vectors
+or the supply source written differently stopped in one case and ran in the other, so the
+stop was not traced to one device. The bench scripts repeat such a run with reltol=1e-4,
+then with half the largest step, then with trapezoidal integration, and the log names the
+settings that gave the result.
