@@ -13,12 +13,12 @@ from spice_run import log
 CONVERSION_CYCLES = 32
 CHARACTERISATION_RATIOS = (0.0, 5.0)
 GAIN_POINTS = np.linspace(-0.2, 0.2, 9)
-# The comparator regenerates within about 1 ns of the strobe, which a run at
-# reltol=1e-3 steps over, so time points are forced every 40 ps from 0.5 ns
-# before to 2.6 ns after each strobe edge.
+# The comparator regenerates within about 1 ns of the strobe (2.5 ns for a small
+# input at the slow corner), which a run at reltol=1e-3 steps over, so time points
+# are forced every 40 ps from 0.5 ns before to 4 ns after each strobe edge.
 STROBE_PERIOD = 59
 STROBE_BEFORE = 0.5e-9
-STROBE_AFTER = 2.6e-9
+STROBE_AFTER = 4e-9
 STROBE_STEP = 40e-12
 # From the operating point, or from a 1 us supply ramp with every capacitor discharged
 STARTS = {
@@ -46,6 +46,8 @@ def model_parameters(span_bit, frontend, gains):
     zero, five = frontend[0.0], frontend[5.0]
     full_scale = measure.FULL_SCALE_MVV[40 if span_bit else 10]
     slope = (five["input_term"] - zero["input_term"]) / (5.0 / full_scale)
+    if not slope > 0.0:
+        raise measure.MeasurementError(f"front-end slope {slope} is not positive")
     offset_mvv = zero["input_term"] * full_scale / slope
     reference = (zero["reference_term"] + five["reference_term"]) / 2.0
     leak1 = measure.leakage([zero["y1"][1], five["y1"][1]], [zero["y1_held"][1], five["y1_held"][1]])

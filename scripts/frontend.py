@@ -144,10 +144,13 @@ def ratio_gain(low, high, span_mvv):
 
 
 def sampling_difference(short_arms, long_arms):
-    """Change of the input term between two bridge resistances, in % of the input term."""
+    """Change of the input term between two bridge resistances, in % of the input term.
+
+    A negative figure is charge lost with the longer arms, for inputs of either sign.
+    """
     if abs(short_arms) < 1e-3:
         raise measure.MeasurementError("input term too small to compare the sampling")
-    return 100.0 * (long_arms - short_arms) / abs(short_arms)
+    return 100.0 * (long_arms - short_arms) / short_arms
 
 
 def gain(environment):

@@ -19,7 +19,10 @@ def average_power(table, vdd, cycles):
     mask = (table["time"] >= start) & (table["time"] <= stop)
     time, current = table["time"][mask], table["current"][mask]
     charge = np.trapezoid(current, time)
-    return vdd * charge / (stop - start)
+    power = vdd * charge / (stop - start)
+    if not power > 0.0:
+        raise measure.MeasurementError(f"mean supply power {power:.3e} W is not above zero")
+    return power
 
 
 def main():

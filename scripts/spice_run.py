@@ -9,7 +9,7 @@ import sys
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pathlib.Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 COSIM_SOURCES = ["rtl/eb_controller.sv", "benches/logic/eb_cosim.sv"]
 MODEL_SOURCES = ["rtl/eb_controller.sv", "model/eb_model.sv", "benches/logic/eb_conversion_tb.sv"]
@@ -53,6 +53,8 @@ def parameter(name):
 def prepare(directory):
     """Write the run folder's ngspice start-up file."""
     directory.mkdir(parents=True, exist_ok=True)
+    if PDK_ROOT is None:
+        raise RunError("PDK_ROOT is not set")
     osdi_folder = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {osdi_folder / name}" for name in OSDI]
@@ -174,9 +176,9 @@ def forced_points(windows_and_steps):
             raise RunError("forced time-point windows overlap")
         count = int(round((end - start) / step))
         for index in range(count + 1):
-            points.append(f"{start + index * step:.6e} {1e-3 if index % 2 else 0}")
+            points.append(f"{start + index * step:.12e} {1e-3 if index % 2 else 0}")
         last = start + (count + 1) * step
-        points.append(f"{last:.6e} 0")
+        points.append(f"{last:.12e} 0")
     lines = ["vforce forced 0 pwl("]
     lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     lines += ["+ )", "rforce forced 0 1meg"]

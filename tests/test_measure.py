@@ -270,3 +270,53 @@ def test_code_to_ratio_known_answers():
     assert measure.code_to_ratio(264, 32, 15.625) == pytest.approx(0.0)
     assert measure.code_to_ratio(348, 32, 15.625) == pytest.approx(15.625 * 84 / 264)
     assert measure.code_to_ratio(264 - 84, 32, 62.5) == pytest.approx(-62.5 * 84 / 264)
+
+
+def decision_waveforms(inputs, decisions, vdd=1.2):
+    """Comparator input held through each strobe and the decision latched 2 ns after it."""
+    strobes = (np.arange(len(inputs)) + 1.0) * measure.CYCLE
+    time = np.unique(np.concatenate([np.linspace(0.0, strobes[-1] + measure.CYCLE, 4001),
+                                     strobes - 0.5e-9, strobes + 1e-9, strobes + 3e-9]))
+    index = np.clip(np.searchsorted(strobes + 1e-9, time, side="left"), 0, len(inputs) - 1)
+    latched = np.clip(np.searchsorted(strobes + 2e-9, time, side="left") - 1, -1, len(inputs) - 1)
+    comparator_input = np.asarray(inputs)[index]
+    decision = np.where(latched >= 0, np.asarray(decisions, dtype=float)[np.maximum(latched, 0)] * vdd, 0.0)
+    return time, comparator_input, decision, strobes
+
+
+def test_decision_errors_count_only_beyond_the_margin():
+    inputs = [5e-3, -5e-3, 0.5e-3, -3e-3, 3e-3, -0.8e-3]
+    decisions = [1, 1, 0, 0, 0, 1]
+    time, comparator_input, decision, strobes = decision_waveforms(inputs, decisions)
+    errors = measure.decision_errors(time, comparator_input, decision, strobes, 1.2)
+    assert [value for _, value in errors] == pytest.approx([-5e-3, 3e-3])
+    assert [when for when, _ in errors] == pytest.approx([strobes[1], strobes[4]])
+
+
+def test_decision_errors_catch_a_swapped_sign():
+    inputs = [5e-3, -5e-3, 0.5e-3, -3e-3, 3e-3]
+    decisions = [1, 0, 0, 0, 1]
+    time, comparator_input, decision, strobes = decision_waveforms(inputs, decisions)
+    assert measure.decision_errors(time, comparator_input, decision, strobes, 1.2) == []
+    assert len(measure.decision_errors(time, -comparator_input, decision, strobes, 1.2)) == 4
+    assert len(measure.decision_errors(time, comparator_input, 1.2 - decision, strobes, 1.2)) == 4
+
+
+def test_decision_errors_reject_an_undecided_output():
+    time, comparator_input, decision, strobes = decision_waveforms([5e-3, -5e-3], [1, 0])
+    with pytest.raises(measure.MeasurementError, match="neither high nor low"):
+        measure.decision_errors(time, comparator_input, np.full_like(time, 0.6), strobes, 1.2)
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_errors(time, comparator_input, decision, [], 1.2)
+
+
+def test_average_power_rejects_negative_or_zero_current():
+    import power
+
+    period = measure.CYCLE
+    time = np.linspace(0.0, 3.2 * period, 3201)
+    transfer = np.where((time % period) < 0.5 * period, 1.2, 0.0)
+    for current in (-1e-6, 0.0):
+        table = {"time": time, "transfer1": transfer, "current": np.full_like(time, current)}
+        with pytest.raises(measure.MeasurementError, match="not above zero"):
+            power.average_power(table, 1.2, 2)
