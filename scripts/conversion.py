@@ -22,8 +22,8 @@ STROBE_AFTER = 4e-9
 STROBE_STEP = 40e-12
 # From the operating point, or from a 1 us supply ramp with every capacitor discharged
 STARTS = {
-    "operating": {"supply_start": "{vdd}", "tran_options": ""},
-    "discharged": {"supply_start": 0, "tran_options": "0 200n uic"},
+    "operating": ({"supply_start": "{vdd}"}, {"tran_options": "0 200n"}),
+    "discharged": ({"supply_start": 0}, {"tran_options": "0 200n uic"}),
 }
 CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid", "strobe", "decision"]
 
@@ -97,13 +97,14 @@ def transistor_code(environment, ratio_mvv, span_bit, start):
         "period": f"{measure.PERIOD:.9e}",
         "stop_time": f"{stop:.9e}",
     }
-    parameters.update(STARTS[start])
+    start_parameters, control = STARTS[start]
+    parameters.update(start_parameters)
     strobes = spice_run.phase_windows(stop, STROBE_PERIOD, STROBE_PERIOD, STROBE_BEFORE, STROBE_AFTER)
     samplings = sampling_windows(stop)
     (directory / "forced_points.inc").write_text(
         spice_run.forced_points([(strobes, STROBE_STEP), (samplings, SAMPLING_STEP)]))
     wall = time.time()
-    output = spice_run.run_deck(directory, "benches/conversion.sp", "conversion", environment, parameters)
+    output = spice_run.run_deck(directory, "benches/conversion.sp", "conversion", environment, parameters, control)
     codes = measure.parse_codes(output)
     if len(codes) != 1:
         raise measure.MeasurementError(f"transistor run gave {len(codes)} codes")

@@ -113,7 +113,8 @@ def main():
         for level in ("cells/eb_int1.spice", "cells/eb_frontend.spice"):
             circuits.update(subcircuits((ROOT / level).read_text()))
     units = mim_units(circuits, "eb_frontend")
-    c_sample = capacitance_between(units, "topp", {"inp", "xsampler_inp_b"})
+    c_sample = (capacitance_between(units, "topp", {"inp"})
+                + capacitance_between(units, "xsampler_topp_b", {"xsampler_inp_b"}))
     c_reference = capacitance_between(units, "topp", {"xsampler_refp"})
     c_autozero = capacitance_between(units, "xint1_xnetwork_vg1p", {"xint1_gaten"})
     c_feedback = capacitance_between(units, "xint1_xnetwork_vg1p", {"xint1_xnetwork_platep"})

@@ -73,10 +73,15 @@ def compile_verilog(directory, sources, output, parameters=None):
         raise RunError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def run_deck(directory, deck, name, environment, parameters):
-    """Run one bench deck with the corner's models, cells and parameters."""
+def run_deck(directory, deck, name, environment, parameters, control=None):
+    """Run one bench deck with the corner's models, cells and parameters.
+
+    The control entries are text put into the .control block only, such as the
+    options of a tran line.
+    """
     lines = (ROOT / deck).read_text().splitlines()
     parameter_lines = [f".param {key} = {value}" for key, value in parameters.items()]
+    substitutions = dict(parameters, **(control or {}))
 
     # ngspice expands no parameters inside .control, so put the values in as text
     in_control = False
@@ -87,7 +92,7 @@ def run_deck(directory, deck, name, environment, parameters):
         elif keyword.startswith(".endc"):
             in_control = False
         elif in_control:
-            for key, value in parameters.items():
+            for key, value in substitutions.items():
                 line = line.replace("{" + key + "}", str(value))
             lines[index] = line
 
@@ -135,11 +140,17 @@ def trapezoidal(line):
 
 
 def halve_step(line):
-    """Halve the step argument of a tran line, leave other lines alone."""
-    match = re.match(r"^(\s*\.?tran\s+)(\d+(?:\.\d+)?)(\w*)(\s.*)$", line, re.IGNORECASE)
-    if not match:
+    """Halve the step and any largest-step argument of a tran line, leave other lines alone."""
+    words = line.split()
+    if not words or words[0].lower() not in ("tran", ".tran"):
         return line
-    return f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}"
+    # tran tstep tstop [tstart [tmax]] [uic]
+    for index in (1, 4):
+        if index < len(words):
+            match = re.fullmatch(r"(\d+(?:\.\d+)?)([a-z]*)", words[index], re.IGNORECASE)
+            if match:
+                words[index] = f"{float(match.group(1)) / 2:g}{match.group(2)}"
+    return " ".join(words)
 
 
 # The controller's clock edges fall at whole periods, period 0 of the first cycle

@@ -148,6 +148,7 @@ def test_halve_step_touches_only_tran_lines():
 
     assert spice_run.halve_step("tran 200n 1.4e-4") == "tran 100n 1.4e-4"
     assert spice_run.halve_step(".tran 50n 10u uic") == ".tran 25n 10u uic"
+    assert spice_run.halve_step("tran 200n 1.1e-3 0 200n uic") == "tran 100n 1.1e-3 0 100n uic"
     assert spice_run.halve_step("save v(tran)") == "save v(tran)"
     assert spice_run.halve_step("* tran 200n 1u") == "* tran 200n 1u"
 
