@@ -157,6 +157,7 @@ def main():
     print(f"transistor_code = {transistor['code']}")
     print(f"model_code = {model['model_code']:.0f}")
     print(f"ratio_mvv = {ratio:.3f}")
+    print(f"ratio_error_mvv = {ratio - ratio_mvv:.3f}")
     print(f"peak_y1_v = {transistor['peak_y1']:.5f}")
     print(f"peak_y2_v = {transistor['peak_y2']:.5f}")
     print(f"model_peak_y1_v = {model['peak_y1']:.5f}")
