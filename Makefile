@@ -29,7 +29,7 @@ convert:
 
 # each block's shortest bench and one conversion at the corner crossings, into doc/crossings.md
 crossings: build
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py $(BENCHES)
 
 signoff:
 	signoff run signoff/easbridge.toml

@@ -55,7 +55,7 @@ rout level out 200
 xhold1 hold1_i phase on=0 off=5.5
 xaz1 az1_i phase on=0.5 off=5
 xreset reset_i phase on=1 off=4 period=6400
-xshare share_i phase on=0.5 off=6.5
+xshare share_i phase on=0.5 off=7
 xpurge purge_i phase on=0.5 off=4.5
 xexcite excite_i phase on=6 off=7
 xtransfer1 transfer1_i phase on=8 off=24

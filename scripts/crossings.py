@@ -61,12 +61,33 @@ def revision():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def logged(bench):
+    """Results of an earlier run of a bench, from its logs."""
+    results = {}
+    for corner in CORNERS:
+        path = LOGS / f"{bench}_{corner}.log"
+        if not path.exists():
+            results[corner] = "not run"
+            continue
+        text = path.read_text()
+        failed = not any(line.startswith(f"{bench} {corner}") for line in text.splitlines())
+        results[corner] = summary(bench, corner, text, 1 if failed else 0)
+    return results
+
+
 def main():
-    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else len(BENCHES)
+    """Run the benches named on the command line (all by default), then write the table."""
+    names = [bench for _, bench, _ in BENCHES]
+    chosen = sys.argv[1:] or names
+    unknown = [name for name in chosen if name not in names]
+    if unknown:
+        log("unknown bench: " + ", ".join(unknown))
+        return 2
     LOGS.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {bench: pool.submit(run_bench, bench, extra) for _, bench, extra in BENCHES}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        futures = {bench: pool.submit(run_bench, bench, extra) for _, bench, extra in BENCHES if bench in chosen}
         results = {bench: future.result() for bench, future in futures.items()}
+    results.update({bench: logged(bench) for bench in names if bench not in chosen})
 
     # write the table
     lines = [
