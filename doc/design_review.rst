@@ -97,3 +97,120 @@ that covers the case. A run marked *not built yet* is on the pending list.
        response to valid applies one conversion later.
      - Controller testbench (``code_span`` and ``code_short`` against the pins at each
        conversion start).
+
+Review of the first transistor cut
+==================================
+
+The first transistor-level cut was reviewed by reading every cell, bench, measurement
+script, the controller and the model, with operating points at the corners and a clean
+run of CI. The cases are numbered as in that review. Runs named here are rows of
+``signoff run`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The OTA, stability, OTA noise and integrator benches biased the OTAs with an ideal
+       0.5 uA and 0.45 V at every corner, while eb_bias gives about 1.1 uA and
+       3/8 VDD at the fast corner, and the integrator bench used ideal switches.
+     - serious
+     - Every block bench takes ibias and VCM from an eb_bias instance at the corner's
+       supply, and its phases through eb_drivers with real edges. The integrator and
+       stability benches use the real sampler with the bench board's bridge.
+     - ``ota_gain``, ``stability_int1``, ``stability_int2``, ``stability_cm``; the noise,
+       integrators and comparator benches.
+   * - 12
+     - At the fast process, 85 C and 1.08 V the OTA1 NMOS output cascodes keep little
+       drain voltage at the edge of the output swing.
+     - serious
+     - Shown, not mended: the crossing runs give 55.1 dB at zero output and 46.4 dB at
+       0.1 V differential there, and the settling row and the +5 mV/V conversion are met
+       at that crossing. The output swing of OTA1 stays under 0.06 V differential.
+     - ``make crossings`` (doc/crossings.md), outside CI.
+   * - 13
+     - In the wide span each fF of p/n difference on a top plate costs 0.5 mV/V of offset,
+       and the decks carried their own copy of the front end, so a layout key alone would
+       not have replaced the schematic.
+     - serious
+     - eb_frontend is drawn with mirrored p and n halves and common-centroid arrays, and is
+       the drawn leaf cell that the converter's benches simulate after extraction. The
+       offset bench prints the extracted top-plate capacitances of both sides.
+     - ``offset`` and ``supply_ratio`` on the extraction; DRC and LVS of eb_frontend.
+   * - 14
+     - The model takes its gain from the same front end, so a dropped input group or a
+       swapped span leaves the code error at 0.
+     - serious
+     - A project row judges the front-end gain against the capacitor ratio in both spans,
+       and the conversion bench prints the ratio error against the applied input.
+     - ``frontend_gain``; planted fault span_driver_swapped.
+   * - 15
+     - The linearity row cannot see the front end.
+     - serious
+     - Not built yet: front-end table, OTA2's own gain table and a measured leak2.
+     - Listed in signoff/pending.
+   * - 16
+     - The start-up row could not fail, because the ramp coupled the core out of its
+       zero-current state.
+     - serious
+     - The bench holds both diodes of the core shorted through the ramp, reads the current
+       of the kick device, and counts start-up as finished only once that device is off.
+     - ``startup``; planted fault startup_kick_open.
+   * - 17
+     - With 10 kOhm arms the sampling window might leave part of the input charge behind.
+     - serious
+     - The difference was 0.066% at tt with the first half of the excitation pulse as the
+       window. The share switch now opens on the edge that ends the pulse and eb_excite
+       delays the bridge switch by a few ns, which gave 0.0014%.
+     - ``sampling_settling`` (project row, every corner).
+   * - 18
+     - The stability rows judged only some phase configurations.
+     - serious
+     - Each row takes the worst margin of every configuration, including hold with Cf1
+       closed and the reset of integrator 2.
+     - ``stability_int1``, ``stability_int2``, ``stability_cm``.
+   * - 19
+     - Command benches and the model fell back on defaults for missing parameters.
+     - serious
+     - A missing SIGNOFF_ parameter stops a command bench, and a missing plusarg stops the
+       model with $fatal.
+     - pytest: tests/test_bench_inputs.py.
+   * - 20
+     - The controller bench reads internals and lacks 256-cycle overloads.
+     - serious
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - 21
+     - comp is used unregistered, and the controller power is above its budget.
+     - minor
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - 22
+     - Edge and sign choices of the measurements were untested, a negative power passed,
+       and ``make test`` relied on packages that only CI installed.
+     - minor
+     - Tests on synthetic waveforms for the front-end, conversion and decision
+       measurements, a power that must be positive, and ``make test`` installs
+       requirements.txt.
+     - pytest.
+   * - 23
+     - Comments disagreed with values, and the common-mode sense capacitors were not sized
+       against the sink gates.
+     - minor
+     - Comments corrected. Four units stay in both integrators: they pass 0.3 and 0.5 of
+       the common mode, and each cycle halves a common-mode error; eight units gave more
+       differential margin but less common-mode margin and slower recovery.
+     - Reading; stability bench.
+   * - 24
+     - At reltol=1e-3 the conversion stepped over the comparator's regeneration, and 1 to
+       6 decisions in 32 went against the sign of y1 + y2.
+     - serious
+     - Time points forced every 40 ps around each strobe, decisions counted against the
+       sign of y1 + y2, and the comparator bench driven by the real integrators at the
+       conversion bench's tolerances.
+     - ``decision_errors_typical``, ``decision_errors_corners``; comparator bench.
