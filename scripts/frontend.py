@@ -98,8 +98,43 @@ def converted(environment, ratio_mvv, span_mvv, name, vdd=None):
     return measure.converted_ratio(terms["input_term"], terms["reference_term"], span_mvv)
 
 
+def coupling(text, net):
+    """Extracted wiring capacitance from one net to every other net, in F."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c") and net in words[1:3]:
+            other = words[2] if words[1] == net else words[1]
+            values[other] = values.get(other, 0.0) + float(words[3])
+    return values
+
+
+def top_plates(text):
+    """Extracted capacitance of each side's top plates, and their coupling to the excitation."""
+    sides = {}
+    for side, nets in (("p", ("topp", "xsampler_topp_b")), ("n", ("topn", "xsampler_topn_b"))):
+        values = {}
+        for net in nets:
+            for other, value in coupling(text, net).items():
+                if other not in nets:
+                    values[other] = values.get(other, 0.0) + value
+        if not values:
+            raise measure.MeasurementError(f"no extracted capacitance on the {side} top plates")
+        sides[side] = {"total": sum(values.values()), "exp": values.get("exp", 0.0)}
+    return sides
+
+
 def offset(environment):
     """Offset at zero input in both spans; the worse one is the figure."""
+    text = environment["netlist"].read_text()
+    if ".subckt eb_frontend" in text.lower():
+        sides = top_plates(text)
+        for side, values in sides.items():
+            print(f"top_plate_{side}_ff = {values['total'] * 1e15:.3f}")
+            print(f"top_plate_exp_{side}_ff = {values['exp'] * 1e15:.4f}")
+        print(f"top_plate_difference_ff = {(sides['p']['total'] - sides['n']['total']) * 1e15:.4f}")
+    else:
+        log("schematic front end: no extracted top-plate capacitance to print")
     values = {span: converted(environment, 0.0, span, f"offset_{span}") for span in SPANS}
     for span, value in values.items():
         print(f"offset_{span}_mvv = {value:.5f}")

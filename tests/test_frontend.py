@@ -126,3 +126,25 @@ def test_sampling_difference_known_answer_in_both_orders():
 def test_sampling_difference_rejects_a_vanishing_input():
     with pytest.raises(measure.MeasurementError):
         frontend.sampling_difference(0.0005, 0.64)
+
+
+def test_top_plates_sum_each_side_and_the_excitation():
+    text = """.subckt eb_frontend vss exp
+Cw0 topp vss 1e-15
+Cw1 exp topp 2e-17
+Cw2 xsampler_topp_b inp 3e-15
+Cw3 topp xsampler_topp_b 5e-15
+Cw4 topn vss 1.5e-15
+Cw5 xsampler_topn_b inn 3e-15
+.ends eb_frontend
+"""
+    sides = frontend.top_plates(text)
+    assert sides["p"]["total"] == pytest.approx(4.02e-15)
+    assert sides["p"]["exp"] == pytest.approx(2e-17)
+    assert sides["n"]["total"] == pytest.approx(4.5e-15)
+    assert sides["n"]["exp"] == 0.0
+
+
+def test_top_plates_need_extracted_capacitance():
+    with pytest.raises(measure.MeasurementError):
+        frontend.top_plates("Cw0 topp vss 1e-15\n")
