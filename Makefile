@@ -1,11 +1,13 @@
 # easbridge build, tests and sign-off
 
 PYTHON ?= python3
+# Python with the klayout module
+PYTHON_EXE ?= python3
 RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build test convert signoff clean
+.PHONY: all build test convert signoff layout clean
 
 all: build
 
@@ -25,6 +27,10 @@ convert:
 
 signoff:
 	signoff run signoff/easbridge.toml
+
+# draw the front end into build/gds/eb_frontend.gds
+layout:
+	$(PYTHON_EXE) layout/eb_frontend.py
 
 clean:
 	rm -rf build

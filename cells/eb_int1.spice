@@ -19,8 +19,9 @@ xq3 top bottom eb_int1_cap4
 .subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
 
-* OTA1, inn is inverting with respect to y1p
-xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias eb_ota branch=2
+* OTA1, inn is inverting with respect to y1p. The core has no estimated wire
+* loads, because the front end's extracted layout carries the real ones.
+xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias foldp foldn eb_ota_core branch=2
 
 * capacitors and switches
 xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b

@@ -1,6 +1,17 @@
 * eb_ota folded-cascode OTA
 
 .subckt eb_ota vdd vss inp inn outp outn cmfb vbcm ibias branch=2
+xcore vdd vss inp inn outp outn cmfb vbcm ibias foldp foldn eb_ota_core branch={branch}
+
+* wire loads
+cw_foldp foldp vss 2f  ; wire load estimate
+cw_foldn foldn vss 2f  ; wire load estimate
+cw_outp outp vss 5f  ; wire load estimate
+cw_outn outn vss 5f  ; wire load estimate
+.ends eb_ota
+
+* The transistors alone, for a drawn OTA whose extraction carries its wires.
+.subckt eb_ota_core vdd vss inp inn outp outn cmfb vbcm ibias foldp foldn branch=2
 
 * reference mirror
 xmp_ref ibias ibias vdd vdd sg13_lv_pmos w=6u l=4u ng=4  ; 0.5 uA from eb_bias, four 0.125 uA units, long L for mirror accuracy
@@ -36,10 +47,4 @@ xr_dropp vdd dropp vdd rhigh w=0.5u l=50u b=7  ; 1.20 MOhm, 0.15 V at one 0.125 
 xmp_cbias vcp vcp dropp vdd sg13_lv_pmos w=1.5u l=2u  ; one cascode finger, same density as the output cascodes
 xmn_sinkcp vcp vbcm vss vss sg13_lv_nmos w=2u l=8u  ; one sink finger, 0.125 uA
 
-* wire loads
-cw_foldp foldp vss 2f  ; wire load estimate
-cw_foldn foldn vss 2f  ; wire load estimate
-cw_outp outp vss 5f  ; wire load estimate
-cw_outn outn vss 5f  ; wire load estimate
-
-.ends eb_ota
+.ends eb_ota_core
