@@ -364,6 +364,7 @@ VIA = 190
 REACH = 700  # bars of short-channel switches beyond their diffusion
 SWITCH_GAP = 1700  # leaves 0.3 um between bars that reach towards each other
 PAD = 520  # Metal2 and Metal3 pads of stacked vias, for the 0.144 um2 area rule
+AXIS = 450  # least distance of a one-sided stub from the mirror axis
 
 
 def add_box(cell, layer, left, bottom, right, top):
@@ -396,10 +397,12 @@ class Placement:
         self.cell.insert(pya.CellInstArray(device.cell_index(), transformation))
         return device
 
-    def mos(self, kind, width, length, fingers, nets, x, y, flip=False):
+    def mos(self, kind, width, length, fingers, nets, x, y, flip=False, facing=False):
         """One MOS PCell with its outer diffusions on a bar below it, the others above, the gates on top.
 
-        nets is (outer, gate, inner); flip mirrors the device about its vertical centre line."""
+        nets is (outer, gate, inner); flip mirrors the device about its vertical centre line. A facing
+        single-finger device has both bars below it, reaching away from each other, so that it is its
+        own mirror image but for its nets."""
         finger_width = round(width * 1e9 / fingers)
         channel = round(length * 1e9)
         pitch = channel + 380
@@ -417,13 +420,14 @@ class Placement:
         if flip:
             stripes.reverse()
         for k, left in enumerate(stripes):
-            if k % 2 == 0:
+            if k % 2 == 0 or facing:
                 add_box(cell, METAL1, left, y - 600, left + 160, y)
             else:
                 add_box(cell, METAL1, left, y + finger_width, left + 160, y + finger_width + 600)
 
         # Outer and inner bars, at least one pad wide
-        for parity, bottom, net in ((0, y - 600, outer), (1, y + finger_width + 300, inner)):
+        inner_bottom = y - 600 if facing else y + finger_width + 300
+        for parity, bottom, net in ((0, y - 600, outer), (1, inner_bottom, inner)):
             chosen = sorted(stripes[parity::2])
             left, right = chosen[0], chosen[-1] + 160
             if right - left < WIRE:
@@ -520,8 +524,9 @@ class Router:
         self.channel = bottom
         spans = {}
         for net, bar in terminals:
-            left, right = spans.get(net, (bar.left, bar.right))
-            spans[net] = (min(left, bar.left), max(right, bar.right))
+            low, high = self.reach(bar, net)
+            left, right = spans.get(net, (low - WIRE // 2, high + WIRE // 2))
+            spans[net] = (min(left, low - WIRE // 2), max(right, high + WIRE // 2))
         for net in pins_left:
             spans[net] = (self.left, spans[net][1])
         for net in pins_right:
@@ -536,7 +541,7 @@ class Router:
             pair = [net] + ([self.mirror.get(net, net)] if self.mirror.get(net, net) != net and self.mirror.get(net, net) in spans else [])
             y = bottom
             while True:
-                boxes = [pya.Box(spans[each][0] - WIRE, y - WIRE // 2, spans[each][1] + WIRE, y + WIRE // 2) for each in pair]
+                boxes = [pya.Box(spans[each][0], y - WIRE // 2, spans[each][1], y + WIRE // 2) for each in pair]
                 if len(boxes) == 2 and boxes[0].overlaps(boxes[1].enlarged(pya.Vector(SPACE, 0))):
                     pair, boxes = pair[:1], boxes[:1]
                 if all(self.free(self.metal3, box) for box in boxes):
@@ -581,9 +586,18 @@ class Router:
         # Stubs of one net may merge on Metal2, but the via pads of Metal4 stubs would leave notches
         return None if self.upper(bar) else net
 
-    def candidates(self, bar):
-        # Centre first, then outwards in 20 nm steps
+    def reach(self, bar, net):
+        """The x range open to a stub on this bar. Nets of one side keep off the axis, so that they share a track with their mirror."""
         low, high = bar.left + WIRE // 2, bar.right - WIRE // 2
+        if net in self.mirror and bar.center().x < 0 and low <= -AXIS:
+            high = min(high, -AXIS)
+        if net in self.mirror and bar.center().x > 0 and high >= AXIS:
+            low = max(low, AXIS)
+        return low, high
+
+    def candidates(self, bar, net):
+        # Centre first, then outwards in 20 nm steps
+        low, high = self.reach(bar, net)
         middle = low + (high - low) // 10 * 5
         steps = range(0, (high - low) // 2 + 20, 20)
         for step in steps:
@@ -605,8 +619,12 @@ class Router:
                             if k not in done and other_bar == mirrored and other in (net, self.mirror.get(net, net)) and bar.center().x != 0), None)
             if partner is not None:
                 done.add(partner)
+            # Give a bar that spans the axis evenly a stub on either side of it
+            both_sides = mirrored == bar and bar.right >= AXIS + WIRE
             placed = False
-            for x in self.candidates(bar):
+            for x in self.candidates(bar, net):
+                if both_sides and x < AXIS:
+                    continue
                 box = self.stub_box(x, bar, net)
                 if not self.free(self.layer_shapes(bar), box, self.shared(bar, net)):
                     continue
@@ -616,6 +634,11 @@ class Router:
                     if box.overlaps(partner_box.enlarged(pya.Vector(SPACE, SPACE))) or not self.free(self.layer_shapes(mirrored), partner_box, self.shared(mirrored, partner_net)):
                         continue
                     self.stub(-x, mirrored, partner_net, partner_box)
+                if both_sides:
+                    other_box = self.stub_box(-x, bar, net)
+                    if not self.free(self.layer_shapes(bar), other_box, self.shared(bar, net)):
+                        continue
+                    self.stub(-x, bar, net, other_box)
                 self.stub(x, bar, net, box)
                 placed = True
                 break
@@ -656,7 +679,8 @@ def place_row(place, devices, y, gap=800):
     x = -(sum(widths) + gap * (len(devices) - 1)) // 2
     top = y
     for (kind, width, length, fingers, nets), drawn in zip(devices, widths):
-        place.mos(kind, width, length, fingers, nets, x, y + 600, flip=x + drawn // 2 > 0)
+        middle = x + drawn // 2
+        place.mos(kind, width, length, fingers, nets, x, y + 600, flip=middle > 0, facing=middle == 0 and fingers == 1)
         x += drawn + gap
         top = max(top, y + 600 + round(width * 1e9 / fingers) + 1200)
     return top
@@ -911,23 +935,53 @@ OTA_NETS = {"inp": "gatep", "inn": "gaten", "outp": "y1p", "outn": "y1n"}
 ROW_GAP = 4.0
 
 
+FAN_PITCH = 2.4
+FAN_START = 0.8
+FAN_STEP = 0.7
+PIN_WIDTH = 0.3
+
+
 def place_cell(draw, y_top, names=None):
-    """Place a cell with its top at y_top and run each pin out to its spine; returns the cell's bottom."""
+    """Place a cell below y_top and fan its pins out to their spines; returns the bottom of what was drawn.
+
+    Pins sit 0.6 um apart on the cell's sides. Each one steps out on Metal2,
+    moves on Metal3 to a track of its own 2.4 um from the next, and runs on
+    Metal2 to its spine, so that long runs of different nets stay apart."""
     cell, pins = draw(layout)
     box = cell.dbbox()
-    dy = y_top - box.top
+    sides = {-1: [], 1: []}
+    for net, boxes in pins.items():
+        for pin in boxes:
+            pin = pin.to_dtype(layout.dbu)
+            sides[-1 if pin.center().x < 0 else 1].append((pin.center().y, (names or {}).get(net, net), pin))
+    centre = round(sum(y for entries in sides.values() for y, _, _ in entries) / sum(map(len, sides.values())), 1)
+    targets = {side: [centre + (i - (len(entries) - 1) / 2) * FAN_PITCH for i in range(len(entries))]
+               for side, entries in sides.items()}
+    reach = [y for ys in targets.values() for y in ys]
+    dy = round(y_top - max(box.top, max(reach) + 1.0), 1)
     log(f"placing {cell.name}, {box.width():.1f} x {box.height():.1f} um")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, dy)))
-    for net, boxes in pins.items():
-        net = (names or {}).get(net, net)
-        for pin in boxes:
-            pin = pin.to_dtype(layout.dbu).moved(0, dy)
-            side = -1 if pin.center().x < 0 else 1
-            edge = pin.left if side < 0 else pin.right
-            x = spine_x(net, side)
-            Frame().box("M2", min(edge, x), pin.bottom, max(edge, x), pin.top)
-            tap(net, "M2", pin.center().y, side)
-    return y_top - box.height()
+
+    for side, entries in sides.items():
+        entries.sort(key=lambda entry: entry[0])
+        count = len(entries)
+        down = [target <= y for (y, _, _), target in zip(entries, targets[side])]
+        if down != sorted(down, reverse=True):
+            raise RuntimeError(f"{cell.name}: pins too far apart to fan out")
+        frame = Frame(side, 1, dy)
+        for i, ((y, net, pin), target) in enumerate(zip(entries, targets[side])):
+            step = FAN_START + (i * FAN_STEP if down[i] else FAN_STEP / 2 + (count - 1 - i) * FAN_STEP)
+            x = abs(pin.left if side < 0 else pin.right) + step
+            frame.box("M2", x - step, y - PIN_WIDTH / 2, x, y + PIN_WIDTH / 2)
+            if abs(target - y) < 0.6:
+                frame.wire("M2", x, y, x, target, PIN_WIDTH)
+            else:
+                frame.cuts("M2", "M3", x, y)
+                frame.wire("M3", x, y, x, target, PIN_WIDTH)
+                frame.cuts("M2", "M3", x, target)
+            frame.wire("M2", x, target, abs(spine_x(net, side)), target, PIN_WIDTH)
+            tap(net, "M2", dy + target, side)
+    return dy + min(box.bottom, min(reach) - 1.0)
 
 
 PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b share share_b "
