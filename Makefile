@@ -7,7 +7,7 @@ RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build test convert signoff layout clean
+.PHONY: all build test convert signoff layout picture clean
 
 all: build
 
@@ -31,6 +31,10 @@ signoff:
 # draw the front end into build/gds/eb_frontend.gds
 layout:
 	$(PYTHON_EXE) layout/eb_frontend.py
+
+# picture of the drawn front end for the documents
+picture: layout
+	klayout -zz -r layout/plot_layout.py
 
 clean:
 	rm -rf build

@@ -91,7 +91,6 @@ class Frame:
         top.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(cx - MIM_HALF, cy - MIM_HALF)))
 
 
-
 # Nets of the p half, drawn left of the axis, and their n mirrors
 MIRROR = {"topp": "topn", "topp_b": "topn_b", "inp": "inn", "inp_b": "inn_b", "refp": "refn",
           "vg1p": "vg1n", "platep": "platen", "gaten": "gatep", "y1p": "y1n", "cmsp": "cmsn",
@@ -105,12 +104,15 @@ def side_net(net, side):
     return net if side == P_SIDE else MIRROR.get(net, net)
 
 
-# vertical Metal4 spines beside the arrays, one per net and side, sensitive nets nearest
+# Vertical Metal4 spines, one per net and side. Nets that reach the arrays, or
+# both groups of switch rows, run beside the arrays with the sensitive ones
+# nearest. Nets that stay within one group of rows run close to its cells.
 SPINES = ["topp", "topp_b", "vg1p", "cmsp", "vss", "inp", "inp_b", "refp", "platep", "gaten", "y1p", "cmfbp",
-          "cmfb", "vcm", "vbcm", "ibias", "vdd", "span", "span_b", "share", "share_b", "purge", "purge_b",
-          "transfer1", "transfer1_b", "az1", "az1_b", "reset", "reset_b", "hold1", "hold1_b",
-          "integrate2", "integrate2_b", "sample2", "sample2_b", "dacp", "dacp_b", "exn", "exp"]
+          "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b", "purge_b", "sample2", "sample2_b"]
+INNER_SPINES = ["transfer1", "transfer1_b", "share", "share_b", "purge", "span", "span_b", "dacp", "dacp_b",
+                "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias"]
 SPINE_START = 78.0
+INNER_START = 44.0
 SPINE_PITCH = 1.2
 SPINE_WIDTH = 0.5
 spine_reach = {}
@@ -118,7 +120,9 @@ spine_reach = {}
 
 def spine_x(net, side):
     """x of the spine that carries net on one side."""
-    name = net if net in SPINES else MIRROR[net]
+    name = net if net in SPINES + INNER_SPINES else MIRROR[net]
+    if name in INNER_SPINES:
+        return side * (INNER_START + SPINE_PITCH * INNER_SPINES.index(name))
     return side * (SPINE_START + SPINE_PITCH * SPINES.index(name))
 
 
@@ -129,7 +133,6 @@ def tap(net, layer, y, side):
     Frame().stack(*order, x, y)
     low, high = spine_reach.get((net, side), (y, y))
     spine_reach[(net, side)] = (min(low, y), max(high, y))
-    return x
 
 
 def draw_spines():
@@ -173,6 +176,8 @@ def dummy_ring(frame, edge_x, top_y, bottom_y):
         dummy_strip(frame, -edge_x, y, edge_x, y)
     for x in (-edge_x, edge_x):
         dummy_strip(frame, x, bottom_y, x, top_y, ends=False)
+
+    # tie the plates beside each corner unit
     for side in (-1, 1):
         for y in (bottom_y, top_y):
             x = side * edge_x
@@ -237,7 +242,7 @@ def sampler_array():
     for sx, sy in ((1, 1), (-1, 1), (-1, -1), (1, -1)):
         sampler_quadrant(sx, sy)
 
-    # reference units at the centre, bottoms out along the middle row
+    # place the reference units at the centre, bottoms out along the middle row
     edge_x, edge_y = PITCH * 8.5, PITCH * 5
     for side in (-1, 1):
         frame = Frame(side, 1)
@@ -251,7 +256,7 @@ def sampler_array():
         frame.wire("M3", edge_x + 6.0, 0, abs(spine_x(net, side)), 0)
         tap(net, "M3", 0, side)
 
-    # dummy ring and middle row
+    # fill the ring and the middle row with dummies
     dummy_ring(Frame(), edge_x, edge_y, -edge_y)
     for side in (-1, 1):
         frame = Frame(side, 1)
@@ -260,14 +265,13 @@ def sampler_array():
         frame.box("M5", CS_COLUMNS[1] - M5_HALF, -M5_HALF, edge_x, M5_HALF)
         frame.box("TM1", CS_COLUMNS[1] - TM1_HALF, -TM1_HALF, edge_x, TM1_HALF)
 
-    # crossings below the array, with grounded shields between the top-plate exits
+    # cross the lower buses over, with grounded shields between the top-plate exits
     for bus in CS_CROSSING:
         crossing(bus)
     for y in CS_SHIELDS:
         Frame().wire("TM1", spine_x("vss", -1), y, spine_x("vss", 1), y, TM1_WIDTH)
         for side in (-1, 1):
             tap("vss", "TM1", y, side)
-
 
 
 # integrator capacitor array: columns of 16 units per side, one dummy column on the axis
@@ -297,7 +301,7 @@ def int1_array(y_top):
             used.setdefault(top_net, []).append(PITCH * (k + 1))
             used.setdefault(bottom_net, []).append(PITCH * (k + 1))
 
-        # outer column of loads and common-mode capacitors
+        # build the outer column of loads and common-mode capacitors
         x = PITCH * (len(INT1_COLUMNS) + 1)
         row = 1
         for top_net, bottom_net, count, offset in INT1_MIXED:
@@ -321,7 +325,7 @@ def int1_array(y_top):
         used.setdefault("cmsp", []).append(x)
         used.setdefault("y1p", []).append(x)
 
-        # buses out to the spines
+        # run the buses out to the spines
         buses = [(net, top_y + y, "TM1", TM1_WIDTH) for net, y in INT1_TOP_BUS.items()]
         buses += [(net, y, "M3", LINE_WIDTH) for net, y in INT1_BOTTOM_BUS.items()]
         buses += [("y1p", INT1_OUTPUT_BUS, "TM1", TM1_WIDTH)]
@@ -330,7 +334,7 @@ def int1_array(y_top):
             frame.wire(layer, min(used[net]), y, abs(spine_x(name, side)), y, width)
             tap(name, layer, base + y, side)
 
-    # dummies: ring and axis column
+    # surround with dummies and fill the axis column
     dummy_ring(Frame(1, 1, base), edge_x, top_y, 0)
     dummy_strip(Frame(1, 1, base), 0, 0, 0, top_y, ends=False)
     return base + INT1_OUTPUT_BUS - TM1_WIDTH
@@ -933,8 +937,6 @@ def draw_int1_cmfb(layout, name="eb_int1_cmfb"):
 # cell placement
 OTA_NETS = {"inp": "gatep", "inn": "gaten", "outp": "y1p", "outn": "y1n"}
 ROW_GAP = 4.0
-
-
 FAN_PITCH = 2.4
 FAN_START = 0.8
 FAN_STEP = 0.7
@@ -962,6 +964,7 @@ def place_cell(draw, y_top, names=None):
     log(f"placing {cell.name}, {box.width():.1f} x {box.height():.1f} um")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, dy)))
 
+    # fan out each side, outer steps for the pins nearest the middle
     for side, entries in sides.items():
         entries.sort(key=lambda entry: entry[0])
         count = len(entries)
@@ -992,7 +995,7 @@ PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 az1_b rese
 def label_ports():
     """Label each port on its spine; ports that nothing inside uses get a short spine of their own."""
     for net in PORTS:
-        side = 1 if MIRROR.get(net, "") in SPINES else -1
+        side = 1 if MIRROR.get(net, "") in SPINES + INNER_SPINES else -1
         if (net, side) not in spine_reach:
             spine_reach[(net, side)] = (0.0, 2.0)
             Frame().box("M4", spine_x(net, side) - SPINE_WIDTH / 2, 0.0, spine_x(net, side) + SPINE_WIDTH / 2, 2.0)
@@ -1003,6 +1006,8 @@ def label_ports():
 
 def main():
     sampler_array()
+
+    # stack the switch rows, the integrator array and OTA1 below it
     y = CS_BOTTOM
     for draw in (draw_sampler_top, draw_sampler_bottom, draw_sampler_reference, draw_int1_summing):
         y = place_cell(draw, y) - ROW_GAP
@@ -1010,6 +1015,7 @@ def main():
     for draw in (draw_int1_output, draw_int1_cmfb):
         y = place_cell(draw, y) - ROW_GAP
     place_cell(draw_ota1, y, OTA_NETS)
+
     draw_spines()
     label_ports()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

@@ -107,3 +107,11 @@ ratio read 4.76 instead of 5.02 mV/V). Keeping the bottom plates on the bridge a
 the park switches to 6 um fixed tt and fast but left 1.6 mV/V at the slow corner. The gates
 are now 12/24 um, which meets both rows at every corner: offset 0.17 mV/V worst (slow) and
 supply change 0.029 mV/V worst (slow).
+
+## Estimated wire loads in the drawn OTA
+
+The LVS check of the drawn front end refused the schematic, because eb_ota carried its four
+estimated wire capacitors as ideal elements. The transistors now stand in eb_ota_core,
+which integrator 1 instantiates, since the extracted layout gives OTA1 its real wiring.
+eb_ota wraps the core with the estimates for integrator 2 and the OTA benches, which are
+still simulated as schematics.
