@@ -107,8 +107,8 @@ def side_net(net, side):
 # Vertical Metal4 spines, one per net and side. Nets that reach the arrays, or
 # both groups of switch rows, run beside the arrays with the sensitive ones
 # nearest. Nets that stay within one group of rows run close to its cells.
-SPINES = ["topp", "topp_b", "vg1p", "cmsp", "vss", "inp", "inp_b", "refp", "platep", "gaten", "y1p", "cmfbp",
-          "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b", "purge_b", "sample2", "sample2_b"]
+SPINES = ["topp", "topp_b", "vg1p", "gaten", "vss", "cmsp", "inp", "inp_b", "refp", "platep", "y1p", "cmfbp",
+          "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b"]
 INNER_SPINES = ["transfer1", "transfer1_b", "share", "share_b", "purge", "span", "span_b", "dacp", "dacp_b",
                 "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias"]
 SPINE_START = 78.0
@@ -276,10 +276,15 @@ def sampler_array():
 
 # integrator capacitor array: columns of 16 units per side, one dummy column on the axis
 INT1_ROWS = 16
-INT1_COLUMNS = [("vg1p", "platep"), ("vg1p", "gaten"), ("vg1p", "gaten"), ("vg1p", "platep"),
-                ("vg1p", "gaten"), ("vg1p", "gaten")]
+# C_AZ and Cf1 columns outwards from the axis. A grounded Metal5 strip in a wider gap
+# parts the OTA input from the Cf1 plates, since any capacitance between the two
+# bypasses C_AZ and lowers the integrator gain.
+INT1_COLUMNS = [(8.0, "vg1p", "gaten"), (16.0, "vg1p", "gaten"), (24.0, "vg1p", "gaten"), (32.0, "vg1p", "gaten"),
+                (42.0, "vg1p", "platep"), (50.0, "vg1p", "platep")]
+INT1_SHIELD_X = 37.0
+INT1_MIXED_X = 58.0
 INT1_TOP_BUS = {"vg1p": 8.0, "cmsp": 12.0}
-INT1_BOTTOM_BUS = {"platep": -6.0, "gaten": -7.5, "cmfb": -9.0, "cmfbp": -10.5, "vss": -12.0}
+INT1_BOTTOM_BUS = {"gaten": -6.0, "vss": -7.5, "platep": -9.0, "cmfb": -10.5, "cmfbp": -12.0}
 INT1_OUTPUT_BUS = -16.0
 # the outer column: 8 loads on y1p, 4 sense units to cmfb, 4 refresh units, bottom up
 INT1_MIXED = [("y1p", "vss", 8, -2.5), ("y1p", "cmfb", 4, 0.0), ("cmsp", "cmfbp", 4, 2.5)]
@@ -290,19 +295,18 @@ def int1_array(y_top):
     log("drawing the integrator capacitor array")
     top_y = (INT1_ROWS + 1) * PITCH
     base = y_top - top_y - max(INT1_TOP_BUS.values()) - TM1_WIDTH
-    edge_x = PITCH * (len(INT1_COLUMNS) + 2)
+    edge_x = INT1_MIXED_X + PITCH
     for side in (-1, 1):
         frame = Frame(side, 1, base)
-        for k, (top_net, bottom_net) in enumerate(INT1_COLUMNS):
-            half_column(frame, PITCH * (k + 1), INT1_ROWS, top_y + INT1_TOP_BUS[top_net],
-                        INT1_BOTTOM_BUS[bottom_net])
         used = {}
-        for k, (top_net, bottom_net) in enumerate(INT1_COLUMNS):
-            used.setdefault(top_net, []).append(PITCH * (k + 1))
-            used.setdefault(bottom_net, []).append(PITCH * (k + 1))
+        for x, top_net, bottom_net in INT1_COLUMNS:
+            half_column(frame, x, INT1_ROWS, top_y + INT1_TOP_BUS[top_net], INT1_BOTTOM_BUS[bottom_net])
+            used.setdefault(top_net, []).append(x)
+            used.setdefault(bottom_net, []).append(x)
+        frame.box("M5", INT1_SHIELD_X - 0.5, M5_HALF - 0.1, INT1_SHIELD_X + 0.5, top_y - M5_HALF + 0.1)
 
         # build the outer column of loads and common-mode capacitors
-        x = PITCH * (len(INT1_COLUMNS) + 1)
+        x = INT1_MIXED_X
         row = 1
         for top_net, bottom_net, count, offset in INT1_MIXED:
             first, last = row * PITCH, (row + count - 1) * PITCH
@@ -941,6 +945,8 @@ FAN_PITCH = 2.4
 FAN_START = 0.8
 FAN_STEP = 0.7
 PIN_WIDTH = 0.3
+# summing nodes and OTA inputs, which get a free track on each side of their runs
+SENSITIVE = {"topp", "topn", "vg1p", "vg1n", "gaten", "gatep"}
 
 
 def place_cell(draw, y_top, names=None):
@@ -957,8 +963,13 @@ def place_cell(draw, y_top, names=None):
             pin = pin.to_dtype(layout.dbu)
             sides[-1 if pin.center().x < 0 else 1].append((pin.center().y, (names or {}).get(net, net), pin))
     centre = round(sum(y for entries in sides.values() for y, _, _ in entries) / sum(map(len, sides.values())), 1)
-    targets = {side: [centre + (i - (len(entries) - 1) / 2) * FAN_PITCH for i in range(len(entries))]
-               for side, entries in sides.items()}
+    targets = {}
+    for side, entries in sides.items():
+        entries.sort(key=lambda entry: entry[0])
+        slots = [0]
+        for (_, below, _), (_, net, _) in zip(entries, entries[1:]):
+            slots.append(slots[-1] + (2 if SENSITIVE & {below, net} else 1))
+        targets[side] = [centre + (slot - slots[-1] / 2) * FAN_PITCH for slot in slots]
     reach = [y for ys in targets.values() for y in ys]
     dy = round(y_top - max(box.top, max(reach) + 1.0), 1)
     log(f"placing {cell.name}, {box.width():.1f} x {box.height():.1f} um")
@@ -966,7 +977,6 @@ def place_cell(draw, y_top, names=None):
 
     # fan out each side, outer steps for the pins nearest the middle
     for side, entries in sides.items():
-        entries.sort(key=lambda entry: entry[0])
         count = len(entries)
         down = [target <= y for (y, _, _), target in zip(entries, targets[side])]
         if down != sorted(down, reverse=True):
@@ -992,16 +1002,18 @@ PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 az1_b rese
          "dacn_b span span_b").split()
 
 
-def label_ports():
-    """Label each port on its spine; ports that nothing inside uses get a short spine of their own."""
+def label_ports(bottom):
+    """Label each port on its spine; ports that nothing inside uses get a stub below the block."""
+    unused = [net for net in PORTS if not any(key[0] == net for key in spine_reach)]
     for net in PORTS:
-        side = 1 if MIRROR.get(net, "") in SPINES + INNER_SPINES else -1
-        if (net, side) not in spine_reach:
-            spine_reach[(net, side)] = (0.0, 2.0)
-            Frame().box("M4", spine_x(net, side) - SPINE_WIDTH / 2, 0.0, spine_x(net, side) + SPINE_WIDTH / 2, 2.0)
-        low, high = spine_reach[(net, side)]
-        top.shapes(layout.layer(LAYERS["M4"][0], LABEL_PURPOSE)).insert(
-            pya.DText(net, spine_x(net, side), (low + high) / 2))
+        if net in unused:
+            x, y = 2.0 * (unused.index(net) - (len(unused) - 1) / 2), bottom - 2.0
+            Frame().wire("M4", x, y - 0.5, x, y + 0.5, SPINE_WIDTH)
+        else:
+            side = 1 if MIRROR.get(net, "") in SPINES + INNER_SPINES else -1
+            low, high = spine_reach[(net, side)]
+            x, y = spine_x(net, side), (low + high) / 2
+        top.shapes(layout.layer(LAYERS["M4"][0], LABEL_PURPOSE)).insert(pya.DText(net, x, y))
 
 
 def main():
@@ -1014,10 +1026,10 @@ def main():
     y = int1_array(y) - ROW_GAP
     for draw in (draw_int1_output, draw_int1_cmfb):
         y = place_cell(draw, y) - ROW_GAP
-    place_cell(draw_ota1, y, OTA_NETS)
+    y = place_cell(draw_ota1, y, OTA_NETS)
 
     draw_spines()
-    label_ports()
+    label_ports(y)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     log(f"wrote {OUTPUT}")
