@@ -352,8 +352,6 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
@@ -496,8 +494,8 @@ class Placement:
         device = layout.create_cell("rhigh", "SG13_dev", {"w": 0.5e-6, "l": length, "b": bends})
         turn = pya.Trans(pya.Trans.R90, int(x), int(y))
         self.cell.insert(pya.CellInstArray(device.cell_index(), turn))
-        pads = sorted((shape.bbox().transformed(turn) for shape in device.shapes(layout.layer(*METAL1)).each()),
-                      key=lambda box: box.bottom)
+        pads = [shape.bbox().transformed(turn) for shape in device.shapes(layout.layer(*METAL1)).each()]
+        pads.sort(key=lambda box: box.bottom)
         for index, (net, pad) in enumerate(zip(nets, pads)):
             # The lower bar reaches further, so that both stubs find a column
             middle = pad.center().y
@@ -508,7 +506,9 @@ class Placement:
 
 
 class Router:
-    """Vertical Metal2 stubs from every terminal to one horizontal Metal3 track of its net."""
+    """Stubs from every terminal to one Metal3 track of its net in a channel across the cell.
+
+    Stubs from below the channel run on Metal2, those from above it on Metal4."""
 
     def __init__(self, cell, left, right, pairs):
         self.cell = cell
@@ -546,10 +546,13 @@ class Router:
         for net in sorted(spans, key=lambda each: sum(heights[each]) / len(heights[each])):
             if net in self.tracks:
                 continue
-            pair = [net] + ([self.mirror.get(net, net)] if self.mirror.get(net, net) != net and self.mirror.get(net, net) in spans else [])
+            pair = [net]
+            if net in self.mirror and self.mirror[net] in spans:
+                pair.append(self.mirror[net])
             y = bottom
             while True:
-                boxes = [pya.Box(spans[each][0], y - WIRE // 2, spans[each][1], y + WIRE // 2) for each in pair]
+                boxes = [pya.Box(spans[each][0], y - WIRE // 2, spans[each][1], y + WIRE // 2)
+                         for each in pair]
                 if len(boxes) == 2 and boxes[0].overlaps(boxes[1].enlarged(pya.Vector(SPACE, 0))):
                     pair, boxes = pair[:1], boxes[:1]
                 if all(self.free(self.metal3, box) for box in boxes):
@@ -574,7 +577,8 @@ class Router:
         self.pins.setdefault(net, []).append(box)
         layout = self.cell.layout()
         self.cell.shapes(layout.layer(*METAL2_PIN)).insert(box)
-        self.cell.shapes(layout.layer(*METAL2_LABEL)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+        label = pya.Text(net, pya.Trans(box.center().x, box.center().y))
+        self.cell.shapes(layout.layer(*METAL2_LABEL)).insert(label)
 
     def stub_box(self, x, bar, net):
         # Reach over the taller via pads of the stubs from above
@@ -595,7 +599,9 @@ class Router:
         return None if self.upper(bar) else net
 
     def reach(self, bar, net):
-        """The x range open to a stub on this bar. Nets of one side keep off the axis, so that they share a track with their mirror."""
+        """The x range open to a stub on this bar.
+
+        Nets of one side keep off the axis, so that they can share a track with their mirror."""
         low, high = bar.left + WIRE // 2, bar.right - WIRE // 2
         if net in self.mirror and bar.center().x < 0 and low <= -AXIS:
             high = min(high, -AXIS)
@@ -624,7 +630,8 @@ class Router:
             done.add(index)
             mirrored = pya.Box(-bar.right, bar.bottom, -bar.left, bar.top)
             partner = next((k for k, (other, other_bar) in enumerate(pending)
-                            if k not in done and other_bar == mirrored and other in (net, self.mirror.get(net, net)) and bar.center().x != 0), None)
+                            if k not in done and other_bar == mirrored and bar.center().x != 0
+                            and other in (net, self.mirror.get(net, net))), None)
             if partner is not None:
                 done.add(partner)
             # Give a bar that spans the axis evenly a stub on either side of it
@@ -639,7 +646,9 @@ class Router:
                 if partner is not None:
                     partner_net = pending[partner][0]
                     partner_box = self.stub_box(-x, mirrored, partner_net)
-                    if box.overlaps(partner_box.enlarged(pya.Vector(SPACE, SPACE))) or not self.free(self.layer_shapes(mirrored), partner_box, self.shared(mirrored, partner_net)):
+                    if box.overlaps(partner_box.enlarged(pya.Vector(SPACE, SPACE))):
+                        continue
+                    if not self.free(self.layer_shapes(mirrored), partner_box, self.shared(mirrored, partner_net)):
                         continue
                     self.stub(-x, mirrored, partner_net, partner_box)
                 if both_sides:
@@ -672,11 +681,13 @@ class Router:
             add_box(self.cell, METAL3, x - WIRE // 2, y - PAD // 2, x + WIRE // 2, y + PAD // 2)
             add_via(self.cell, METAL3, VIA3, METAL4, x, y)
             add_via(self.cell, METAL3, VIA3, METAL4, x, track)
-            add_box(self.cell, METAL4, box.left, min(y, track) - WIRE // 2, box.right, max(y, track) + WIRE // 2)
+            add_box(self.cell, METAL4, box.left, min(y, track) - WIRE // 2,
+                    box.right, max(y, track) + WIRE // 2)
             self.metal4.append((box, net))
         else:
             add_via(self.cell, METAL2, VIA2, METAL3, x, track)
-            add_box(self.cell, METAL2, box.left, min(y, track) - WIRE // 2, box.right, max(y, track) + WIRE // 2)
+            add_box(self.cell, METAL2, box.left, min(y, track) - WIRE // 2,
+                    box.right, max(y, track) + WIRE // 2)
             self.metal2.append((box, net))
         self.vias.setdefault(net, []).append(x)
 
@@ -688,7 +699,8 @@ def place_row(place, devices, y, gap=800):
     top = y
     for (kind, width, length, fingers, nets), drawn in zip(devices, widths):
         middle = x + drawn // 2
-        place.mos(kind, width, length, fingers, nets, x, y + 600, flip=middle > 0, facing=middle == 0 and fingers == 1)
+        place.mos(kind, width, length, fingers, nets, x, y + 600,
+                  flip=middle > 0, facing=middle == 0 and fingers == 1)
         x += drawn + gap
         top = max(top, y + 600 + round(width * 1e9 / fingers) + 1200)
     return top
@@ -701,6 +713,7 @@ def row_extent(devices, gap=800):
 
 def fitted(draw, layout, name):
     """Draw once on a scratch layout to size the routing channel, then for real."""
+    print(f"drawing {name}", file=sys.stderr)
     scratch = pya.Layout()
     scratch.dbu = layout.dbu
     needed = draw(scratch, name, 30000)[2]
@@ -776,14 +789,16 @@ def ota1(layout, name, channel_height):
     edge = body + 1600
 
     # Route and pin
-    router = Router(cell, -edge, edge, [("foldp", "foldn"), ("outp", "outn"), ("srcp", "srcn"), ("inp", "inn")])
-    top = router.assign_tracks(place.terminals, channel + 300, pins_left=["vdd", "vss", "ibias", "cmfb", "vbcm", "outp", "inn"],
-                               pins_right=["vdd", "vss", "ibias", "cmfb", "vbcm", "outn", "inp"])
+    pairs = [("foldp", "foldn"), ("outp", "outn"), ("srcp", "srcn"), ("inp", "inn")]
+    both = ["vdd", "vss", "ibias", "cmfb", "vbcm"]
+    router = Router(cell, -edge, edge, pairs)
+    top = router.assign_tracks(place.terminals, channel + 300, pins_left=both + ["outp", "inn"],
+                               pins_right=both + ["outn", "inp"])
     if top > channel + channel_height:
         raise RuntimeError("the channel is too small")
-    for net in ["vdd", "vss", "ibias", "cmfb", "vbcm", "outp", "inn"]:
+    for net in both + ["outp", "inn"]:
         router.pin(net, "left")
-    for net in ["vdd", "vss", "ibias", "cmfb", "vbcm", "outn", "inp"]:
+    for net in both + ["outn", "inp"]:
         router.pin(net, "right")
     router.route(place.terminals)
     return cell, router.pins, top - channel

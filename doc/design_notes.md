@@ -115,3 +115,14 @@ estimated wire capacitors as ideal elements. The transistors now stand in eb_ota
 which integrator 1 instantiates, since the extracted layout gives OTA1 its real wiring.
 eb_ota wraps the core with the estimates for integrator 2 and the OTA benches, which are
 still simulated as schematics.
+
+## Integrator gain lost to the drawn OTA inputs
+
+The first drawn front end settled with y1 steps about 9% smaller than the schematic's.
+Columns of C_AZ and Cf1 alternated in the integrator array, so the Metal5 bottom plates of
+the OTA inputs and of Cf1 ran side by side 0.4 um apart, and 61 fF joined each OTA input to
+its Cf1 plate. That capacitance feeds the output straight back to the OTA input around
+C_AZ. The C_AZ columns now stand together next to the axis with a grounded Metal5 strip
+in a wider gap before the Cf1 columns, and the OTA input buses and spines run beside ground
+and the summing node. The coupling fell to 2.6 fF, and the step at tt to 1.9% below the
+schematic's, which is what the remaining wiring across Cf1 accounts for.
