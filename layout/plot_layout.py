@@ -26,5 +26,10 @@ for (layer, datatype), colour in SHOWN:
     view.insert_layer(view.end_layers(), properties)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(sys.argv[2] if len(sys.argv) > 2 else PICTURE, 1100, 900)
+
+# size the picture to the block's shape
+box = view.active_cellview().cell.dbbox()
+height = 1200
+width = round(height * box.width() / box.height()) + 80
+view.save_image(sys.argv[2] if len(sys.argv) > 2 else PICTURE, width, height)
 print(f"wrote {PICTURE}", file=sys.stderr)
