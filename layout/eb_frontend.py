@@ -196,9 +196,9 @@ CS_NETS = {"top_wide": "topp", "top_narrow": "topp_b", "bottom_wide": "inp", "bo
 BUS_LAYERS = {"top": ("TM1", "TM2", TM1_WIDTH), "bottom": ("M3", "M4", LINE_WIDTH)}
 # axis offset and the p and n exit heights of each bus crossing below the array
 CS_CROSSING = {"top_narrow": (8.0, -64.0, -68.0), "top_wide": (12.0, -76.0, -80.0),
-               "bottom_narrow": (16.0, -88.0, -89.5), "bottom_wide": (18.0, -91.0, -92.5)}
-CS_SHIELDS = [-60.0, -72.0, -84.0]
-CS_BOTTOM = -95.0
+               "bottom_narrow": (16.0, -94.0, -95.5), "bottom_wide": (18.0, -98.5, -100.0)}
+CS_SHIELDS = {"TM1": [-60.0, -72.0, -84.0], "M3": [-92.5, -97.0, -101.5]}
+CS_BOTTOM = -103.0
 
 
 def sampler_quadrant(sx, sy):
@@ -265,13 +265,14 @@ def sampler_array():
         frame.box("M5", CS_COLUMNS[1] - M5_HALF, -M5_HALF, edge_x, M5_HALF)
         frame.box("TM1", CS_COLUMNS[1] - TM1_HALF, -TM1_HALF, edge_x, TM1_HALF)
 
-    # cross the lower buses over, with grounded shields between the top-plate exits
+    # cross the lower buses over, with grounded shields between the pairs of exits
     for bus in CS_CROSSING:
         crossing(bus)
-    for y in CS_SHIELDS:
-        Frame().wire("TM1", spine_x("vss", -1), y, spine_x("vss", 1), y, TM1_WIDTH)
-        for side in (-1, 1):
-            tap("vss", "TM1", y, side)
+    for layer, heights in CS_SHIELDS.items():
+        for y in heights:
+            Frame().wire(layer, spine_x("vss", -1), y, spine_x("vss", 1), y, TM1_WIDTH if layer == "TM1" else LINE_WIDTH)
+            for side in (-1, 1):
+                tap("vss", layer, y, side)
 
 
 # integrator capacitor array: columns of 16 units per side, one dummy column on the axis
