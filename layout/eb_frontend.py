@@ -1,5 +1,6 @@
 """easbridge front-end layout"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -279,11 +280,14 @@ def sampler_array():
 INT1_ROWS = 16
 # C_AZ and Cf1 columns outwards from the axis. A grounded Metal5 strip in a wider gap
 # parts the OTA input from the Cf1 plates, since any capacitance between the two
-# bypasses C_AZ and lowers the integrator gain.
+# bypasses C_AZ and lowers the integrator gain. A grounded TopMetal1 strip parts the
+# summing node from the output loads, because capacitance from y1 to the summing node
+# is not held with Cf1 and makes the integrator leak.
 INT1_COLUMNS = [(8.0, "vg1p", "gaten"), (16.0, "vg1p", "gaten"), (24.0, "vg1p", "gaten"), (32.0, "vg1p", "gaten"),
                 (42.0, "vg1p", "platep"), (50.0, "vg1p", "platep")]
 INT1_SHIELD_X = 37.0
-INT1_MIXED_X = 58.0
+INT1_TOP_SHIELD_X = 56.0
+INT1_MIXED_X = 62.0
 INT1_TOP_BUS = {"vg1p": 8.0, "cmsp": 12.0}
 INT1_BOTTOM_BUS = {"gaten": -6.0, "vss": -7.5, "platep": -9.0, "cmfb": -10.5, "cmfbp": -12.0}
 INT1_OUTPUT_BUS = -16.0
@@ -296,7 +300,7 @@ def int1_array(y_top):
     log("drawing the integrator capacitor array")
     top_y = (INT1_ROWS + 1) * PITCH
     base = y_top - top_y - max(INT1_TOP_BUS.values()) - TM1_WIDTH
-    edge_x = INT1_MIXED_X + PITCH
+    edge_x = PITCH * math.ceil(INT1_MIXED_X / PITCH + 1)
     for side in (-1, 1):
         frame = Frame(side, 1, base)
         used = {}
@@ -305,6 +309,7 @@ def int1_array(y_top):
             used.setdefault(top_net, []).append(x)
             used.setdefault(bottom_net, []).append(x)
         frame.box("M5", INT1_SHIELD_X - 0.5, M5_HALF - 0.1, INT1_SHIELD_X + 0.5, top_y - M5_HALF + 0.1)
+        frame.box("TM1", INT1_TOP_SHIELD_X - 1.0, TM1_HALF - 0.1, INT1_TOP_SHIELD_X + 1.0, top_y - TM1_HALF + 0.1)
 
         # build the outer column of loads and common-mode capacitors
         x = INT1_MIXED_X
