@@ -966,7 +966,7 @@ FAN_PITCH = 2.4
 FAN_START = 0.8
 FAN_STEP = 0.7
 PIN_WIDTH = 0.3
-# summing nodes and OTA inputs, which get a free track on each side of their runs
+# summing nodes and OTA inputs, which get two free tracks on each side of their runs
 SENSITIVE = {"topp", "topn", "vg1p", "vg1n", "gaten", "gatep"}
 
 
@@ -989,7 +989,7 @@ def place_cell(draw, y_top, names=None):
         entries.sort(key=lambda entry: entry[0])
         slots = [0]
         for (_, below, _), (_, net, _) in zip(entries, entries[1:]):
-            slots.append(slots[-1] + (2 if SENSITIVE & {below, net} else 1))
+            slots.append(slots[-1] + (3 if SENSITIVE & {below, net} else 1))
         targets[side] = [centre + (slot - slots[-1] / 2) * FAN_PITCH for slot in slots]
     reach = [y for ys in targets.values() for y in ys]
     dy = round(y_top - max(box.top, max(reach) + 1.0), 1)

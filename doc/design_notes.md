@@ -126,3 +126,16 @@ C_AZ. The C_AZ columns now stand together next to the axis with a grounded Metal
 in a wider gap before the Cf1 columns, and the OTA input buses and spines run beside ground
 and the summing node. The coupling fell to 2.6 fF, and the step at tt to 1.9% below the
 schematic's, which is what the remaining wiring across Cf1 accounts for.
+
+## Integrator leak read as offset on the drawn front end
+
+Without mismatch the two-cycle offset bench gave 0.085 mV/V in the narrow span and 0.27 mV/V
+in the wide span at tt on the extracted front end, against 0.005 and -0.010 mV/V on the
+schematic. Averaging every wire capacitance with its p/n mirror left the figure nearly as
+it was, and removing the couplings of y1 removed it. Capacitance from y1 to the summing
+node or to the OTA input is not held with Cf1 through autozero, so the integrator loses
+part of its charge each cycle, and the bench reads the leak as offset. The 7.5 fF from the
+output loads to the summing node now sits behind a grounded TopMetal1 strip, and the
+runs of the OTA inputs keep two free tracks from their neighbours. The figure at tt is
+0.054 and 0.133 mV/V. About 4 fF still joins each OTA input to its output, of which the
+OTA and integrator output cells hold about 2.4 fF.
