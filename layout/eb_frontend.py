@@ -270,8 +270,9 @@ def sampler_array():
     for bus in CS_CROSSING:
         crossing(bus)
     for layer, heights in CS_SHIELDS.items():
+        width = TM1_WIDTH if layer == "TM1" else LINE_WIDTH
         for y in heights:
-            Frame().wire(layer, spine_x("vss", -1), y, spine_x("vss", 1), y, TM1_WIDTH if layer == "TM1" else LINE_WIDTH)
+            Frame().wire(layer, spine_x("vss", -1), y, spine_x("vss", 1), y, width)
             for side in (-1, 1):
                 tap("vss", layer, y, side)
 
