@@ -1,11 +1,13 @@
 # easbridge build, tests and sign-off
 
 PYTHON ?= python3
+# Python with the klayout module
+PYTHON_EXE ?= python3
 RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build deps test convert crossings signoff clean
+.PHONY: all build deps test convert crossings signoff layout picture clean
 
 all: build
 
@@ -33,6 +35,14 @@ crossings: build
 
 signoff:
 	signoff run signoff/easbridge.toml
+
+# draw the front end into build/gds/eb_frontend.gds
+layout:
+	$(PYTHON_EXE) layout/eb_frontend.py
+
+# picture of the drawn front end for the documents
+picture: layout
+	klayout -zz -r layout/plot_layout.py
 
 clean:
 	rm -rf build

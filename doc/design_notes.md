@@ -174,3 +174,35 @@ or the supply source written differently stopped in one case and ran in the othe
 stop was not traced to one device. The bench scripts repeat such a run with reltol=1e-4,
 then with half the largest step, then with trapezoidal integration, and the log names the
 settings that gave the result.
+
+## Estimated wire loads in the drawn OTA
+
+The LVS check of the drawn front end refused the schematic, because eb_ota carried its four
+estimated wire capacitors as ideal elements. The transistors now stand in eb_ota_core,
+which integrator 1 instantiates, since the extracted layout gives OTA1 its real wiring.
+eb_ota wraps the core with the estimates for integrator 2 and the OTA benches, which are
+still simulated as schematics.
+
+## Integrator gain lost to the drawn OTA inputs
+
+The first drawn front end settled with y1 steps about 9% smaller than the schematic's.
+Columns of C_AZ and Cf1 alternated in the integrator array, so the Metal5 bottom plates of
+the OTA inputs and of Cf1 ran side by side 0.4 um apart, and 61 fF joined each OTA input to
+its Cf1 plate. That capacitance feeds the output straight back to the OTA input around
+C_AZ. The C_AZ columns now stand together next to the axis with a grounded Metal5 strip
+in a wider gap before the Cf1 columns, and the OTA input buses and spines run beside ground
+and the summing node. The coupling fell to 2.6 fF, and the step at tt to 1.9% below the
+schematic's, which is what the remaining wiring across Cf1 accounts for.
+
+## Integrator leak read as offset on the drawn front end
+
+Without mismatch the two-cycle offset bench gave 0.085 mV/V in the narrow span and 0.27 mV/V
+in the wide span at tt on the extracted front end, against 0.005 and -0.010 mV/V on the
+schematic. Averaging every wire capacitance with its p/n mirror left the figure nearly as
+it was, and removing the couplings of y1 removed it. Capacitance from y1 to the summing
+node or to the OTA input is not held with Cf1 through autozero, so the integrator loses
+part of its charge each cycle, and the bench reads the leak as offset. The 7.5 fF from the
+output loads to the summing node now sits behind a grounded TopMetal1 strip, and the
+runs of the OTA inputs keep two free tracks from their neighbours. The figure at tt is
+0.054 and 0.133 mV/V. About 4 fF still joins each OTA input to its output, of which the
+OTA and integrator output cells hold about 2.4 fF.
