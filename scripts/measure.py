@@ -156,14 +156,19 @@ def gain_table(vout, gain_db, points):
 
 
 def settling_error(samples):
-    """Remaining error of a geometric settling tail from three equally spaced samples."""
-    first, second, third = samples
-    last_step = third - second
-    previous_step = second - first
-    if previous_step == 0.0:
-        return abs(last_step)
-    ratio = last_step / previous_step
+    """Remaining error of a geometric settling tail from four equally spaced samples.
+
+    A steady drift, such as junction leakage on the summing node, adds the same
+    amount to every step, so the tail is found from the changes of the steps.
+    """
+    if len(samples) != 4:
+        raise MeasurementError("settling needs four equally spaced samples")
+    steps = np.diff(np.asarray(samples, dtype=float))
+    changes = np.diff(steps)
+    if changes[0] == 0.0:
+        return abs(changes[1])
+    ratio = changes[1] / changes[0]
     if not 0.0 <= ratio < 1.0:
-        # not settling geometrically: the last step bounds nothing, report it whole
-        return abs(last_step) + abs(previous_step)
-    return abs(last_step) * ratio / (1.0 - ratio)
+        # not settling geometrically: the last steps bound nothing, report them whole
+        return abs(steps[-1]) + abs(steps[-2])
+    return abs(changes[1]) * ratio * ratio / (1.0 - ratio) ** 2

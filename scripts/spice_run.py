@@ -15,6 +15,9 @@ COSIM_SOURCES = ["rtl/eb_controller.sv", "benches/logic/eb_cosim.sv"]
 MODEL_SOURCES = ["rtl/eb_controller.sv", "model/eb_model.sv", "benches/logic/eb_conversion_tb.sv"]
 
 
+SURROUNDING_BLOCKS = ["eb_ota", "eb_bias", "eb_comparator", "eb_excite", "eb_drivers"]
+
+
 class RunError(RuntimeError):
     pass
 
@@ -99,6 +102,7 @@ def run_deck(directory, deck, name, environment, parameters, control=None):
     # the last definition of a parameter wins, so the run's values go at the end
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     text = [lines[0], f".include {environment['header']}", f".include {environment['netlist']}"]
+    text += surrounding_blocks(environment["netlist"].read_text())
     text += body + parameter_lines + [".end"]
 
     # A run that stops on a vanishing time step is repeated with a tighter relative
@@ -130,6 +134,20 @@ def tighter_tolerance(line):
     if line.strip().lower().startswith(".option"):
         return re.sub(r"\breltol=\S+", "reltol=1e-4", line, flags=re.IGNORECASE)
     return line
+
+
+def surrounding_blocks(netlist):
+    """Includes of the schematic blocks around the front end that the netlist does not define.
+
+    The drawn front end's own configuration lists that block alone, so the rest of
+    the converter in its benches is simulated from the schematics.
+    """
+    defined = {line.split()[1].lower() for line in netlist.splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    missing = [name for name in SURROUNDING_BLOCKS if name not in defined]
+    if missing:
+        log("schematics of " + ", ".join(missing) + " around the netlist's blocks")
+    return [f".include {ROOT / 'cells' / (name + '.spice')}" for name in missing]
 
 
 def trapezoidal(line):

@@ -94,7 +94,7 @@ def test_gain_table_rejects_bad_sweeps():
 
 def test_settling_error_of_an_exponential():
     tau, step = 1.0, 0.075
-    times = np.array([5.0, 6.0, 7.0])
+    times = np.array([4.0, 5.0, 6.0, 7.0])
     samples = step * (1.0 - np.exp(-times / tau))
     expected = step * np.exp(-7.0 / tau)
     assert measure.settling_error(samples) == pytest.approx(expected, rel=1e-9)
@@ -102,9 +102,21 @@ def test_settling_error_of_an_exponential():
     assert measure.settling_error(-samples) == pytest.approx(expected, rel=1e-9)
 
 
+def test_settling_error_ignores_a_steady_drift():
+    tau, step, drift = 2.0, 0.06, -2.5e-7
+    times = np.array([12.0, 13.0, 14.0, 15.0])
+    samples = step * (1.0 - np.exp(-times / tau)) + drift * times
+    assert measure.settling_error(samples) == pytest.approx(step * np.exp(-15.0 / tau), rel=1e-6)
+
+
 def test_settling_error_of_a_ringing_tail_is_not_small():
-    samples = [1.0, 1.001, 0.9995]
+    samples = [1.0, 1.002, 0.999, 1.0015]
     assert measure.settling_error(samples) >= 0.0015
+
+
+def test_settling_error_needs_four_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_error([1.0, 1.0, 1.0])
 
 
 def test_read_table_rejects_wrong_columns(tmp_path):
@@ -321,3 +333,13 @@ def test_average_power_rejects_negative_or_zero_current():
         table = {"time": time, "transfer1": transfer, "current": np.full_like(time, current)}
         with pytest.raises(measure.MeasurementError, match="not above zero"):
             power.average_power(table, 1.2, 2)
+
+
+def test_surrounding_blocks_include_only_what_the_netlist_lacks():
+    import spice_run
+
+    netlist = ".subckt eb_frontend a b\n.ends\n.subckt eb_bias vdd vss\n.ends\n.SUBCKT eb_ota x\n.ends\n"
+    lines = spice_run.surrounding_blocks(netlist)
+    assert [line.rsplit("/", 1)[1] for line in lines] == ["eb_comparator.spice", "eb_excite.spice", "eb_drivers.spice"]
+    assert spice_run.surrounding_blocks(netlist + "".join(
+        f".subckt {name} a\n.ends\n" for name in ("eb_comparator", "eb_excite", "eb_drivers"))) == []

@@ -206,3 +206,13 @@ output loads to the summing node now sits behind a grounded TopMetal1 strip, and
 runs of the OTA inputs keep two free tracks from their neighbours. The figure at tt is
 0.054 and 0.133 mV/V. About 4 fF still joins each OTA input to its output, of which the
 OTA and integrator output cells hold about 2.4 fF.
+
+## Leakage read as a settling tail
+
+On the extracted front end at the fast corner the settling figure read 0.0114% of the step.
+The three samples at the end of transfer fell by 0.25 and 0.26 uV a period, a steady droop
+from junction leakage at 85 C, and the three-sample estimate took the nearly equal steps
+for a tail with a ratio close to one. The bench now takes four samples and finds the tail
+from the changes of the steps, which a steady drift does not move; where those changes do
+not shrink geometrically it still reports the last two steps whole. The integrator's loss
+of state between cycles is measured apart, as the model's leak1.
