@@ -60,8 +60,9 @@ def frontend_cycles(table, vdd, warmup):
     """Input and reference terms from the three cycles after warm-up.
 
     Each cycle is found by the end of its transfer (period 24). Integrator 1 is read
-    where integrator 2 ends its sampling, its held value in the next cycle's period 7.5,
-    integrator 2 after its integration, and the excitation just before sampling ends.
+    where integrator 2 ends its sampling and, held, in the next cycle's period 7.5 just
+    before the next transfer. Integrator 2 is read after its integration, and the
+    excitation just before sampling ends.
     """
     ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
     if len(ends) < warmup + 3:
@@ -72,7 +73,9 @@ def frontend_cycles(table, vdd, warmup):
     y1_held = measure.sample(table["time"], table["y1"], cycle_ends[:2] + 47.5 * measure.PERIOD)
     y2 = measure.sample(table["time"], table["y2"], cycle_ends + 35 * measure.PERIOD)
     vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.1 * measure.PERIOD)[0])
-    steps = [y1[1] - y1[0], y1[2] - y1[1]]
+    # Take each step across its transfer alone, from the value held just before it.
+    # What integrator 1 loses between cycles is its leakage, which the model takes apart.
+    steps = [y1[1] - y1_held[0], y1[2] - y1_held[1]]
     input_term, reference_term = measure.frontend_terms(steps, vex)
     # integrator 2 gain only where y1 is large enough to divide by
     integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else None

@@ -24,7 +24,7 @@ def waveform(corners, time):
     return np.interp(time, [t for t, _ in corners], [v for _, v in corners])
 
 
-def synthetic_table(input_term, reference_term, order=(-1, +1), transfer_end=24.0, shifted_cycle=None):
+def synthetic_table(input_term, reference_term, order=(-1, +1), transfer_end=24.0, shifted_cycle=None, leak=1.0):
     """Integrator waveforms of a run whose first counted cycle subtracts the reference, the next adds it."""
     scale = measure.A1 * VEX
     decisions = [0] * (WARMUP + 1) + list(order) + [0]
@@ -37,6 +37,9 @@ def synthetic_table(input_term, reference_term, order=(-1, +1), transfer_end=24.
             transfer += [(phase_time(cycle, period) - edge, low), (phase_time(cycle, period) + edge, high)]
         vex_corners += [(phase_time(cycle, 6.0), 0.0), (phase_time(cycle, 6.0) + 2e-9, VEX),
                         (phase_time(cycle, 7.0), VEX), (phase_time(cycle, 7.0) + 2e-9, 0.0)]
+        y1_corners.append((phase_time(cycle, 2.0), y1))
+        y1 *= leak
+        y1_corners.append((phase_time(cycle, 4.0), y1))
         y1_corners.append((phase_time(cycle, 8.0), y1))
         y1 += scale * (input_term + decisions[cycle] * reference_term)
         y1_corners.append((phase_time(cycle, 20.0), y1))
@@ -63,6 +66,13 @@ def test_frontend_cycles_known_terms():
     assert terms["vex"] == pytest.approx(VEX, rel=1e-9)
     assert terms["integrator2_gain"] == pytest.approx(A2, rel=1e-6)
     assert terms["transfer_ends"][0] == pytest.approx(phase_time(WARMUP, 24.0), abs=1e-12)
+
+
+def test_frontend_cycles_leave_the_leakage_out():
+    terms = frontend.frontend_cycles(synthetic_table(0.3, 0.98, leak=0.99), VDD, WARMUP)
+    assert terms["input_term"] == pytest.approx(0.3, rel=1e-6)
+    assert terms["reference_term"] == pytest.approx(0.98, rel=1e-6)
+    assert terms["y1_held"][1] == pytest.approx(0.99 * terms["y1"][1], rel=1e-6)
 
 
 def test_frontend_cycles_negative_input():
