@@ -200,6 +200,10 @@ CS_CROSSING = {"top_narrow": (8.0, -64.0, -68.0), "top_wide": (12.0, -76.0, -80.
                "bottom_narrow": (16.0, -94.0, -95.5), "bottom_wide": (18.0, -98.5, -100.0)}
 CS_SHIELDS = {"TM1": [-60.0, -72.0, -84.0], "M3": [-92.5, -97.0, -101.5]}
 CS_BOTTOM = -103.0
+# Reference bottom plates leave the array on Metal2 under a grounded Metal3 strip, since
+# on Metal3 they crossed under the top-plate spines and coupled to them.
+REF_WIDTH = 0.5
+REF_SHIELD_WIDTH = 1.6
 
 
 def sampler_quadrant(sx, sy):
@@ -253,9 +257,13 @@ def sampler_array():
         frame.box("TM1", x - TM1_HALF, 0, x + TM1_HALF, PITCH)
         frame.cuts("M4", "M5", x, 0, 1, 5)
         frame.wire("M4", x, 0, edge_x + 6.0, 0)
-        frame.cuts("M3", "M4", edge_x + 6.0, 0)
-        frame.wire("M3", edge_x + 6.0, 0, abs(spine_x(net, side)), 0)
-        tap(net, "M3", 0, side)
+        frame.stack("M2", "M4", edge_x + 6.0, 0)
+        frame.wire("M2", edge_x + 6.0, 0, abs(spine_x(net, side)), 0, REF_WIDTH)
+        tap(net, "M2", 0, side)
+
+        # shield the exit from the spines above
+        frame.wire("M3", edge_x + 6.0 + 1.6, 0, abs(spine_x(net, side)) - 1.6, 0, REF_SHIELD_WIDTH)
+        tap("vss", "M3", 0, side)
 
     # fill the ring and the middle row with dummies
     dummy_ring(Frame(), edge_x, edge_y, -edge_y)
