@@ -26,14 +26,14 @@ test: deps build
 	$(PYTHON) -m pytest -q tests
 	cd scripts && $(PYTHON) logic_bench.py
 
-convert:
+convert: layout
 	signoff sim signoff/easbridge.toml conversion --corner tt --at ratio_mvv=$(RATIO) --at span_mvv=$(SPAN)
 
 # each block's shortest bench and one conversion at the corner crossings, into doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py $(BENCHES)
 
-signoff:
+signoff: layout
 	signoff run signoff/easbridge.toml
 
 # draw the front end into build/gds/eb_frontend.gds

@@ -42,47 +42,48 @@ ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of this revision, that
-is `signoff run signoff/easbridge.toml` at the three corners of the specification (tt at
-1.2 V and 27 C, ss at 1.08 V and 0 C, ff at 1.32 V and 85 C). The circuits are the first
-transistor-level cut, simulated as schematics with estimated wire loads; no block is drawn
-yet. Noise and linearity are model figures whose parameters come from transistor runs at
-the same corner. Rows that are not met yet, or whose part is not built, stand in
+Every figure below comes from one run of .ci/run on a clean clone of revision REV, that is
+`signoff run` on signoff/easbridge.toml and signoff/eb_frontend.toml at the three corners of
+the specification (tt at 1.2 V and 27 C, slow: ss at 1.08 V and 0 C, fast: ff at 1.32 V and
+85 C). The front end (eb_sampler with eb_int1) is drawn, and its figures are those of the
+extracted layout with capacitance parasitics; the other blocks are schematics with estimated
+wire loads. Noise and linearity are model figures whose parameters come from transistor
+runs at the same corner. Rows that are not met yet, or whose part is not built, stand in
 signoff/pending.
 
-| Row | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| ota_gain | at least 54 dB | 63.6 dB | 63.9 dB | 58.2 dB | schematic |
-| stability_int1 | at least 60 deg | 89.9 deg | 97.6 deg | 87.9 deg | schematic |
-| stability_int2 | at least 60 deg | 81.8 deg | 87.0 deg | 81.3 deg | schematic |
-| stability_cm | at least 45 deg | 61.8 deg | 60.3 deg | 65.7 deg | schematic |
-| startup, 1 us ramp (1 ms ramp) | at most 31.25 us | 0.34 us (0) | 0.54 us (0) | 0.19 us (0) | schematic |
-| settling, 10 kOhm arms | at most 0.01% | 0.00086% | 0.00028% | 0.00008% | schematic |
-| offset, worse span, 8 mismatch samples | at most 0.25 mV/V | 0.068 mV/V | 0.172 mV/V | 0.051 mV/V | schematic |
-| supply_ratio, worse span | at most 0.05 mV/V | 0.020 mV/V | 0.029 mV/V | 0.002 mV/V | schematic |
-| noise, 256 cycles | at most 15 uV rms | 8.74 uV rms | | | model estimate |
-| inl, 256 cycles | at most 0.05% of span | 0.0045% | 0.0060% | 0.0034% | model |
-| power_analog | part of 30 uW | 11.8 uW | | | schematic |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL |
+RESULTS_TABLE
 
-The conversions of 32 cycles agree with the model to the code in that run:
+The +5 mV/V narrow-span conversion at tt took TT_SECONDS s of transistor run on one core in
+that CI run, with the other runs sharing the eight cores. The comparator decisions are
+resolved by forcing a time point every 40 ps around each strobe. Before that change the same
+conversion on the schematic front end made 3 decisions of 36 against the sign of y1 + y2 in
+100 s; with it, none, in 139 s (`signoff sim signoff/easbridge.toml conversion --corner tt`,
+both runs before the front end was drawn). The whole of .ci/run took CI_MINUTES minutes on eight
+cores.
 
-| Input | Span | Corner | Transistor code | Model code | Ratio from the transistor code |
-|---|---|---|---|---|---|
-| +5 mV/V | +/-10 mV/V | tt | 348 | 348 | 4.972 mV/V |
-| 0 | +/-10 mV/V | tt | 264 | 264 | 0.000 mV/V |
-| -7 mV/V | +/-10 mV/V | tt | 146 | 146 | -6.984 mV/V |
-| +5 mV/V | +/-40 mV/V | tt | 285 | 285 | 4.972 mV/V |
-| 0 | +/-40 mV/V | tt | 264 | 264 | 0.000 mV/V |
-| -7 mV/V | +/-40 mV/V | tt | 234 | 234 | -7.102 mV/V |
-| +5 mV/V | +/-10 mV/V | slow | 349 | 349 | 5.031 mV/V |
-| +5 mV/V | +/-10 mV/V | fast | 348 | 348 | 4.972 mV/V |
+The block benches now take their bias and VCM from eb_bias at the corner's supply. At the
+fast corner this moved the OTA1 gain from 58.2 to 62.5 dB, the integrator 1 margin from 87.9
+to 63.4 deg, the integrator 2 margin from 81.3 to 61.6 deg and the common-mode margin from
+65.7 to 57.2 deg, where the new margins are the worst of every phase configuration
+(`signoff sim signoff/easbridge.toml ota` and `stability` at `--corner fast`, on the schematic,
+before and after the bench change).
 
-Each transistor conversion, four warm-up cycles and 32 conversion cycles, took 190 to
-236 s of wall time on one core, with the other runs of the sign-off sharing the eight cores
-of the development machine. The whole of .ci/run took 14 minutes there. The noise estimate
-adds the sampling and transfer kT/C of the input capacitors to the OTA noise of the transfer
-and autozero phases from .noise (8.7 uV rms against a stretch goal of 8 uV).
+### Drawn front end
+
+![Layout of eb_frontend](doc/eb_frontend_layout.png)
+
+`make layout` draws eb_frontend with layout/eb_frontend.py, and `make picture` writes the
+picture above. The block is 199.7 um by 595.5 um, AREA um2 by the sign-off's count, with zero
+DRC errors in the kit's deck and an LVS match. The input and reference capacitors form one
+common-centroid array of 62.5 fF units with a dummy ring, the reference units at the centre,
+and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
+top-plate buses are mirror images: in the CI run the offset bench read TOP_P fF and TOP_N fF
+of extracted wiring capacitance on the p and n top plates (a difference of TOP_D fF), and no
+coupling from exp.
+
+Corner crossings (fast process at 85 C and 1.08 V, and slow MOS against fast passives and
+the reverse at both temperature ends) are run outside CI with `make crossings`; the results
+stand in doc/crossings.md.
 
 ## Sign-off
 
@@ -140,24 +141,30 @@ Two commands do all the set-up on a fresh machine with the tools above:
     make convert        # one 32-cycle conversion at tt; RATIO=5 SPAN=10 by default
     make test           # unit tests of the measurement scripts and the controller benches
 
-`make convert` prints the transistor code, the model code and the converted ratio.
-`make signoff` runs the whole sign-off, which takes about a quarter of an hour on eight
-cores.
-.ci/run installs the packages, runs `make test`, runs `signoff run` on each configuration
-in signoff/ and prints signoff/pending.
+`make test` installs the Python packages that the scripts import (requirements.txt).
+`make layout` draws the front end into build/gds/eb_frontend.gds with the Python named by
+PYTHON_EXE, which must have the klayout module; `make convert` and `make signoff` draw it
+first. `make convert` prints the transistor code, the model code, the converted ratio
+and its error against the applied input. `make signoff` runs the converter's sign-off.
+`make crossings` runs each block's shortest bench and one conversion at the corner
+crossings, which takes about an hour on eight cores.
+.ci/run installs the packages, runs `make test` and `make layout`, runs `signoff run` on
+each configuration in signoff/ and prints signoff/pending.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, easbridge at the top |
+| layout/ | eb_frontend.py, the klayout.db script that draws the front end, and its picture script |
 | rtl/ | eb_controller.sv |
 | model/ | eb_model.sv, the real-number model of the modulator |
 | benches/ | ngspice decks, the bench board and the controller testbenches |
 | scripts/ | measurement and bench scripts, in Python |
 | tests/ | pytest tests of the scripts on signals of known answer |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | sign-off configurations of the converter and the drawn front end, the locked limits and the pending list |
+| crossings/ | the corner-crossing configuration, run outside CI |
+| doc/ | design notes, the design review, the crossing results and the layout picture |
 
 ## Bench conditions
 

@@ -216,3 +216,37 @@ for a tail with a ratio close to one. The bench now takes four samples and finds
 from the changes of the steps, which a steady drift does not move; where those changes do
 not shrink geometrically it still reports the last two steps whole. The integrator's loss
 of state between cycles is measured apart, as the model's leak1.
+
+## Integrator leakage read as offset and gain
+
+On the extracted front end integrator 1 keeps 99.3% of its state from one cycle to the next
+at tt, where the schematic keeps all of it, because wiring capacitance from y1 to the summing
+node and the OTA inputs is not held with Cf1 through autozero. The front-end bench took each
+step from one cycle's integrator value to the next, so this loss entered the input and
+reference terms. With the reference charge of the forced cycles on the integrator, it read as
+an offset of up to 0.41 mV/V in the wide span at the slow corner and as a gain 1.2 to 1.9%
+below the capacitor ratio (the sign-off run that preceded the fix, on the drawn block). The
+bench now takes each step across its transfer alone, from the value held just before it, and
+the loss stays in the model's own leak1, which it always carried. The same run at the slow
+corner then gave 0.090 mV/V worst of eight samples, and the gain at the fast corner was 0.68%
+from the capacitor ratio (`signoff sim signoff/easbridge.toml offset --corner slow` and `gain
+--corner fast`).
+
+## Reference unit wiring
+
+The reference units' bottom plates left the input array on Metal3 under the top-plate spines,
+which added 0.12 fF from each reference bottom plate to each side's two top-plate nets. They
+now leave on Metal2 under a grounded Metal3 strip. What remains between a reference unit's
+plates and its own top-plate net, 0.68 fF, is the unit's own plate edge, which every input unit
+carries as well, so it follows the capacitor ratio.
+
+## Excitation turning off before the share switch had opened
+
+On the drawn front end at the fast corner the gain against the capacitor ratio read 0.68%
+low. The share switch opens on the same clock edge that ends the excitation, and the
+bridge switch's gate turned off only 2.4 ns after that edge at the fast corner, so the bridge
+outputs and the excitation had started to fall, with different time constants, while the
+top plates were still joined. The long-channel stage of eb_excite now has L = 2 um, which
+delays the switch's turn-off by 4.2 ns at the fast corner and 7.5 ns at the slow one (excite
+bench), and the gain error at the fast corner fell to 0.25% (`signoff sim
+signoff/easbridge.toml gain --corner fast`).
