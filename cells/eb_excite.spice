@@ -8,7 +8,7 @@ xp1 early excite_b vdd vdd sg13_lv_pmos w=1u l=0.13u          ; twice the NMOS w
 
 * Delay both edges by a few nanoseconds. The share switch opens on the clock edge
 * that ends the excitation, and must be open before the bridge outputs start to fall.
-xn3 slow early vss vss sg13_lv_nmos w=0.5u l=2u               ; long channel, about 1 uA into the delay capacitor
+xn3 slow early vss vss sg13_lv_nmos w=0.5u l=2u               ; long channel, a weak drive into the delay capacitor
 xp3 slow early vdd vdd sg13_lv_pmos w=1u l=2u
 xcd slow vss cap_cmim w=6.4u l=6.4u                           ; one 62.5 fF unit, 4.2 to 7.5 ns to the switch gate's turn-off
 xn4 mid slow vss vss sg13_lv_nmos w=0.5u l=0.13u              ; restores a sharp edge
