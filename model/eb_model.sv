@@ -93,11 +93,17 @@ module eb_model (
     y2 = 0.0;
   end
 
+  // Count a transfer only after its rising edge, since the reset value of
+  // transfer1 also makes a falling edge at time 0.
+  logic transferring = 1'b0;
+  always @(posedge transfer1) transferring = 1'b1;
+
   // transfer the sampled charge into integrator 1
-  always @(negedge transfer1) begin
+  always @(negedge transfer1) if (transferring) begin
     real full_scale, gain, offset_mvv, load_ratio, feedback, step;
+    transferring = 1'b0;
     if (span_q ? !have_wide : !have_narrow)
-      $fatal(1, "eb_model: missing plusargs +gain_%s and +offset_%s_mvv", span_q ? "wide" : "narrow",
+      $fatal(1, "eb_model: missing plusargs +gain_%0s and +offset_%0s_mvv", span_q ? "wide" : "narrow",
              span_q ? "wide" : "narrow");
     full_scale = span_q ? FULL_SCALE_WIDE : FULL_SCALE_NARROW;
     gain       = span_q ? gain_wide : gain_narrow;

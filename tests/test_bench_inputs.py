@@ -69,3 +69,15 @@ def test_model_converts_with_every_plusarg(model_binary):
     result = run_model(model_binary, dict(logic_bench.IDEAL_MODEL, span=0, short=1))
     assert result.returncode == 0
     assert "model_code = 264" in result.stdout
+
+
+def test_model_needs_only_the_span_it_converts(model_binary):
+    plusargs = dict(logic_bench.IDEAL_MODEL, span=1, short=1)
+    del plusargs["gain_narrow"], plusargs["offset_narrow_mvv"]
+    result = run_model(model_binary, plusargs)
+    assert result.returncode == 0
+    assert "model_code = " in result.stdout
+    del plusargs["gain_wide"]
+    result = run_model(model_binary, plusargs)
+    assert result.returncode != 0
+    assert "missing plusargs +gain_wide" in result.stdout + result.stderr

@@ -250,3 +250,11 @@ top plates were still joined. The long-channel stage of eb_excite now has L = 2 
 delays the switch's turn-off by 4.2 ns at the fast corner and 7.5 ns at the slow one (excite
 bench), and the gain error at the fast corner fell to 0.25% (`signoff sim
 signoff/easbridge.toml gain --corner fast`).
+
+## Model stopped in the wide span
+
+Once the model stopped on a missing parameter, every wide-span conversion stopped with
+"missing plusargs +gain_narrow": the reset value of transfer1 makes a falling edge at time 0,
+before the controller registers the span, and the model took it for a narrow-span transfer.
+Earlier the model had run that step on its ideal defaults and cleared it at the integrator
+reset. The model now counts a transfer only after its rising edge.
