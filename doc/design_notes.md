@@ -258,3 +258,16 @@ Once the model stopped on a missing parameter, every wide-span conversion stoppe
 before the controller registers the span, and the model took it for a narrow-span transfer.
 Earlier the model had run that step on its ideal defaults and cleared it at the integrator
 reset. The model now counts a transfer only after its rising edge.
+
+## Corner crossings
+
+Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings
+of doc/crossings.md. Every block worked there and every row that its bench carries was met.
+The weakest case is the one the review expected: at the fast process, 85 C and 1.08 V the
+NMOS output cascodes of the OTAs keep little drain voltage at the edge of the output swing,
+and OTA1's gain falls from 55.1 dB at zero output to 46.4 dB at 0.1 V and 43.3 dB at 0.2 V
+differential. OTA1 swings less than 0.06 V differential in a conversion, the settling row
+holds there on the drawn front end (0.0013%), and the conversion on the schematic front end
+agreed with the model to the code, so the cascode bias was left as it is. The first settling
+run at that crossing read 0.30%, before the sampling window had its forced time steps at
+full precision; the rerun on the drawn front end gave the figure above.
