@@ -269,5 +269,6 @@ and OTA1's gain falls from 55.1 dB at zero output to 46.4 dB at 0.1 V and 43.3 d
 differential. OTA1 swings less than 0.06 V differential in a conversion, the settling row
 holds there on the drawn front end (0.0013%), and the conversion on the schematic front end
 agreed with the model to the code, so the cascode bias was left as it is. The first settling
-run at that crossing read 0.30%, before the sampling window had its forced time steps at
-full precision; the rerun on the drawn front end gave the figure above.
+run at that crossing read 0.30%, on a revision whose forced time points were written with
+too few digits; later runs there gave 0.0012% on the schematic front end and 0.0013% on the
+drawn one.
