@@ -42,7 +42,7 @@ ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of revision REV, that is
+Every figure below comes from one run of .ci/run on a clean clone of revision 3ea6935, that is
 `signoff run` on signoff/easbridge.toml and signoff/eb_frontend.toml at the three corners of
 the specification (tt at 1.2 V and 27 C, slow: ss at 1.08 V and 0 C, fast: ff at 1.32 V and
 85 C). The front end (eb_sampler with eb_int1) is drawn, and its figures are those of the
@@ -51,15 +51,54 @@ wire loads. Noise and linearity are model figures whose parameters come from tra
 runs at the same corner. Rows that are not met yet, or whose part is not built, stand in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| ota_gain | at least 54 dB | 63.6 dB | 64.0 dB | 62.5 dB | schematic |
+| stability_int1, worst phase | at least 60 deg | 72.9 deg | 77.5 deg | 63.4 deg | schematic |
+| stability_int2, worst phase | at least 60 deg | 70.6 deg | 75.3 deg | 61.6 deg | schematic |
+| stability_cm, worst phase | at least 45 deg | 60.9 deg | 63.4 deg | 57.2 deg | schematic |
+| startup, 1 us ramp (1 ms ramp) | at most 31.25 us | 0.77 us (0.71) | 1.32 us (0.82) | 0.55 us (0.57) | schematic |
+| settling, 10 kOhm arms | at most 0.01% | under 0.000001% | 0.0018% | 0.0007% | extracted |
+| frontend_settling, drawn block alone | at most 0.01% | under 0.000001% | 0.0018% | 0.0007% | extracted |
+| offset, narrow span, 8 mismatch samples | at most 0.25 mV/V | 0.065 mV/V | 0.080 mV/V | 0.056 mV/V | extracted |
+| offset, wide span, 8 mismatch samples | at most 0.25 mV/V | 0.062 mV/V | 0.090 mV/V | 0.066 mV/V | extracted |
+| supply_ratio, worse span | at most 0.05 mV/V | 0.0035 mV/V | 0.012 mV/V | 0.016 mV/V | extracted |
+| frontend_gain, worse span | at most 1% | 0.21% | 0.83% | 0.25% | extracted |
+| sampling_settling, 10 against 5 kOhm arms | at most 0.01% | 0.0009% | 0.015% (not met) | 0.075% (not met) | extracted |
+| conversion_typical, six conversions | within 2 codes | 0 to 1 | | | extracted |
+| conversion_corners, +5 mV/V narrow | within 2 codes | 0 | 1 | 1 | extracted |
+| decision_errors, every conversion | 0 | 0 | 0 | 0 | extracted |
+| conversion_from_discharged | within 2 codes | 0 | | | extracted |
+| noise, 256 cycles | at most 15 uV rms | 8.74 uV rms | | | model estimate |
+| inl, 256 cycles | at most 0.05% of span | 0.0054% | 0.0057% | 0.0036% | model |
+| power_analog | part of 30 uW | 11.9 uW | | | transistors |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL |
 
-The +5 mV/V narrow-span conversion at tt took TT_SECONDS s of transistor run on one core in
+The noise figure adds the sampling and transfer kT/C of the drawn input capacitors to the OTA
+noise of the transfer and autozero phases from .noise (the stretch goal of 8 uV is missed).
+The linearity figure comes from a model that takes the front end from two characterisation
+points, so it shows quantisation and the OTA gain against swing but not the front end's own
+nonlinearity. The conversions of 32 cycles agreed with the model to within one code:
+
+| Input | Span | Corner | Transistor code | Model code | Ratio from the transistor code |
+|---|---|---|---|---|---|
+| +5 mV/V | +/-10 mV/V | tt | 349 | 349 | 5.031 mV/V |
+| 0 | +/-10 mV/V | tt | 264 | 264 | 0.000 mV/V |
+| -7 mV/V | +/-10 mV/V | tt | 146 | 147 | -6.984 mV/V |
+| +5 mV/V | +/-40 mV/V | tt | 285 | 285 | 4.972 mV/V |
+| 0 | +/-40 mV/V | tt | 264 | 264 | 0.000 mV/V |
+| -7 mV/V | +/-40 mV/V | tt | 234 | 235 | -7.102 mV/V |
+| +5 mV/V | +/-10 mV/V | slow | 349 | 348 | 5.031 mV/V |
+| +5 mV/V | +/-10 mV/V | fast | 349 | 348 | 5.031 mV/V |
+
+The +5 mV/V narrow-span conversion at tt took 473 s of transistor run on one core in
 that CI run, with the other runs sharing the eight cores. The comparator decisions are
 resolved by forcing a time point every 40 ps around each strobe. Before that change the same
 conversion on the schematic front end made 3 decisions of 36 against the sign of y1 + y2 in
 100 s; with it, none, in 139 s (`signoff sim signoff/easbridge.toml conversion --corner tt`,
-both runs before the front end was drawn). The whole of .ci/run took CI_MINUTES minutes on eight
-cores.
+both runs before the front end was drawn). The whole of .ci/run took 48 minutes on eight cores,
+against an aim of 30: the eight conversions, the power-up conversion and the planted
+faults' reruns now simulate the extracted front end with forced time steps.
 
 The block benches now take their bias and VCM from eb_bias at the corner's supply. At the
 fast corner this moved the OTA1 gain from 58.2 to 62.5 dB, the integrator 1 margin from 87.9
@@ -73,12 +112,12 @@ before and after the bench change).
 ![Layout of eb_frontend](doc/eb_frontend_layout.png)
 
 `make layout` draws eb_frontend with layout/eb_frontend.py, and `make picture` writes the
-picture above. The block is 199.7 um by 595.5 um, AREA um2 by the sign-off's count, with zero
+picture above. The block is 199.7 um by 595.5 um, 118,900 um2 by the sign-off's count, with zero
 DRC errors in the kit's deck and an LVS match. The input and reference capacitors form one
 common-centroid array of 62.5 fF units with a dummy ring, the reference units at the centre,
 and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
-top-plate buses are mirror images: in the CI run the offset bench read TOP_P fF and TOP_N fF
-of extracted wiring capacitance on the p and n top plates (a difference of TOP_D fF), and no
+top-plate buses are mirror images: in the CI run the offset bench read 205.822 fF and 205.817 fF
+of extracted wiring capacitance on the p and n top plates (a difference of 0.0049 fF), and no
 coupling from exp.
 
 Corner crossings (fast process at 85 C and 1.08 V, and slow MOS against fast passives and
