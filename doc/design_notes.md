@@ -262,7 +262,10 @@ reset. The model now counts a transfer only after its rising edge.
 ## Corner crossings
 
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings
-of doc/crossings.md. Every block worked there and every row that its bench carries was met.
+of doc/crossings.md. Every block worked there and every row that its bench carries was met,
+but the comparator bench made one wrong decision of its ten cases at ss with bcs passives,
+1.2 V and 85 C, where the conversion made none; that case is not traced yet and stands in
+signoff/pending.
 The weakest case is the one the review expected: at the fast process, 85 C and 1.08 V the
 NMOS output cascodes of the OTAs keep little drain voltage at the edge of the output swing,
 and OTA1's gain falls from 55.1 dB at zero output to 46.4 dB at 0.1 V and 43.3 dB at 0.2 V
