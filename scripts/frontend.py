@@ -129,15 +129,16 @@ def top_plates(text):
 
 def offset(environment):
     """Offset at zero input in both spans; the worse one is the figure."""
+    # Only an extraction is flat, with the sampler's inner nets named xsampler_*.
     text = environment["netlist"].read_text()
-    if ".subckt eb_frontend" in text.lower():
+    if "xsampler_topp_b" in text:
         sides = top_plates(text)
         for side, values in sides.items():
             print(f"top_plate_{side}_ff = {values['total'] * 1e15:.3f}")
             print(f"top_plate_exp_{side}_ff = {values['exp'] * 1e15:.4f}")
         print(f"top_plate_difference_ff = {(sides['p']['total'] - sides['n']['total']) * 1e15:.4f}")
     else:
-        log("schematic front end: no extracted top-plate capacitance to print")
+        log("front end not extracted: no top-plate capacitance to print")
     values = {span: converted(environment, 0.0, span, f"offset_{span}") for span in SPANS}
     for span, value in values.items():
         print(f"offset_{span}_mvv = {value:.5f}")

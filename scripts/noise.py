@@ -5,7 +5,7 @@ import re
 
 import measure
 import spice_run
-from spice_run import ROOT, log
+from spice_run import log
 
 BOLTZMANN = 1.380649e-23
 CYCLES = 256
@@ -106,13 +106,8 @@ def main():
     spice_run.prepare(directory)
     temperature = spice_run.parameter("temp") + 273.15
 
-    # drawn capacitors of the front end, or the schematic's until it is drawn
-    text = environment["netlist"].read_text()
-    circuits = subcircuits(text)
-    if "eb_frontend" not in circuits:
-        for level in ("cells/eb_int1.spice", "cells/eb_frontend.spice"):
-            circuits.update(subcircuits((ROOT / level).read_text()))
-    units = mim_units(circuits, "eb_frontend")
+    # capacitor units of the front end as the netlist gives it
+    units = mim_units(subcircuits(environment["netlist"].read_text()), "eb_frontend")
     c_sample = (capacitance_between(units, "topp", {"inp"})
                 + capacitance_between(units, "xsampler_topp_b", {"xsampler_inp_b"}))
     c_reference = capacitance_between(units, "topp", {"xsampler_refp"})
