@@ -6,6 +6,9 @@ PYTHON_EXE ?= python3
 RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
+RTL := rtl/eb_clock_gate.sv rtl/eb_controller.sv
+# typical Liberty, for the kit's clock-gating cell
+LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all build deps test convert crossings signoff layout picture clean
 
@@ -14,9 +17,9 @@ all: build
 # compile the controller, its co-simulation wrapper and the model, and synthesise the controller
 build:
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/eb_cosim.vvp rtl/eb_controller.sv benches/logic/eb_cosim.sv
-	iverilog -g2012 -o $(BUILD)/eb_model.vvp rtl/eb_controller.sv model/eb_model.sv benches/logic/eb_conversion_tb.sv
-	yosys -q -l $(BUILD)/synth.log -p "read_slang rtl/eb_controller.sv; synth -top eb_controller; check -assert"
+	iverilog -g2012 -o $(BUILD)/eb_cosim.vvp $(RTL) benches/logic/eb_cosim.sv
+	iverilog -g2012 -o $(BUILD)/eb_model.vvp $(RTL) model/eb_model.sv benches/logic/eb_conversion_tb.sv
+	yosys -q -l $(BUILD)/synth.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL); synth -top eb_controller; check -assert"
 
 # install the Python packages that the scripts and tests import
 deps:

@@ -43,7 +43,9 @@ that covers the case. A run marked *not built yet* is on the pending list.
      - serious
      - The controller synchronises both pins and registers them only at the start of a
        conversion.
-     - Controller testbench (``logic_bench``): both pins toggled at period 6.1 of cycle 16.
+     - Controller testbench (``logic_bench``, on the RTL and on a gate netlist): both pins
+       toggled at period 4.125 of cycle 16 of a 32-cycle conversion, and at period 17.5 of
+       the third warm-up cycle.
    * - 5
      - Linearity depends on OTA1 gain across the output swing, which one gain number hides.
      - serious
@@ -69,8 +71,9 @@ that covers the case. A run marked *not built yet* is on the pending list.
      - A forced first decision makes the overload clamps asymmetric.
      - minor
      - The first cycle of a conversion carries no reference charge. Codes clamp at 16 and
-       512 (32 cycles).
-     - Controller testbench: inputs of +/-20 mV/V in the narrow span.
+       512 (32 cycles) and at 128 and 32768 (256 cycles).
+     - Controller testbench: +/-31.25 mV/V in the narrow span over 256 cycles must give
+       exactly 32768 and 128.
    * - 10
      - Start-up was judged while the 1 ms supply ramp was still rising.
      - minor
@@ -181,10 +184,18 @@ run of CI. The cases are numbered as in that review. Runs named here are rows of
        model with $fatal.
      - pytest: tests/test_bench_inputs.py.
    * - 20
-     - The controller bench reads internals and lacks 256-cycle overloads.
+     - The controller bench read internals, had no 256-cycle overloads and no pin change
+       inside warm-up, and this table named the wrong period for its pin change.
      - serious
-     - Not built yet.
-     - Listed in signoff/pending.
+     - The bench sees the controller through its ports only. A reference schedule in the
+       bench, written from the cycle table, checks every phase, span_q, dac_p and dac_n in
+       every half period, takes each decision from comp in period 60, and checks each code,
+       code_span and code_short exactly. It adds 256-cycle overloads of both signs (exactly
+       32768 and 128), toggles span and short_mode at period 4.125 of cycle 16 of a
+       32-cycle conversion and at period 17.5 of the third warm-up cycle, and checks every
+       output in reset, before a clock, with a clock, and after a reset mid-conversion.
+     - ``logic_bench`` and ``logic_reset``, each on the RTL and on a Yosys netlist of the
+       kit's cells simulated with the kit's cell models.
    * - 21
      - comp is used unregistered, and the controller power is above its budget.
      - minor

@@ -85,11 +85,44 @@ module eb_controller #(
   assign last_cycle       = (state == CONVERT) && (cycle == cycles_minus_one);
   assign first_cycle      = (state == WARMUP) || (cycle == 8'd0);
 
-  // sequence states and count periods
+  // Registers that change once a cycle or less run on gated clocks; the period
+  // counter, the pin synchronisers and the phases keep the free-running clock.
+  logic sequence_clk, decimator_clk, code_clk;
+  logic sequence_enable, decimator_enable, code_enable;
+
+  assign sequence_enable  = last_period || ((state == IDLE) && enable_q);
+  assign decimator_enable = (period == 6'd59) || (period == 6'd60) || last_period;
+  assign code_enable      = valid || (last_cycle && (period == 6'd62));
+
+  eb_clock_gate sequence_gate (
+      .clk      (clk),
+      .enable   (sequence_enable),
+      .gated_clk(sequence_clk)
+  );
+
+  eb_clock_gate decimator_gate (
+      .clk      (clk),
+      .enable   (decimator_enable),
+      .gated_clk(decimator_clk)
+  );
+
+  eb_clock_gate code_gate (
+      .clk      (clk),
+      .enable   (code_enable),
+      .gated_clk(code_clk)
+  );
+
+  // count periods
   always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) period <= 6'd0;
+    else if (state == IDLE) period <= 6'd0;
+    else period <= period + 6'd1;
+  end
+
+  // sequence states, cycles and the pins of each conversion
+  always_ff @(posedge sequence_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state        <= IDLE;
-      period       <= 6'd0;
       cycle        <= 8'd0;
       warmup_count <= 3'd0;
       span_q       <= 1'b0;
@@ -97,8 +130,7 @@ module eb_controller #(
     end else begin
       case (state)
         IDLE: begin
-          period <= 6'd0;
-          cycle  <= 8'd0;
+          cycle <= 8'd0;
           if (enable_q) begin
             state        <= (WARMUP_CYCLES > 0) ? WARMUP : CONVERT;
             warmup_count <= 3'd0;
@@ -107,7 +139,6 @@ module eb_controller #(
           end
         end
         WARMUP: begin
-          period <= period + 6'd1;
           if (last_period) begin
             warmup_count <= warmup_count + 3'd1;
             if (warmup_count == 3'(WARMUP_CYCLES - 1)) begin
@@ -119,7 +150,6 @@ module eb_controller #(
           end
         end
         default: begin
-          period <= period + 6'd1;
           if (last_period) begin
             if (last_cycle) begin
               cycle <= 8'd0;
@@ -210,42 +240,49 @@ module eb_controller #(
   // nanoseconds after that edge.
   assign share = share_rise & share_fall;
 
-  // decimate with two cascaded integrators
+  // Register the comparator once, at the end of the strobe period, and let the
+  // decimator and both reference registers take that copy a period later.
+  logic       comp_q;
   logic [7:0] acc1_next;
   logic       decide;
 
-  assign acc1_next = acc1 + {7'd0, comp};
+  assign acc1_next = acc1 + {7'd0, comp_q};
   assign decide    = (state == CONVERT) && (period == 6'd60);
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  // decimate with two cascaded integrators
+  always_ff @(posedge decimator_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      acc1  <= 8'd0;
-      acc2  <= 15'd0;
-      dac_p <= 1'b0;
-      dac_n <= 1'b0;
-    end else if (state != CONVERT) begin
-      acc1  <= 8'd0;
-      acc2  <= 15'd0;
-      dac_p <= 1'b0;
-      dac_n <= 1'b0;
-    end else if (decide) begin
-      if (last_cycle) begin
+      comp_q <= 1'b0;
+      acc1   <= 8'd0;
+      acc2   <= 15'd0;
+      dac_p  <= 1'b0;
+      dac_n  <= 1'b0;
+    end else begin
+      if (period == 6'd59) comp_q <= comp;
+      if (state != CONVERT) begin
+        acc1  <= 8'd0;
+        acc2  <= 15'd0;
         dac_p <= 1'b0;
         dac_n <= 1'b0;
-      end else begin
-        acc1  <= acc1_next;
-        acc2  <= acc2 + 15'(acc1_next);
-        dac_p <= !comp;
-        dac_n <= comp;
+      end else if (decide) begin
+        if (last_cycle) begin
+          dac_p <= 1'b0;
+          dac_n <= 1'b0;
+        end else begin
+          acc1  <= acc1_next;
+          acc2  <= acc2 + 15'(acc1_next);
+          dac_p <= !comp_q;
+          dac_n <= comp_q;
+        end
+      end else if (last_period && last_cycle) begin
+        acc1 <= 8'd0;
+        acc2 <= 15'd0;
       end
-    end else if (last_period && last_cycle) begin
-      acc1 <= 8'd0;
-      acc2 <= 15'd0;
     end
   end
 
   // publish the code with the span and length it was taken in
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  always_ff @(posedge code_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       code       <= 16'd0;
       code_span  <= 1'b0;

@@ -11,8 +11,9 @@ import measure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-COSIM_SOURCES = ["rtl/eb_controller.sv", "benches/logic/eb_cosim.sv"]
-MODEL_SOURCES = ["rtl/eb_controller.sv", "model/eb_model.sv", "benches/logic/eb_conversion_tb.sv"]
+RTL_SOURCES = ["rtl/eb_clock_gate.sv", "rtl/eb_controller.sv"]
+COSIM_SOURCES = RTL_SOURCES + ["benches/logic/eb_cosim.sv"]
+MODEL_SOURCES = RTL_SOURCES + ["model/eb_model.sv", "benches/logic/eb_conversion_tb.sv"]
 
 
 SURROUNDING_BLOCKS = ["eb_ota", "eb_bias", "eb_comparator", "eb_excite", "eb_drivers"]

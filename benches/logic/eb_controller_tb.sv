@@ -6,9 +6,10 @@ module eb_controller_tb;
 
   localparam real PERIOD_NS = 488.28125;
   localparam int WARMUP = 4;
+  localparam int SHOWN_FAILURES = 20;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic enable = 1'b0;
   logic span = 1'b0;
   logic short_mode = 1'b1;
@@ -19,7 +20,9 @@ module eb_controller_tb;
 
   integer failures = 0;
 
-  eb_controller #(.WARMUP_CYCLES(WARMUP)) controller (.*);
+  // The controller is seen through its ports only, so the same bench runs on
+  // the RTL and on a gate netlist.
+  eb_controller controller (.*);
 
   eb_model model (
       .reset(reset),
@@ -34,12 +37,17 @@ module eb_controller_tb;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
+  function automatic real now_us();
+    return $realtime / 1000.0;
+  endfunction
+
   task automatic fail(input string message);
     failures = failures + 1;
-    $display("FAIL at %0t ns: %s", $time, message);
+    if (failures <= SHOWN_FAILURES) $display("FAIL at %0.3f us: %s", now_us(), message);
+    if (failures == SHOWN_FAILURES) $display("further failures are counted, not shown");
   endtask
 
-  // phase table in half periods: on edge, off edge
+  // phases in half periods from the start of a cycle
   function automatic logic expected_phase(input int phase, input int half, input logic first);
     case (phase)
       0: expected_phase = half < 11;
@@ -55,30 +63,8 @@ module eb_controller_tb;
     endcase
   endfunction
 
-  // track the cycle grid from the first rising edge of hold1
-  real cycle_start_ns = -1;
-  integer cycle_index = 0;
-  logic first_of_conversion = 1'b1;
-  integer cycles_in_conversion = 32;
-  logic checking_phases = 1'b0;
-
   logic [9:0] phases;
   assign phases = {strobe, integrate2, sample2, transfer1, excite, purge, share, reset, az1, hold1};
-
-  // compare every phase a quarter period into each half period
-  always begin
-    #(PERIOD_NS / 4.0);
-    if (checking_phases && cycle_start_ns >= 0.0) begin : check_phases
-      real offset_ns;
-      int half, phase;
-      offset_ns = $realtime - cycle_start_ns;
-      half = $rtoi(offset_ns / (PERIOD_NS / 2.0)) % 128;
-      for (phase = 0; phase < 10; phase = phase + 1)
-        if (phases[phase] !== expected_phase(phase, half, first_of_conversion))
-          fail($sformatf("phase %0d is %b in half period %0d", phase, phases[phase], half));
-    end
-    #(PERIOD_NS / 4.0);
-  end
 
   // check exclusive phases at every change
   always @(phases or dac_p or dac_n) begin
@@ -92,171 +78,251 @@ module eb_controller_tb;
     if (sample2 && integrate2) fail("sample2 overlaps integrate2");
   end
 
-  // recompute the code from the decisions
-  integer decisions = 0;
-  integer sum1 = 0;
-  integer sum2 = 0;
-  logic expect_span, expect_short;
+  // Reference schedule. It follows the documented cycle from the pins alone: a
+  // cycle starts on the third rising edge after enable rises, four warm-up cycles
+  // come first, pins are taken at the start of each conversion, and the code is
+  // the sum of the running sums of the decisions of all cycles but the last.
+  integer codes_checked = 0;
+  integer reference_code;
+  logic reference_span, reference_short;
 
-  always @(posedge clk) begin
-    if (controller.state == 2'd2 && controller.period == 6'd60) begin
-      if (decisions < cycles_in_conversion - 1) begin
-        sum1 = sum1 + (comp ? 1 : 0);
-        sum2 = sum2 + sum1;
+  // compare every output a quarter period into one half period
+  task automatic check_half(input int half, input logic first, input logic span_expected, input logic dac_used,
+                            input logic dac_value, input logic last, input string where);
+    int phase;
+    for (phase = 0; phase < 10; phase = phase + 1)
+      if (phases[phase] !== expected_phase(phase, half, first))
+        fail($sformatf("%s: phase %0d is %b in half period %0d", where, phase, phases[phase], half));
+    if (span_q !== span_expected) fail($sformatf("%s: span_q is %b in half period %0d", where, span_q, half));
+    if ({dac_p, dac_n} !== (dac_used ? {!dac_value, dac_value} : 2'b00))
+      fail($sformatf("%s: dac_p, dac_n are %b%b in half period %0d", where, dac_p, dac_n, half));
+    if (valid !== (last && half >= 126)) fail($sformatf("%s: valid is %b in half period %0d", where, valid, half));
+  endtask
+
+  // follow one cycle from its first rising edge to the next cycle's; returns the decision
+  task automatic follow_cycle(input logic first, input logic span_expected, input logic dac_before,
+                              input logic dac_value_before, input logic dac_after, input logic last,
+                              input string where, output logic decision);
+    int period_index;
+    logic dac_value;
+    decision = 1'b0;
+    for (period_index = 0; period_index < 64; period_index = period_index + 1) begin
+      #(PERIOD_NS / 4.0);
+      if (period_index == 60) decision = comp;
+      dac_value = (period_index >= 61) ? decision : dac_value_before;
+      check_half(2 * period_index, first, span_expected, (period_index >= 61) ? dac_after : dac_before,
+                 dac_value, last, where);
+      if (last && period_index == 63) begin
+        if (code !== reference_code[15:0])
+          fail($sformatf("code %0d, the decisions give %0d", code, reference_code));
+        if (code_span !== reference_span) fail("code_span differs from the span taken at the start");
+        if (code_short !== reference_short) fail("code_short differs from short_mode taken at the start");
+        codes_checked = codes_checked + 1;
       end
-      decisions = decisions + 1;
+      @(negedge clk);
+      #(PERIOD_NS / 4.0);
+      check_half(2 * period_index + 1, first, span_expected, (period_index >= 61) ? dac_after : dac_before,
+                 dac_value, last, where);
+      @(posedge clk);
     end
-  end
+  endtask
 
-  // judge each code against the decisions and the pins at its start
-  always @(posedge clk) begin
-    if (valid) begin
-      if (code !== cycles_in_conversion / 2 + sum2)
-        fail($sformatf("code %0d, decisions give %0d", code, cycles_in_conversion / 2 + sum2));
-      if (code_span !== expect_span) fail("code_span differs from the span at the start");
-      if (code_short !== expect_short) fail("code_short differs from short_mode at the start");
-      decisions = 0;
+  // follow conversions from an enable until the controller goes idle
+  task automatic follow_reference();
+    logic warm_span, decision, previous;
+    integer index, cycles, sum1, sum2;
+    @(posedge enable);
+    repeat (3) @(posedge clk);
+    warm_span = span;
+    for (index = 0; index < WARMUP; index = index + 1)
+      follow_cycle(1'b1, warm_span, 1'b0, 1'b0, 1'b0, 1'b0, "warm-up", decision);
+    forever begin
+      reference_span  = span;
+      reference_short = short_mode;
+      cycles = short_mode ? 32 : 256;
       sum1 = 0;
       sum2 = 0;
+      previous = 1'b0;
+      for (index = 0; index < cycles; index = index + 1) begin
+        reference_code = cycles / 2 + sum2;
+        follow_cycle(index == 0, reference_span, index > 0, previous, index < cycles - 1, index == cycles - 1,
+                     $sformatf("cycle %0d of %0d", index, cycles), decision);
+        if (index < cycles - 1) begin
+          sum1 = sum1 + decision;
+          sum2 = sum2 + sum1;
+        end
+        previous = decision;
+      end
+      if (!enable) break;
     end
+    // stay idle until the next enable
+    #(PERIOD_NS / 4.0);
+    if (phases !== 10'd0 || dac_p || dac_n || valid) fail("outputs active after the last conversion");
+  endtask
+
+  // restart the reference after every reset
+  always begin
+    wait (rst_n === 1'b1);
+    fork
+      begin : following
+        forever follow_reference();
+      end
+      begin
+        @(negedge rst_n);
+        disable following;
+      end
+    join
   end
 
-  // measure the cycle grid from hold1
-  always @(posedge hold1) begin
-    cycle_start_ns = $realtime;
-    cycle_index = cycle_index + 1;
-  end
+  // Every output must take its reset value while rst_n is low, with or without a clock.
+  task automatic check_reset(input string when);
+    if ({hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe} !== 10'd0)
+      fail($sformatf("phases %b %s", phases, when));
+    if ({dac_p, dac_n, span_q, code_span, code_short, valid} !== 6'd0)
+      fail($sformatf("dac_p, dac_n, span_q, code_span, code_short, valid are %b%b%b%b%b%b %s", dac_p, dac_n,
+                     span_q, code_span, code_short, valid, when));
+    if (code !== 16'd0) fail($sformatf("code is %h %s", code, when));
+  endtask
 
-  // watch dac during the first cycle of a conversion
-  always @(posedge transfer1) begin
-    #1;
-    if (first_of_conversion && (dac_p || dac_n)) fail("reference charge in a first cycle");
-  end
+  // ideal code of a steady input
+  function automatic real ideal_code(input real ratio, input logic span_bit, input integer cycles);
+    real full_scale, middle;
+    full_scale = span_bit ? 62.5 : 15.625;
+    middle = cycles * (cycles + 1) / 4.0;
+    ideal_code = middle * (1.0 + ratio / full_scale);
+  endfunction
 
-  // run one conversion and return its code
-  task automatic convert(input real ratio, input logic span_bit, input logic short_bit, output integer result);
-    model.ratio_mvv = ratio;
-    span       = span_bit;
-    short_mode = short_bit;
+  // In a gate netlist the code settles a few events after valid rises, so read it 1 ns later.
+  task automatic wait_code();
     @(posedge valid);
+    #1;
+  endtask
+
+  // Set the input and pins, let the running conversion finish, and return the
+  // next code, which is the first one taken with these pins.
+  task automatic convert(input real ratio, input logic span_bit, input logic short_bit, output integer result);
+    repeat (4) @(negedge clk);
+    model.ratio_mvv = ratio;
+    span = span_bit;
+    short_mode = short_bit;
+    wait_code();
+    wait_code();
     result = code;
     @(negedge clk);
   endtask
 
-  // ideal code of an input
-  function automatic real ideal_code(input real ratio, input logic span_bit, input integer cycles);
-    real full_scale, mid;
-    full_scale = span_bit ? 62.5 : 15.625;
-    mid = cycles * (cycles + 1) / 4.0;
-    ideal_code = mid * (1.0 + ratio / full_scale);
-  endfunction
+  task automatic expect_near(input real ratio, input logic span_bit, input logic short_bit);
+    integer result, cycles;
+    cycles = short_bit ? 32 : 256;
+    convert(ratio, span_bit, short_bit, result);
+    if ($abs(result - ideal_code(ratio, span_bit, cycles)) > 2.0)
+      fail($sformatf("%0.1f mV/V, span bit %b, %0d cycles gives code %0d, ideal %0.1f", ratio, span_bit, cycles,
+                     result, ideal_code(ratio, span_bit, cycles)));
+  endtask
 
-  // keep the expected pins and first-cycle flag in step with the controller
-  always @(posedge clk) begin
-    if (controller.period == 6'd0 && controller.state != 2'd0) begin
-      first_of_conversion = (controller.state == 2'd1) || (controller.cycle == 8'd0);
-      if (controller.state == 2'd2 && controller.cycle == 8'd0) begin
-        expect_span  = controller.span_q;
-        expect_short = controller.short_q;
-        cycles_in_conversion = controller.short_q ? 32 : 256;
-      end
-    end
-  end
+  task automatic expect_exact(input real ratio, input logic span_bit, input integer expected);
+    integer result;
+    convert(ratio, span_bit, 1'b0, result);
+    if (result !== expected) fail($sformatf("%0.1f mV/V over 256 cycles gives code %0d, not %0d", ratio, result,
+                                            expected));
+  endtask
 
   real ratio_points[3] = '{5.0, 0.0, -7.0};
-  integer result, start_ns, valid_ns;
-  real ratio;
-  integer index;
+  integer index, start_codes;
 
   initial begin
-    $display("controller testbench: reset");
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    repeat (3) @(negedge clk);
-    if (hold1 || share || excite || transfer1 || valid) fail("phases active while disabled");
-
-    // time the first code after enable
-    $display("controller testbench: warm-up and first code");
+    rst_n = 1'b0;
     model.ratio_mvv = 5.0;
-    enable = 1'b1;
-    start_ns = $realtime;
-    checking_phases = 1'b1;
-    @(posedge valid);
-    valid_ns = $realtime;
-    if ((valid_ns - start_ns) / PERIOD_NS < 64 * (WARMUP + 32) - 3 || (valid_ns - start_ns) / PERIOD_NS > 64 * (WARMUP + 32) + 3)
-      fail($sformatf("first code after %0.1f periods", (valid_ns - start_ns) / PERIOD_NS));
-    if (controller.period != 6'd63) fail("valid outside period 63");
-    @(posedge clk);
-    #1;
-    if (valid) fail("valid longer than one clock");
 
-    // convert in both spans
-    $display("controller testbench: conversions against the ideal code");
+    // hold reset with and without a clock
+    $display("controller testbench: reset at %0.3f us", now_us());
+    #1;
+    check_reset("in reset before a clock");
+    repeat (3) @(negedge clk);
+    check_reset("in reset with the clock running");
+    rst_n = 1'b1;
+    repeat (6) @(negedge clk);
+    check_reset("idle after reset");
+
+    // first code: four warm-up cycles, then 32 cycles
+    $display("controller testbench: warm-up and first code at %0.3f us", now_us());
+    enable = 1'b1;
+    wait_code();
+
+    // 32-cycle conversions in both spans
+    $display("controller testbench: 32-cycle conversions at %0.3f us", now_us());
     foreach (ratio_points[index]) begin
-      convert(ratio_points[index], 1'b0, 1'b1, result);
-      convert(ratio_points[index], 1'b0, 1'b1, result);
-      if ($abs(result - ideal_code(ratio_points[index], 1'b0, 32)) > 2.0)
-        fail($sformatf("narrow %0.1f mV/V gives %0d", ratio_points[index], result));
-      convert(4.0 * ratio_points[index], 1'b1, 1'b1, result);
-      convert(4.0 * ratio_points[index], 1'b1, 1'b1, result);
-      if ($abs(result - ideal_code(4.0 * ratio_points[index], 1'b1, 32)) > 2.0)
-        fail($sformatf("wide %0.1f mV/V gives %0d", 4.0 * ratio_points[index], result));
+      expect_near(ratio_points[index], 1'b0, 1'b1);
+      expect_near(4.0 * ratio_points[index], 1'b1, 1'b1);
     end
 
-    // clamp inputs of twice the span
-    $display("controller testbench: overload of both signs");
-    convert(20.0, 1'b0, 1'b1, result);
-    convert(20.0, 1'b0, 1'b1, result);
-    if (result < 510) fail($sformatf("+20 mV/V overload gives %0d", result));
-    convert(-20.0, 1'b0, 1'b1, result);
-    convert(-20.0, 1'b0, 1'b1, result);
-    if (result > 18) fail($sformatf("-20 mV/V overload gives %0d", result));
+    // overloads of both signs decide the same way in every cycle
+    $display("controller testbench: 256-cycle overloads at %0.3f us", now_us());
+    expect_exact(2.0 * 15.625, 1'b0, 32768);
+    expect_exact(-2.0 * 15.625, 1'b0, 128);
 
-    // toggle both pins inside a conversion
-    $display("controller testbench: pins changed mid-conversion");
-    model.ratio_mvv = 5.0;
-    span = 1'b0;
-    short_mode = 1'b1;
-    @(posedge valid);
-    repeat (64 * 16 + 6) @(posedge clk);
+    // pins changed in the middle of a conversion act on the next one
+    $display("controller testbench: pins changed mid-conversion at %0.3f us", now_us());
+    expect_near(5.0, 1'b0, 1'b1);
+    repeat (64 * 16 + 5) @(posedge clk);
     #(PERIOD_NS / 8.0);
     span = 1'b1;
     short_mode = 1'b0;
-    @(posedge valid);
+    $display("controller testbench: span and short_mode toggled at %0.3f us", now_us());
+    wait_code();
     if (code_span !== 1'b0 || code_short !== 1'b1) fail("mid-conversion pins acted on the running conversion");
-    if ($abs(code - ideal_code(5.0, 1'b0, 32)) > 2.0) fail($sformatf("code %0d after the pin change", code));
-    repeat (64 * 8) @(negedge clk);
+    wait_code();
+    if (code_span !== 1'b1 || code_short !== 1'b0) fail("mid-conversion pins missed the next conversion");
+    if ($abs(code - ideal_code(5.0, 1'b1, 256)) > 2.0) fail($sformatf("256-cycle wide code %0d", code));
+
+    // disable, then enable with a span and length change inside the warm-up
+    $display("controller testbench: restart with pins changed in warm-up at %0.3f us", now_us());
+    repeat (4) @(negedge clk);
     span = 1'b0;
     short_mode = 1'b1;
-    @(posedge valid);
-    if (code_span !== 1'b1 || code_short !== 1'b0) fail("new pins missed the next conversion");
-    if ($abs(code - ideal_code(5.0, 1'b1, 256)) > 2.0) fail($sformatf("long wide code %0d", code));
-
-    // stop and restart with a warm-up
-    $display("controller testbench: disable and restart");
-    repeat (64 * 3) @(negedge clk);
     enable = 1'b0;
-    @(posedge valid);
-    if (code_span !== 1'b0 || code_short !== 1'b1) fail("pins changed mid-conversion missed the next conversion");
-    checking_phases = 1'b0;
+    wait_code();
     repeat (70) @(negedge clk);
-    if (hold1 || share || excite || transfer1) fail("phases active after disable");
-    cycle_start_ns = -1.0;
+    if (phases !== 10'd0) fail("phases active while disabled");
     enable = 1'b1;
-    start_ns = $realtime;
-    checking_phases = 1'b1;
-    @(posedge valid);
-    valid_ns = $realtime;
-    if ((valid_ns - start_ns) / PERIOD_NS < 64 * (WARMUP + 32) - 3)
-      fail("no warm-up after a restart");
+    repeat (64 * 2 + 20) @(negedge clk);
+    span = 1'b1;
+    short_mode = 1'b0;
+    $display("controller testbench: span and short_mode toggled at %0.3f us", now_us());
+    wait_code();
+    if (code_span !== 1'b1 || code_short !== 1'b0) fail("pins changed in warm-up missed the first conversion");
+    if ($abs(code - ideal_code(5.0, 1'b1, 256)) > 2.0) fail($sformatf("code %0d after warm-up change", code));
 
+    // reset in the middle of a conversion, then convert again
+    $display("controller testbench: reset mid-conversion at %0.3f us", now_us());
+    repeat (4) @(negedge clk);
+    span = 1'b0;
+    short_mode = 1'b1;
+    repeat (64 * 10 + 17) @(negedge clk);
+    rst_n = 1'b0;
+    enable = 1'b0;
+    #1;
+    check_reset("after reset mid-conversion");
+    repeat (5) @(negedge clk);
+    check_reset("held in reset");
+    rst_n = 1'b1;
+    repeat (6) @(negedge clk);
+    enable = 1'b1;
+    start_codes = codes_checked;
+    wait_code();
+    if ($abs(code - ideal_code(5.0, 1'b0, 32)) > 2.0) fail($sformatf("code %0d after reset", code));
+    @(posedge clk);
+    #1;
+    if (codes_checked != start_codes + 1) fail("reference missed the first code after reset");
+
+    $display("controller testbench: %0d codes checked against the reference by %0.3f us", codes_checked, now_us());
     $display("failures = %0d", failures);
     $finish;
   end
 
   // bound the run by cycles
   initial begin
-    #(PERIOD_NS * 64.0 * 2000.0);
+    #(PERIOD_NS * 64.0 * 3000.0);
     $display("FAIL: testbench did not finish");
     $display("failures = %0d", failures + 1);
     $finish;

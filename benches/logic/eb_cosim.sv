@@ -36,9 +36,9 @@ module eb_cosim #(
   always @(posedge clk)
     if (valid) $display("cosim code %0d span %0d short %0d at %0t", code, code_span, code_short, $time);
 
-  // report every comparator decision
+  // report every decision that the decimator takes
   always @(posedge clk)
-    if (controller.state == 2'd2 && controller.period == 6'd60)
-      $display("cosim decision %0d cycle %0d at %0t", comp, controller.cycle, $time);
+    if (controller.decide)
+      $display("cosim decision %0d cycle %0d at %0t", controller.comp_q, controller.cycle, $time);
 
 endmodule

@@ -1,0 +1,30 @@
+// easbridge clock gate
+
+`timescale 1ns / 1ps
+
+module eb_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+
+  sg13g2_lgcp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+
+`else
+
+  // hold the enable while the clock is high, so the gated clock cannot glitch
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+
+`endif
+
+endmodule
