@@ -21,7 +21,7 @@ module eb_clock_gate (
   // hold the enable while the clock is high, so the gated clock cannot glitch
   logic enable_latched;
 
-  always_latch if (!clk) enable_latched <= enable;
+  always_latch if (!clk) enable_latched = enable;
 
   assign gated_clk = clk & enable_latched;
 

@@ -55,11 +55,22 @@ module eb_controller #(
 
   assign rst_sync_n = reset_sync[1];
 
-  // synchronise the pins of the microcontroller
+  // Synchronise the pins of the microcontroller. They count only in idle and on the
+  // edge that ends a cycle, so both stages run in idle and in periods 61 and 62,
+  // which hands the last edge the pins of period 61 as a free-running pair would.
   logic [1:0] enable_sync, span_sync, short_sync;
   logic       enable_q, span_pin, short_pin;
+  logic       pin_clk, pin_enable;
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  assign pin_enable = (state == IDLE) || (period == 6'd61) || (period == 6'd62);
+
+  eb_clock_gate pin_gate (
+      .clk      (clk),
+      .enable   (pin_enable),
+      .gated_clk(pin_clk)
+  );
+
+  always_ff @(posedge pin_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       enable_sync <= 2'b00;
       span_sync   <= 2'b00;
@@ -112,11 +123,28 @@ module eb_controller #(
       .gated_clk(code_clk)
   );
 
-  // count periods
+  // Count periods. Only the two low bits see every edge; the upper four take the
+  // carry on a gated clock. Idle is entered only where the count wraps to 0.
+  logic       period_clk;
+  logic [1:0] period_low;
+  logic [3:0] period_high;
+
+  assign period = {period_high, period_low};
+
+  eb_clock_gate period_gate (
+      .clk      (clk),
+      .enable   (period_low == 2'd3),
+      .gated_clk(period_clk)
+  );
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) period <= 6'd0;
-    else if (state == IDLE) period <= 6'd0;
-    else period <= period + 6'd1;
+    if (!rst_sync_n) period_low <= 2'd0;
+    else if (state != IDLE) period_low <= period_low + 2'd1;
+  end
+
+  always_ff @(posedge period_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) period_high <= 4'd0;
+    else if (state != IDLE) period_high <= period_high + 4'd1;
   end
 
   // sequence states, cycles and the pins of each conversion
@@ -189,32 +217,37 @@ module eb_controller #(
     end
   end
 
-  // register whole-period phases
-  logic hold1_rise, az1_window, share_rise;
+  // Register whole-period phases. Their clock runs only on the edges where one of
+  // them changes, about a dozen edges a cycle.
+  logic       hold1_rise, az1_window, share_rise;
+  logic [8:0] phase_next, phase_q;
+  logic       phase_clk, phase_enable;
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      hold1_rise <= 1'b0;
-      az1_window <= 1'b0;
-      share_rise <= 1'b0;
-      reset      <= 1'b0;
-      excite     <= 1'b0;
-      transfer1  <= 1'b0;
-      sample2    <= 1'b0;
-      integrate2 <= 1'b0;
-      strobe     <= 1'b0;
-    end else begin
-      hold1_rise <= next_running && (next_period < 6'd5);
-      az1_window <= next_running && (next_period < 6'd5);
-      share_rise <= next_running && (next_period < 6'd7);
-      reset      <= next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4);
-      excite     <= next_running && (next_period == 6'd6);
-      transfer1  <= next_running && (next_period >= 6'd8) && (next_period < 6'd24);
-      sample2    <= next_running && (next_period >= 6'd25) && (next_period < 6'd41);
-      integrate2 <= next_running && (next_period >= 6'd42) && (next_period < 6'd58);
-      strobe     <= next_running && (next_period == 6'd59);
-    end
+  assign phase_next = {
+    next_running && (next_period < 6'd5),
+    next_running && (next_period < 6'd5),
+    next_running && (next_period < 6'd7),
+    next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4),
+    next_running && (next_period == 6'd6),
+    next_running && (next_period >= 6'd8) && (next_period < 6'd24),
+    next_running && (next_period >= 6'd25) && (next_period < 6'd41),
+    next_running && (next_period >= 6'd42) && (next_period < 6'd58),
+    next_running && (next_period == 6'd59)
+  };
+  assign phase_enable = (phase_next != phase_q);
+
+  eb_clock_gate phase_gate (
+      .clk      (clk),
+      .enable   (phase_enable),
+      .gated_clk(phase_clk)
+  );
+
+  always_ff @(posedge phase_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) phase_q <= 9'd0;
+    else phase_q <= phase_next;
   end
+
+  assign {hold1_rise, az1_window, share_rise, reset, excite, transfer1, sample2, integrate2, strobe} = phase_q;
 
   // register half-period phases on the falling edge
   logic hold1_fall, share_fall;
