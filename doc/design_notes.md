@@ -275,3 +275,26 @@ agreed with the model to the code, so the cascode bias was left as it is. The fi
 run at that crossing read 0.30%, on a revision whose forced time points were written with
 too few digits; later runs there gave 0.0012% on the schematic front end and 0.0013% on the
 drawn one.
+
+## Controller bench that could not see its own netlist
+
+The controller testbench read the state, period and cycle registers of the RTL, so it could
+not run on a gate netlist, and it judged 256-cycle codes only against the ideal code within
+two codes, which a wrong code base passes. The bench now sees the controller through its
+ports and follows a reference schedule of its own, written from the cycle table, that checks
+every output in every half period and each code exactly. Two mistakes of that rewrite are
+worth knowing. The bench first changed a pin half a period before the edge that starts a
+conversion, where the synchroniser still hands the controller the old value, so the bench
+now changes pins only a few periods after a valid. On the gate netlist the code settles a
+few simulation events after valid rises, so the bench reads the code 1 ns after valid.
+
+## Clocked power of the controller
+
+With every register on the free-running clock the routed controller drew more than its
+budget. comp is now registered once at the end of the strobe period, and only two period
+bits, the reset synchroniser and the three falling-edge phase registers see every clock
+edge. Six of the kit's clock-gating cells (sg13g2_lgcp_1 under synthesis, a latch and an
+AND gate in simulation) clock the rest: the state, cycle and pin registers once a cycle,
+the decimator three times a cycle, the code registers twice a conversion, the pin
+synchronisers in idle and in periods 61 and 62, the phase registers only on the edges
+where a phase changes, and the upper period bits on the carry of the lower two.
