@@ -7,7 +7,7 @@ RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build deps test convert crossings signoff layout picture clean
+.PHONY: all build deps test convert crossings signoff layout picture flow clean
 
 all: build
 
@@ -39,6 +39,10 @@ signoff: layout
 # draw the front end into build/gds/eb_frontend.gds
 layout:
 	$(PYTHON_EXE) layout/eb_frontend.py
+
+# route the controller with the stock flow into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # picture of the drawn front end for the documents
 picture: layout
