@@ -22,6 +22,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 if {$mode eq "setup"} {
+  check_setup -verbose
   report_checks -path_delay max -format full_clock_expanded -digits 3
   report_check_types -max_slew -max_capacitance -max_fanout -violators
   puts [format "setup_slack_ns = %.4f" [worst_slack -max]]

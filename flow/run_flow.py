@@ -128,7 +128,7 @@ def testbench_instance():
 def simulate_activity(netlist, pdk_root, folder):
     """Run the controller testbench on the routed netlist and dump the controller's nets."""
     instance = testbench_instance()
-    sources = [ROOT / source for source in logic_bench.BENCHES["failures"] if not source.startswith("rtl/")]
+    sources = [ROOT / source for source in logic_bench.TESTBENCHES["failures"]]
     if ROOT / TESTBENCH not in sources:
         raise FlowError(f"the logic bench no longer runs {TESTBENCH}")
     dump = folder / "activity_dump.v"
