@@ -43,7 +43,7 @@ def environment_path(name):
     return path
 
 
-def output_folder():
+def output_folder(flow_home):
     """The folder named on the command line, else the sign-off run folder."""
     if len(sys.argv) > 1:
         name = sys.argv[1]
@@ -52,8 +52,9 @@ def output_folder():
     else:
         raise FlowError("name an output folder, or run as a bench with SIGNOFF_DIR set")
     folder = pathlib.Path(name).resolve()
-    if folder == ROOT or ROOT / "flow" in [folder, *folder.parents]:
-        raise FlowError(f"{folder} is inside the source tree")
+    within = [folder, *folder.parents]
+    if (ROOT in within and ROOT / "build" not in within) or flow_home.resolve() in within:
+        raise FlowError(f"{folder} is in the source tree or the flow's own folder, so use one under build/")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -176,15 +177,15 @@ def report(mode, settings, folder):
 
 
 def main():
-    folder = output_folder()
     flow_home = environment_path("FLOW_HOME")
     pdk_root = environment_path("PDK_ROOT")
+    folder = output_folder(flow_home)
     work = folder / "orfs"
     work.mkdir(exist_ok=True)
 
     run_stages(flow_home, work)
 
-    # routed design
+    # find the routed design and its reports
     subpath = pathlib.Path("ihp-sg13g2") / "eb_controller" / "base"
     results = work / "results" / subpath
     reports = work / "reports" / subpath
@@ -194,10 +195,10 @@ def main():
             raise FlowError(f"the flow wrote no {name}")
     violations = count_violations(reports, logs / "5_2_route.log")
 
-    # activity of the controller testbench
+    # simulate the testbench for activity
     vcd, scope = simulate_activity(results / "6_final.v", pdk_root, folder)
 
-    # one Liberty corner a session
+    # time and measure at one Liberty corner a session
     platform_lib = flow_home / "platforms" / "ihp-sg13g2" / "lib"
     common = {
         "REPORT_ODB": str(results / "6_final.odb"),
