@@ -171,7 +171,11 @@ def report(mode, settings, folder):
     command = ["openroad", "-no_init", "-exit", "-threads", str(THREADS), str(FLOW_DIR / "report.tcl")]
     run_logged(command, log_path, folder, environment)
     figures = measure.parse_figures(log_path.read_text())
-    expected = {"setup": ["setup_slack_ns"], "hold": ["hold_slack_ns"], "power": ["power_uw", "flip_flops", "cells", "area_um2"]}
+    expected = {
+        "setup": ["setup_slack_ns"],
+        "hold": ["hold_slack_ns"],
+        "power": ["power_uw", "flip_flops", "cells", "area_um2"],
+    }
     for name in expected[mode]:
         if name not in figures:
             raise FlowError(f"{log_path} gives no {name}")
