@@ -10,7 +10,7 @@ RTL := rtl/eb_clock_gate.sv rtl/eb_controller.sv
 # typical Liberty, for the kit's clock-gating cell
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build deps test convert crossings signoff layout picture clean
+.PHONY: all build deps test convert crossings signoff layout picture flow clean
 
 all: build
 
@@ -42,6 +42,10 @@ signoff: layout
 # draw the front end into build/gds/eb_frontend.gds
 layout:
 	$(PYTHON_EXE) layout/eb_frontend.py
+
+# route the controller with the stock flow into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # picture of the drawn front end for the documents
 picture: layout
