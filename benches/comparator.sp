@@ -36,6 +36,8 @@ vtransfer1 transfer1_l 0 pulse(0 {vdd} {first + 8*tclk} 1n 1n {16*tclk - 1n} {cy
 vsample2 sample2_l 0 pulse(0 {vdd} {first + 25*tclk} 1n 1n {16*tclk - 1n} {cycle})
 vintegrate2 integrate2_l 0 pulse(0 {vdd} {first + 42*tclk} 1n 1n {16*tclk - 1n} {cycle})
 vstrobe strobe_l 0 pulse(0 {vdd} {first + 59*tclk} 1n 1n {tclk - 1n} {cycle})
+vshare share_l 0 pulse(0 {vdd} {first + 64.5*tclk} 1n 1n {6.5*tclk - 1n} {cycle})
+vpurge purge_l 0 pulse(0 {vdd} {first + 64.5*tclk} 1n 1n {4*tclk - 1n} {cycle})
 rhold1 hold1_l hold1_i 200
 raz1 az1_l az1_i 200
 rreset reset_l reset_i 200
@@ -43,9 +45,11 @@ rtransfer1 transfer1_l transfer1_i 200
 rsample2 sample2_l sample2_i 200
 rintegrate2 integrate2_l integrate2_i 200
 rstrobe strobe_l strobe_i 200
+rshare share_l share_i 200
+rpurge purge_l purge_i 200
 
-* buffer the phases, sampler phases held low
-xdrivers vdd 0 hold1_i az1_i reset_i 0 0 0 transfer1_i sample2_i integrate2_i strobe_i 0 0 0
+* buffer the phases, excitation and reference selection held low
+xdrivers vdd 0 hold1_i az1_i reset_i share_i purge_i 0 transfer1_i sample2_i integrate2_i strobe_i 0 0 0
 + hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b excite excite_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b strobe strobe_b
 + dacp dacp_b dacn dacn_b span span_b eb_drivers
@@ -59,6 +63,15 @@ xdrivers vdd 0 hold1_i az1_i reset_i 0 0 0 transfer1_i sample2_i integrate2_i st
 * loop of its own and would show a different output impedance.
 xcsp topp bottomp cap_cmim w=51.59u l=51.59u  ; 4 pF, the narrow span's 64 input units
 xcsn topn bottomn cap_cmim w=51.59u l=51.59u  ; 4 pF
+
+* Short the top plates and tie them to VCM in every cycle, with the sampler's own
+* switches. Left floating, at ss MOS with bcs passives and 85 C they took y1's
+* common mode 73 mV below y2's, and the comparator, which weighs each pair by its
+* common mode, decided +6.9 mV the wrong way.
+xshn topp share topn 0 sg13_lv_nmos w=0.5u l=0.13u    ; as in eb_sampler
+xshp topp share_b topn vdd sg13_lv_pmos w=1u l=0.13u  ; as in eb_sampler
+xpgp topp purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
+xpgn topn purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
 xint1 vdd 0 topp topn y1p y1n vcm ib1 hold1 hold1_b az1 az1_b reset reset_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b eb_int1
 xint2 vdd 0 y1p y1n y2p y2n vcm ib2 reset reset_b sample2 sample2_b integrate2 integrate2_b eb_int2
