@@ -56,15 +56,15 @@ Run on revision not recorded with --at ramp_us=1. Schematic of eb_bias, eb_ota.
 
 ## comparator (eb_comparator)
 
-Run on revision 3ea6935. Schematic of eb_bias, eb_drivers, eb_comparator, eb_ota.
+Run on revision d4a66f4. Schematic of eb_bias, eb_drivers, eb_comparator, eb_ota.
 
 | Corner | Result |
 |---|---|
-| fast_hot_low | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.013278..0.19752, y1_read=-0.04735..0.099061, y2_read=-0.0050085..0.098454, previous=1.357e-05..1, at_deadline=1.3108e-05..1, at_hold=1.357e-05..1, delay=6.1334e-10..1.0197e-09, y1_high=-0.045928..0.099969, y1_low=-0.047794..0.097988, y2_high=-0.0048944..0.10044, y2_low=-0.0070393..0.096009, q_total=4.0979e-12, q_idle=4.3682e-14, decision_errors=0, decision_ns=1.0197, kickback_mv=2.6797, comparator_energy_fj=442.57, comparator_idle_na=11.183 |
-| ss_bcs_cold | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.012086..0.19933, y1_read=-0.047388..0.099711, y2_read=-0.0038072..0.099619, previous=1.3942e-08..1, at_deadline=1.3552e-08..1, at_hold=1.3943e-08..1, delay=8.5926e-10..1.5791e-09, y1_high=-0.045981..0.10078, y1_low=-0.047896..0.098532, y2_high=-0.0037063..0.10224, y2_low=-0.0058185..0.096815, q_total=5.5839e-13, q_idle=6.8658e-17, decision_errors=0, decision_ns=1.5791, kickback_mv=2.8039, comparator_energy_fj=67.007, comparator_idle_na=0.017576 |
-| ss_bcs_hot | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.0085581..0.20017, y1_read=-0.046898..0.099445, y2_read=-0.00031428..0.10073, previous=2.0271e-07..1, at_deadline=1.9509e-07..1, at_hold=2.0271e-07..1, delay=5.2797e-10..1.1492e-09, y1_high=-0.046469..0.10026, y1_low=-0.047395..0.098376, y2_high=-0.0002952..0.10321, y2_low=-0.0023291..0.09832, q_total=6.5369e-13, q_idle=9.0994e-16, decision_errors=1, decision_ns=1.1492, kickback_mv=3.26, comparator_energy_fj=78.443, comparator_idle_na=0.23295 |
-| ff_wcs_cold | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.0121..0.20003, y1_read=-0.047588..0.10001, y2_read=-0.0037944..0.10001, previous=5.2272e-07..1, at_deadline=5.1095e-07..1, at_hold=5.2272e-07..1, delay=3.4812e-10..9.1585e-10, y1_high=-0.046225..0.101, y1_low=-0.048055..0.098982, y2_high=-0.0037022..0.10246, y2_low=-0.0058844..0.097563, q_total=8.0871e-13, q_idle=2.2144e-15, decision_errors=0, decision_ns=0.91585, kickback_mv=2.7088, comparator_energy_fj=97.045, comparator_idle_na=0.56689 |
-| ff_wcs_hot | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.012834..0.19927, y1_read=-0.047564..0.099766, y2_read=-0.0045323..0.099501, previous=1.178e-05..1, at_deadline=1.1388e-05..1, at_hold=1.178e-05..1, delay=4.9722e-10..8.4176e-10, y1_high=-0.046228..0.10064, y1_low=-0.047994..0.098806, y2_high=-0.0044284..0.1016, y2_low=-0.0065848..0.097251, q_total=4.4986e-12, q_idle=4.7461e-14, decision_errors=0, decision_ns=0.84176, kickback_mv=2.6518, comparator_energy_fj=539.84, comparator_idle_na=12.15 |
+| fast_hot_low | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.014122..0.19783, y1_read=-0.047725..0.099159, y2_read=-0.0058261..0.098673, previous=1.357e-05..1, at_deadline=1.3108e-05..1, at_hold=1.357e-05..1, delay=4.2776e-10..9.9151e-10, y1_high=-0.046288..0.10009, y1_low=-0.048184..0.098081, y2_high=-0.0056925..0.10065, y2_low=-0.0078501..0.096218, q_total=4.0727e-12, q_idle=4.365e-14, decision_errors=0, decision_ns=0.99151, kickback_mv=2.6801, comparator_energy_fj=439.85, comparator_idle_na=11.174 |
+| ss_bcs_cold | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.01061..0.20028, y1_read=-0.047354..0.099867, y2_read=-0.0023223..0.10042, previous=1.3782e-08..1, at_deadline=1.3188e-08..1, at_hold=1.3783e-08..1, delay=5.5202e-10..1.2227e-09, y1_high=-0.045952..0.10094, y1_low=-0.047861..0.098672, y2_high=-0.0022587..0.10307, y2_low=-0.0043675..0.097611, q_total=5.2848e-13, q_idle=1.1398e-16, decision_errors=0, decision_ns=1.2227, kickback_mv=2.806, comparator_energy_fj=63.418, comparator_idle_na=0.029179 |
+| ss_bcs_hot | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.013562..0.19858, y1_read=-0.047643..0.099534, y2_read=-0.0052706..0.099046, previous=2.0271e-07..1, at_deadline=1.9509e-07..1, at_hold=2.0271e-07..1, delay=8.1462e-10..1.3005e-09, y1_high=-0.046234..0.10054, y1_low=-0.048131..0.098473, y2_high=-0.0051393..0.10144, y2_low=-0.0072986..0.096596, q_total=6.6957e-13, q_idle=8.9668e-16, decision_errors=0, decision_ns=1.3005, kickback_mv=2.6665, comparator_energy_fj=80.348, comparator_idle_na=0.22955 |
+| ff_wcs_cold | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.012412..0.20004, y1_read=-0.04772..0.10002, y2_read=-0.0040937..0.10002, previous=5.2272e-07..1, at_deadline=5.1095e-07..1, at_hold=5.2272e-07..1, delay=3.4846e-10..8.7083e-10, y1_high=-0.046356..0.101, y1_low=-0.048188..0.098987, y2_high=-0.0039943..0.10247, y2_low=-0.0061653..0.097574, q_total=8.0639e-13, q_idle=2.2143e-15, decision_errors=0, decision_ns=0.87083, kickback_mv=2.7027, comparator_energy_fj=96.767, comparator_idle_na=0.56685 |
+| ff_wcs_hot | t_edge=0.00015283..0.00043408, t_strobe=0.00015283..0.00043408, input=-0.013013..0.19948, y1_read=-0.047712..0.099808, y2_read=-0.0047001..0.099673, previous=1.178e-05..1, at_deadline=1.1388e-05..1, at_hold=1.178e-05..1, delay=3.5043e-10..8.3392e-10, y1_high=-0.046367..0.10069, y1_low=-0.048145..0.09885, y2_high=-0.0045924..0.10177, y2_low=-0.0067488..0.097417, q_total=4.4732e-12, q_idle=4.7449e-14, decision_errors=0, decision_ns=0.83392, kickback_mv=2.6531, comparator_energy_fj=536.79, comparator_idle_na=12.147 |
 
 ## excite (eb_excite)
 

@@ -264,8 +264,12 @@ reset. The model now counts a transfer only after its rising edge.
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings
 of doc/crossings.md. Every block worked there and every row that its bench carries was met,
 but the comparator bench made one wrong decision of its ten cases at ss with bcs passives,
-1.2 V and 85 C, where the conversion made none; that case is not traced yet and stands in
-signoff/pending.
+1.2 V and 85 C, where the conversion made none. The case was +6.9 mV with y1 at -46.9 mV and
+y2 at +53.8 mV, and y1's common mode sat 73 mV below y2's (0.370 V against 0.443 V), so the
+y1 pair had more overdrive and outweighed the y2 pair. The bench fed integrator 1 from two
+capacitors whose top plates floated between transfers, and at 85 C they drifted. With the
+sampler's own share and purge switches on those plates, y1's common mode stayed within
+1 mV of y2's and the comparator decided every case right at all five crossings and at tt.
 The weakest case is the one the review expected: at the fast process, 85 C and 1.08 V the
 NMOS output cascodes of the OTAs keep little drain voltage at the edge of the output swing,
 and OTA1's gain falls from 55.1 dB at zero output to 46.4 dB at 0.1 V and 43.3 dB at 0.2 V
