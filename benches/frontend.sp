@@ -9,6 +9,7 @@ easbridge front-end characterisation
 .include cells/eb_frontend.spice
 .include cells/easbridge.spice
 .include benches/common/board.spice
+.include benches/common/bridge.spice
 
 * decisions forced by the bench: subtract in cycle 1, add in cycle 2
 vcomp comp_source 0 pwl(0 {vdd} {comp_flip} {vdd} {comp_flip + 2n} 0)

@@ -9,6 +9,7 @@ easbridge power in continuous conversion
 .include cells/eb_frontend.spice
 .include cells/easbridge.spice
 .include benches/common/board.spice
+.include benches/common/bridge.spice
 
 * comparator decides
 rcomp decision comp 100

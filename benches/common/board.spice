@@ -9,13 +9,7 @@ crail vdd rail_esr 1n
 rrail rail_esr vss 0.5
 rvss vss 0 0.1
 
-* bridge with 5 kOhm arms, imbalance sets the ratio
-.param arm = 5k
-.param imbalance = {ratio_mvv / 1000}
-rarm1 exp_board inp_board {arm * (1 - imbalance)}
-rarm2 inp_board exn_board {arm * (1 + imbalance)}
-rarm3 exp_board inn_board {arm * (1 + imbalance)}
-rarm4 inn_board exn_board {arm * (1 - imbalance)}
+* bridge return; the arms are in a bridge file of their own
 rreturn exn_board 0 0.05
 
 * bond wires and package of the four bridge pins
