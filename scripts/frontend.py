@@ -1,6 +1,7 @@
 """easbridge front-end offset and supply benches"""
 
 import sys
+import time
 
 import numpy as np
 
@@ -90,6 +91,136 @@ def frontend_cycles(table, vdd, warmup):
         "vex": vex,
         "integrator2_gain": integrator2_gain,
     }
+
+
+# Front-end table of one run a span. The first cycle after warm-up has no
+# reference charge, and its step differed from the input term of the cycles with
+# reference by 0.03% of full scale in a tt run, so it only leads in. Seven forced
+# cycles then solve for seven unknowns: five input terms, the reference term and
+# the transfer loss. Zero is taken three times, with both signs and from two
+# states of y1, and every other ratio once, the signs alternating so that y1
+# stays within 40 mV of zero.
+TABLE_SCHEDULE = ((0.0, 0), (0.0, +1), (0.0, -1), (1.0, +1), (-1.0, -1), (0.5, +1), (-0.5, -1), (0.0, -1))
+TABLE_COLUMNS = ["y1", "y2", "vex", "transfer1"]
+# ratio and decision change in period 32, far from the excitation and the strobe
+STEP_PERIOD = 32
+STEP_EDGE = 10e-9
+
+
+def table_steps(schedule, limit_mvv, warmup, vdd):
+    """PWL sources of the bridge imbalance and the forced decisions of a table run.
+
+    Each level holds from period 32 of the cycle before its own, so the bridge
+    takes it at the next excitation and the comparator at the strobe before the
+    cycle whose reference it sets. A sign of +1 subtracts the reference.
+    """
+    if schedule[0][1] != 0 or any(sign not in (-1, +1) for _, sign in schedule[1:]):
+        raise measure.MeasurementError("a table run starts without reference and forces every later cycle")
+
+    def origin(cycle):
+        return (spice_run.FIRST_CYCLE_EDGE + 64 * (warmup + cycle)) * measure.PERIOD + spice_run.PHASE_DELAY
+
+    def pwl(levels):
+        points = [(0.0, levels[0])]
+        for cycle in range(1, len(levels)):
+            change = origin(cycle - 1) + STEP_PERIOD * measure.PERIOD
+            points += [(change, levels[cycle - 1]), (change + STEP_EDGE, levels[cycle])]
+        return " ".join(f"{when:.12e} {level:.9g}" for when, level in points)
+
+    imbalance = [fraction * limit_mvv / 1000.0 for fraction, _ in schedule]
+    comp = [0.0] + [vdd if sign > 0 else 0.0 for _, sign in schedule[1:]]
+    return (f"vimbalance imbalance 0 pwl({pwl(imbalance)})\n"
+            f"vcomp comp_source 0 pwl({pwl(comp)})\n")
+
+
+def table_cycles(table, vdd, warmup, schedule, limit_mvv):
+    """Input terms at each ratio of a table run, its reference term and the integrators' leakage.
+
+    Each cycle is found by the end of its transfer (period 24). Its transfer runs
+    from y1 held in period 7.5 to y1 in period 40.5, and integrator 2's integration
+    from period 41.5 to period 59. A transfer loses a fraction of the state that it
+    starts from, as an integration does of y2, and each integrator keeps a fraction
+    of its state, plus an offset, between those readings. The model's leak1 and
+    leak2 are the fractions kept over a whole cycle, and integrator 1's offset
+    between transfers joins the input terms.
+    """
+    count = len(schedule)
+    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
+    if len(ends) < warmup + count:
+        raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + count}")
+    spice_run.check_schedule(ends, TRANSFER_END_PERIOD)
+    ends = ends[warmup:warmup + count]
+    period = measure.PERIOD
+    y1_before = measure.sample(table["time"], table["y1"], ends - 16.5 * period)
+    y1_after = measure.sample(table["time"], table["y1"], ends + 16.5 * period)
+    y2_before = measure.sample(table["time"], table["y2"], ends + 17.5 * period)
+    # the run stops before the last cycle's integration
+    y2_after = measure.sample(table["time"], table["y2"], ends[:-1] + 35.0 * period)
+    vex = measure.sample(table["time"], table["vex"], ends - 17.1 * period)
+    if not np.all(vex > 0.1):
+        raise measure.MeasurementError(f"excitation {vex.min()} V is not plausible")
+    scale = measure.A1 * vex
+
+    # transfers of the cycles with reference charge
+    forced = [index for index, (_, sign) in enumerate(schedule) if sign != 0]
+    inputs, reference, transfer_loss = measure.table_terms(
+        [schedule[index][0] * limit_mvv for index in forced], [schedule[index][1] for index in forced],
+        (y1_after[forced] - y1_before[forced]) / scale[forced], y1_before[forced] / scale[forced])
+
+    # integrator 1 between transfers
+    kept1, offset1 = measure.fitted_line(y1_after[:-1], y1_before[1:])
+    # integrator 2: integration against y1 and its own state, then between integrations
+    columns = np.column_stack([y1_after[:-1], -y2_before[:-1], np.ones(count - 1)])
+    a2, integration_loss, _ = measure.fitted_coefficients(
+        columns, y2_after - y2_before[:-1], "the cycles do not separate a2 from integrator 2's loss")
+    kept2 = measure.fitted_slope(y2_after, y2_before[1:])
+
+    ratios = np.array(sorted(inputs))
+    return {
+        "table": table,
+        "ratios": ratios,
+        "input_terms": np.array([inputs[ratio] for ratio in ratios]),
+        "reference_term": reference,
+        "transfer_loss": transfer_loss,
+        "hold_offset": offset1 / float(np.mean(scale)),
+        "vex": float(np.mean(vex)),
+        "leak1": (1.0 - transfer_loss) * kept1,
+        "leak2": (1.0 - integration_loss) * kept2,
+        "a2": float(a2),
+        "y1": y1_after,
+        "y2": y2_after,
+    }
+
+
+def characterise_table(environment, span_mvv, name):
+    """Front-end table of one span from a single run with stepped ratios and forced decisions."""
+    directory = environment["directory"]
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp",
+                              {"eb_cosim.WARMUP_CYCLES": CHARACTERISATION_WARMUP})
+    last = CHARACTERISATION_WARMUP + len(TABLE_SCHEDULE) - 1
+    stop = (spice_run.FIRST_CYCLE_EDGE + 64 * last + 42.0) * measure.PERIOD
+    parameters = {
+        "span_bit": 1 if span_mvv == 40 else 0,
+        "period": f"{measure.PERIOD:.9e}",
+        "stop_time": f"{stop:.9e}",
+        "supply_start": "{vdd}",
+    }
+    (directory / "table_steps.inc").write_text(
+        table_steps(TABLE_SCHEDULE, GAIN_INPUT_MVV[span_mvv], CHARACTERISATION_WARMUP, environment["vdd"]))
+    (directory / "forced_points.inc").write_text(spice_run.forced_points([(sampling_windows(stop), SAMPLING_STEP)]))
+    wall = time.time()
+    spice_run.run_deck(directory, "benches/frontend_table.sp", name, environment, parameters)
+    seconds = time.time() - wall
+    table = measure.read_table(directory / "frontend_table.txt", TABLE_COLUMNS)
+    (directory / "frontend_table.txt").rename(directory / f"{name}.txt")
+    terms = table_cycles(table, environment["vdd"], CHARACTERISATION_WARMUP, TABLE_SCHEDULE,
+                         GAIN_INPUT_MVV[span_mvv])
+    terms["seconds"] = seconds
+    log(f"{name}: {seconds:.0f} s, input terms {terms['input_terms']} at {terms['ratios']} mV/V, "
+        f"reference {terms['reference_term']:.6f}, transfer loss {terms['transfer_loss']:.6f}, "
+        f"offset between transfers {terms['hold_offset']:.6f}, vex {terms['vex']:.4f} V, "
+        f"leak1 {terms['leak1']:.6f}, leak2 {terms['leak2']:.6f}, a2 {terms['a2']:.6f}")
+    return terms
 
 
 def converted(environment, ratio_mvv, span_mvv, name, vdd=None):

@@ -75,6 +75,64 @@ def frontend_terms(y1_steps, vex):
     return input_term, reference_term
 
 
+def table_terms(ratios, signs, terms, states):
+    """Input term at each ratio, the common reference term and the transfer loss.
+
+    Each cycle's step, divided by a1 VEX, is the input term of its ratio, less the
+    reference term times its sign (+1 subtracted, -1 added), less the transfer loss
+    times integrator 1's state before the transfer (also divided by a1 VEX). The
+    system is solved by least squares and must determine every unknown.
+    """
+    if not len(ratios) == len(signs) == len(terms) == len(states):
+        raise MeasurementError("every cycle needs a ratio, a sign, a step and a state")
+    points = sorted(set(float(ratio) for ratio in ratios))
+    matrix = np.zeros((len(terms), len(points) + 2))
+    for row, (ratio, sign, state) in enumerate(zip(ratios, signs, states)):
+        matrix[row, points.index(float(ratio))] = 1.0
+        matrix[row, -2] = -float(sign)
+        matrix[row, -1] = -float(state)
+    solution = fitted_coefficients(matrix, terms, "the cycles do not separate every input term from the reference term")
+    if solution[-2] <= 0.0:
+        raise MeasurementError("reference charge has the wrong sign")
+    return dict(zip(points, solution[:-2])), float(solution[-2]), float(solution[-1])
+
+
+def fitted_coefficients(matrix, values, unsolvable):
+    """Least-squares coefficients of the columns of a matrix; every one must be determined."""
+    matrix = np.asarray(matrix, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if matrix.ndim != 2 or len(values) != matrix.shape[0]:
+        raise MeasurementError("a fit needs one value for every row")
+    if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(values)):
+        raise MeasurementError("a fit of values that are not finite")
+    if matrix.shape[0] < matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError(unsolvable)
+    return np.linalg.lstsq(matrix, values, rcond=None)[0]
+
+
+def fitted_slope(before, after):
+    """Least-squares slope of one state against another, with an offset.
+
+    The slope is the fraction of an integrator's state kept from one reading to
+    the next, or the gain of a step against its source.
+    """
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if len(before) != len(after) or len(before) < 3:
+        raise MeasurementError("a fitted slope needs at least three matching points")
+    if not np.all(np.isfinite(before)) or not np.all(np.isfinite(after)):
+        raise MeasurementError("states that are not finite")
+    if np.ptp(before) < 1e-3:
+        raise MeasurementError("states too close together to fit a slope")
+    return float(np.polyfit(before, after, 1)[0])
+
+
+def fitted_line(before, after):
+    """Slope and offset of one state against another, by least squares."""
+    slope = fitted_slope(before, after)
+    return slope, float(np.mean(np.asarray(after, dtype=float) - slope * np.asarray(before, dtype=float)))
+
+
 def converted_ratio(input_term, reference_term, span_mvv):
     """Ratio in mV/V as the loop sees it: input over reference, times full scale."""
     return FULL_SCALE_MVV[span_mvv] * input_term / reference_term

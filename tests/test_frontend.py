@@ -158,3 +158,123 @@ Cw5 xsampler_topn_b inn 3e-15
 def test_top_plates_need_extracted_capacitance():
     with pytest.raises(measure.MeasurementError):
         frontend.top_plates("Cw0 topp vss 1e-15\n")
+
+
+LIMIT = 10.0
+
+
+def table_run(inputs, reference, schedule=frontend.TABLE_SCHEDULE, leak1=0.998, leak2=0.995, a2=0.97,
+              offset1=2e-5, offset2=-3e-5, first_offset=0.0, transfer_loss=0.0035, integration_loss=0.002):
+    """Waveforms of a table run: one ratio a cycle, forced reference signs, leaky integrators."""
+    scale = measure.A1 * VEX
+    edge = 0.5e-9
+    transfer, y1_corners, y2_corners, vex_corners = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    y1 = y2 = 0.0
+    cycles = WARMUP + len(schedule)
+    for cycle in range(cycles):
+        fraction, sign = schedule[cycle - WARMUP] if cycle >= WARMUP else (schedule[0][0], 0)
+        for period, low, high in ((8.0, 0.0, VDD), (24.0, VDD, 0.0)):
+            transfer += [(phase_time(cycle, period) - edge, low), (phase_time(cycle, period) + edge, high)]
+        vex_corners += [(phase_time(cycle, 6.0), 0.0), (phase_time(cycle, 6.0) + 2e-9, VEX),
+                        (phase_time(cycle, 7.0), VEX), (phase_time(cycle, 7.0) + 2e-9, 0.0)]
+        if cycle <= WARMUP:
+            y1 = 0.0
+        y1_corners += [(phase_time(cycle, 2.0), y1), (phase_time(cycle, 8.0), y1)]
+        y1 = (1.0 - transfer_loss) * y1 + scale * (inputs[fraction * LIMIT] - sign * reference
+                                                   + (first_offset if cycle == WARMUP else 0.0))
+        y1_corners.append((phase_time(cycle, 20.0), y1))
+        y2_corners.append((phase_time(cycle, 42.0), y2))
+        y2 = (1.0 - integration_loss) * y2 + a2 * y1 + offset2
+        y2_corners.append((phase_time(cycle, 55.0), y2))
+        y1_corners.append((phase_time(cycle, 62.0), y1))
+        y1 = leak1 * y1 + offset1
+        y1_corners.append((phase_time(cycle, 64.0 + 1.5), y1))
+        y2_corners.append((phase_time(cycle, 62.0), y2))
+        y2 = leak2 * y2
+        y2_corners.append((phase_time(cycle, 64.0 + 30.0), y2))
+    stop = phase_time(cycles, 0.0)
+    corners = [t for t, _ in transfer + y1_corners + y2_corners + vex_corners]
+    time = np.unique(np.concatenate([np.linspace(0.0, stop, 20001), corners]))
+    return {
+        "time": time,
+        "y1": waveform(y1_corners, time),
+        "y2": waveform(y2_corners, time),
+        "vex": waveform(vex_corners, time),
+        "transfer1": waveform(transfer, time),
+    }
+
+
+TABLE_INPUTS = {-10.0: -0.6301, -5.0: -0.3152, 0.0: 0.0012, 5.0: 0.3166, 10.0: 0.6329}
+
+
+def test_table_cycles_known_terms_and_leakage():
+    terms = frontend.table_cycles(table_run(TABLE_INPUTS, 0.987), VDD, WARMUP, frontend.TABLE_SCHEDULE, LIMIT)
+    assert list(terms["ratios"]) == [-10.0, -5.0, 0.0, 5.0, 10.0]
+    assert terms["input_terms"] == pytest.approx([TABLE_INPUTS[ratio] for ratio in terms["ratios"]], abs=1e-6)
+    assert terms["reference_term"] == pytest.approx(0.987, rel=1e-5)
+    assert terms["transfer_loss"] == pytest.approx(0.0035, rel=1e-4)
+    assert terms["hold_offset"] == pytest.approx(2e-5 / (measure.A1 * VEX), rel=1e-4)
+    assert terms["leak1"] == pytest.approx(0.998 * (1.0 - 0.0035), rel=1e-6)
+    assert terms["leak2"] == pytest.approx(0.995 * (1.0 - 0.002), rel=1e-6)
+    assert terms["a2"] == pytest.approx(0.97, rel=1e-5)
+    assert terms["vex"] == pytest.approx(VEX, rel=1e-9)
+
+
+def test_table_cycles_leave_the_first_cycle_out_of_the_table():
+    terms = frontend.table_cycles(table_run(TABLE_INPUTS, 0.987, first_offset=0.002), VDD, WARMUP,
+                                  frontend.TABLE_SCHEDULE, LIMIT)
+    assert terms["input_terms"][2] == pytest.approx(TABLE_INPUTS[0.0], abs=1e-6)
+    assert terms["reference_term"] == pytest.approx(0.987, rel=1e-5)
+
+
+def test_table_cycles_input_term_doubles_with_the_input():
+    doubled = {ratio: 2.0 * value for ratio, value in TABLE_INPUTS.items()}
+    terms = frontend.table_cycles(table_run(doubled, 0.987), VDD, WARMUP, frontend.TABLE_SCHEDULE, LIMIT)
+    assert terms["input_terms"][-1] == pytest.approx(2.0 * TABLE_INPUTS[10.0], abs=1e-6)
+
+
+def test_table_cycles_reject_swapped_reference_signs():
+    swapped = tuple((fraction, -sign) for fraction, sign in frontend.TABLE_SCHEDULE)
+    with pytest.raises(measure.MeasurementError, match="wrong sign"):
+        frontend.table_cycles(table_run(TABLE_INPUTS, 0.987, schedule=swapped), VDD, WARMUP,
+                              frontend.TABLE_SCHEDULE, LIMIT)
+
+
+def test_table_cycles_reject_missing_cycles():
+    table = table_run(TABLE_INPUTS, 0.987)
+    cut = table["time"] < phase_time(WARMUP + 4, 0.0)
+    with pytest.raises(measure.MeasurementError, match="transfers"):
+        frontend.table_cycles({key: value[cut] for key, value in table.items()}, VDD, WARMUP,
+                              frontend.TABLE_SCHEDULE, LIMIT)
+
+
+def test_table_cycles_reject_a_schedule_without_the_reference():
+    schedule = ((0.0, 0), (0.0, 0), (0.0, 0), (1.0, 0), (-1.0, 0), (0.5, 0), (-0.5, 0), (0.0, 0))
+    with pytest.raises(measure.MeasurementError, match="separate"):
+        frontend.table_cycles(table_run(TABLE_INPUTS, 0.987, schedule=schedule), VDD, WARMUP, schedule, LIMIT)
+
+
+def pwl_levels(line):
+    numbers = [float(value) for value in line[line.index("(") + 1:line.index(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_table_steps_hold_each_ratio_through_its_excitation_and_each_decision_through_its_strobe():
+    text = frontend.table_steps(frontend.TABLE_SCHEDULE, LIMIT, WARMUP, VDD)
+    imbalance, comp = text.splitlines()
+    assert imbalance.startswith("vimbalance imbalance 0 pwl(")
+    assert comp.startswith("vcomp comp_source 0 pwl(")
+    for cycle, (fraction, sign) in enumerate(frontend.TABLE_SCHEDULE):
+        times, levels = pwl_levels(imbalance)
+        excitation = phase_time(WARMUP + cycle, 6.5)
+        assert np.interp(excitation, times, levels) == pytest.approx(fraction * LIMIT / 1000.0)
+        if cycle > 0:
+            times, levels = pwl_levels(comp)
+            for period in (58.0, 59.0, 61.5):
+                level = np.interp(phase_time(WARMUP + cycle - 1, period), times, levels)
+                assert level == pytest.approx(VDD if sign > 0 else 0.0)
+
+
+def test_table_steps_refuse_a_first_cycle_with_reference():
+    with pytest.raises(measure.MeasurementError):
+        frontend.table_steps(((0.0, 1),) + frontend.TABLE_SCHEDULE[1:], LIMIT, WARMUP, VDD)
