@@ -15,10 +15,10 @@ vmeter2 ibias2 ib2 0
 * differential output target, swept by .dc
 vtarget target 0 0
 
-* OTA1 under test
+* OTA1 under test, the core of eb_int1 with estimated wire loads, on ib1
 xota1 vdd1 0 inp1 inn1 outp1 outn1 cmfb1 vbcm1 ibias1 eb_ota branch=2
 
-* OTA2 under test
+* OTA2 under test, the eb_ota of eb_int2 with one branch step, on ib2
 xota2 vdd2 0 inp2 inn2 outp2 outn2 cmfb2 vbcm2 ibias2 eb_ota branch=1
 
 * Servo the inputs around VCM so that the differential output follows the

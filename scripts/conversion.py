@@ -7,11 +7,11 @@ import numpy as np
 
 import measure
 import spice_run
-from frontend import SAMPLING_STEP, WARMUP_CYCLES, characterise_frontend, sampling_windows
+import frontend
+from frontend import SAMPLING_STEP, WARMUP_CYCLES, sampling_windows
 from spice_run import log
 
 CONVERSION_CYCLES = 32
-CHARACTERISATION_RATIOS = (0.0, 5.0)
 GAIN_POINTS = np.linspace(-0.2, 0.2, 9)
 # The comparator regenerates within about 1 ns of the strobe (2.5 ns for a small
 # input at the slow corner), which a run at reltol=1e-3 steps over, so time points
@@ -28,54 +28,92 @@ STARTS = {
 CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid", "strobe", "decision"]
 
 
-def ota_gain(environment):
-    """Open-loop gain of OTA1 against differential output, from its own sweep."""
+def ota_gains(environment):
+    """Open-loop gain of OTA1 and of OTA2 against differential output, from their own sweep."""
     directory = environment["directory"]
     spice_run.run_deck(directory, "benches/ota.sp", "ota_sweep", environment, {})
     try:
         data = np.loadtxt(directory / "gain_vs_vout.txt", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasurementError(f"OTA sweep unreadable: {error}") from error
+    if data.shape[1] != 3:
+        raise measure.MeasurementError(f"OTA sweep has {data.shape[1]} columns, expected 3")
     # drop the sweep ends, whose derivatives are one-sided
-    vout, gain_db = data[1:-1, 0], data[1:-1, 1]
-    return measure.gain_table(vout, gain_db, GAIN_POINTS)
+    vout = data[1:-1, 0]
+    return (measure.gain_table(vout, data[1:-1, 1], GAIN_POINTS),
+            measure.gain_table(vout, data[1:-1, 2], GAIN_POINTS))
 
 
-def model_parameters(span_bit, frontend, gains):
-    """Plus-arguments of the model from the block runs of one corner."""
-    zero, five = frontend[0.0], frontend[5.0]
-    full_scale = measure.FULL_SCALE_MVV[40 if span_bit else 10]
-    slope = (five["input_term"] - zero["input_term"]) / (5.0 / full_scale)
+def span_name(span_mvv):
+    return "wide" if span_mvv == 40 else "narrow"
+
+
+def model_inputs(terms):
+    """Input terms as the model adds them, with integrator 1's offset between transfers."""
+    return terms["input_terms"] + (1.0 - terms["transfer_loss"]) * terms["hold_offset"]
+
+
+def model_parameters(span_mvv, terms, gains, noise_input_v=0.0, noise_seed=1):
+    """Plus-arguments of the model from the block runs of one corner.
+
+    The noise is given whether or not it is zero, since the model takes no default.
+    """
+    ratios, inputs = terms["ratios"], terms["input_terms"]
+    if len(ratios) < 5 or np.any(np.diff(ratios) <= 0):
+        raise measure.MeasurementError("the front-end table needs five or more rising ratios")
+    if not inputs[-1] > inputs[0]:
+        raise measure.MeasurementError("the front-end table does not rise with the ratio")
+    name = span_name(span_mvv)
+    plusargs = {
+        "span": 1 if span_mvv == 40 else 0,
+        "vex": terms["vex"],
+        "leak1": terms["leak1"],
+        "leak2": terms["leak2"],
+        "a2": terms["a2"],
+        "noise_input_v": noise_input_v,
+        "noise_seed": noise_seed,
+        f"frontend_{name}_points": len(ratios),
+        f"reference_{name}": terms["reference_term"],
+    }
+    for index, (ratio, value) in enumerate(zip(ratios, model_inputs(terms))):
+        plusargs[f"frontend_{name}_ratio{index}"] = ratio
+        plusargs[f"frontend_{name}_input{index}"] = value
+    for number, table in zip((1, 2), gains):
+        for index, gain in enumerate(table):
+            plusargs[f"ota{number}_gain{index}"] = gain
+    log("model parameters: " + ", ".join(f"{key} {value}" for key, value in plusargs.items()))
+    return plusargs
+
+
+def two_point_terms(terms, low_mvv, high_mvv):
+    """The same table with its input terms on the straight line through two of its points."""
+    ratios, inputs = terms["ratios"], terms["input_terms"]
+    picked = [np.flatnonzero(np.isclose(ratios, value)) for value in (low_mvv, high_mvv)]
+    if any(len(found) != 1 for found in picked) or not high_mvv > low_mvv:
+        raise measure.MeasurementError("two-point terms need two distinct ratios of the table")
+    low, high = inputs[picked[0][0]], inputs[picked[1][0]]
+    slope = (high - low) / (high_mvv - low_mvv)
+    return dict(terms, input_terms=low + slope * (ratios - low_mvv))
+
+
+def frontend_line(terms, span_mvv):
+    """Gain and offset of the front end from the ends and the middle of its table."""
+    ratios, inputs = terms["ratios"], model_inputs(terms)
+    full_scale = measure.FULL_SCALE_MVV[span_mvv]
+    slope = (inputs[-1] - inputs[0]) / ((ratios[-1] - ratios[0]) / full_scale)
     if not slope > 0.0:
         raise measure.MeasurementError(f"front-end slope {slope} is not positive")
-    offset_mvv = zero["input_term"] * full_scale / slope
-    reference = (zero["reference_term"] + five["reference_term"]) / 2.0
-    leak1 = measure.leakage([zero["y1"][1], five["y1"][1]], [zero["y1_held"][1], five["y1_held"][1]])
-    if five["integrator2_gain"] is None:
-        raise measure.MeasurementError("integrator 1 too small at +5 mV/V to measure integrator 2")
-    span_name = "wide" if span_bit else "narrow"
-    plusargs = {
-        "span": span_bit,
-        "vex": five["vex"],
-        f"gain_{span_name}": slope,
-        f"offset_{span_name}_mvv": offset_mvv,
-        "reference_gain": reference,
-        "leak1": leak1,
-        "a2": five["integrator2_gain"],
-    }
-    for index, gain in enumerate(gains):
-        plusargs[f"ota_gain{index}"] = gain
-    log("model parameters: " + ", ".join(f"{key} {value}" for key, value in plusargs.items()))
-    return plusargs, offset_mvv, slope
+    middle = np.flatnonzero(np.isclose(ratios, 0.0))
+    if len(middle) != 1:
+        raise measure.MeasurementError("the front-end table has no zero ratio")
+    return slope, inputs[middle[0]] * full_scale / slope
 
 
-def characterise(environment, span_bit):
-    """Block runs of one corner: OTA sweep and two front-end runs."""
-    gains = ota_gain(environment)
-    frontend = {}
-    for ratio in CHARACTERISATION_RATIOS:
-        frontend[ratio] = characterise_frontend(environment, ratio, span_bit, f"frontend_{ratio:+.0f}")
-    return model_parameters(span_bit, frontend, gains)
+def characterise(environment, span_mvv, gains=None):
+    """Block runs of one corner: OTA sweep and the front-end table of one span."""
+    gains = gains or ota_gains(environment)
+    terms = frontend.characterise_table(environment, span_mvv, f"frontend_table_{span_mvv}")
+    return terms, gains
 
 
 def model_code(environment, ratio_mvv, plusargs, short=1):
@@ -144,7 +182,9 @@ def main():
     spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
 
     # block runs for the model
-    plusargs, offset_mvv, slope = characterise(environment, span_bit)
+    terms, gains = characterise(environment, span_mvv)
+    plusargs = model_parameters(span_mvv, terms, gains)
+    slope, offset_mvv = frontend_line(terms, span_mvv)
     model = model_code(environment, ratio_mvv, plusargs)
 
     # transistor conversion with the controller as built
@@ -164,6 +204,7 @@ def main():
     print(f"model_peak_y2_v = {model['peak_y2']:.5f}")
     print(f"frontend_offset_mvv = {offset_mvv:.5f}")
     print(f"frontend_gain = {slope:.5f}")
+    print(f"characterisation_seconds = {terms['seconds']:.1f}")
     print(f"decision_errors = {transistor['decision_errors']}")
     print(f"strobes = {transistor['strobes']}")
     print(f"transistor_seconds = {transistor['seconds']:.1f}")

@@ -14,19 +14,25 @@ BENCHES = {
 }
 
 # The controller bench checks the controller around an ideal modulator, so every
-# model parameter is given its ideal value here.
+# model parameter is given its ideal value here. Both front-end tables reach
+# 80 mV/V, because the bench sets the next conversion's ratio, up to twice a
+# span's limit, while the running one in the other span completes.
 IDEAL_MODEL = {
     "ratio_mvv": 0.0,
     "vex": 1.2,
-    "reference_gain": 1.0,
     "leak1": 1.0,
+    "leak2": 1.0,
     "a2": 1.0,
-    "gain_narrow": 1.0,
-    "offset_narrow_mvv": 0.0,
-    "gain_wide": 1.0,
-    "offset_wide_mvv": 0.0,
+    "noise_input_v": 0.0,
+    "noise_seed": 1,
 }
-IDEAL_MODEL.update({f"ota_gain{index}": 1e9 for index in range(9)})
+for span_name, full_scale in (("narrow", 1000.0 / 64.0), ("wide", 1000.0 / 16.0)):
+    IDEAL_MODEL[f"frontend_{span_name}_points"] = 5
+    IDEAL_MODEL[f"reference_{span_name}"] = 1.0
+    for index, ratio in enumerate((-80.0, -40.0, 0.0, 40.0, 80.0)):
+        IDEAL_MODEL[f"frontend_{span_name}_ratio{index}"] = ratio
+        IDEAL_MODEL[f"frontend_{span_name}_input{index}"] = ratio / full_scale
+IDEAL_MODEL.update({f"ota{number}_gain{index}": 1e9 for number in (1, 2) for index in range(9)})
 
 
 def run_bench(figure, sources, directory):

@@ -73,11 +73,54 @@ def test_model_converts_with_every_plusarg(model_binary):
 
 def test_model_needs_only_the_span_it_converts(model_binary):
     plusargs = dict(logic_bench.IDEAL_MODEL, span=1, short=1)
-    del plusargs["gain_narrow"], plusargs["offset_narrow_mvv"]
+    for key in [key for key in plusargs if key.startswith("frontend_narrow")]:
+        del plusargs[key]
     result = run_model(model_binary, plusargs)
     assert result.returncode == 0
     assert "model_code = " in result.stdout
-    del plusargs["gain_wide"]
+    del plusargs["frontend_wide_points"]
     result = run_model(model_binary, plusargs)
     assert result.returncode != 0
-    assert "missing plusargs +gain_wide" in result.stdout + result.stderr
+    assert "missing plusargs +frontend_wide_points" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", ["frontend_narrow_input3", "frontend_narrow_ratio0", "reference_narrow",
+                                  "leak2", "ota2_gain4", "noise_input_v", "noise_seed"])
+def test_model_stops_on_a_missing_table_entry(model_binary, name):
+    plusargs = dict(logic_bench.IDEAL_MODEL, span=0, short=1)
+    del plusargs[name]
+    result = run_model(model_binary, plusargs)
+    assert result.returncode != 0
+    assert f"missing plusarg +{name}" in result.stdout + result.stderr
+
+
+def test_model_stops_outside_its_table(model_binary):
+    result = run_model(model_binary, dict(logic_bench.IDEAL_MODEL, span=0, short=1, ratio_mvv=90.0))
+    assert result.returncode != 0
+    assert "outside the narrow front-end table" in result.stdout + result.stderr
+
+
+def model_code(binary, plusargs):
+    result = run_model(binary, plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return int(result.stdout.split("model_code = ")[1].split()[0])
+
+
+def test_model_table_point_is_met_exactly(model_binary):
+    # a table that reads +5 mV/V as +6 gives the code of an ideal +6 mV/V there
+    plusargs = dict(logic_bench.IDEAL_MODEL, span=0, short=1, ratio_mvv=5.0)
+    for index, ratio in enumerate((-10.0, -5.0, 0.0, 5.0, 10.0)):
+        plusargs[f"frontend_narrow_ratio{index}"] = ratio
+        plusargs[f"frontend_narrow_input{index}"] = (6.0 if ratio == 5.0 else ratio) / 15.625
+    ideal_six = model_code(model_binary, dict(logic_bench.IDEAL_MODEL, span=0, short=1, ratio_mvv=6.0))
+    assert model_code(model_binary, plusargs) == ideal_six
+    assert ideal_six == 365
+
+
+def test_model_noise_moves_codes_only_when_asked(model_binary):
+    quiet = dict(logic_bench.IDEAL_MODEL, span=0, short=0, ratio_mvv=1.3)
+    codes = [model_code(model_binary, dict(quiet, noise_input_v=noise, noise_seed=seed))
+             for noise, seed in ((0.0, 1), (0.0, 2), (200e-6, 1), (200e-6, 2), (200e-6, 1))]
+    assert codes[0] == codes[1]
+    assert codes[2] != codes[3]
+    assert codes[2] == codes[4]

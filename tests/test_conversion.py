@@ -9,53 +9,79 @@ import conversion
 import measure
 import spice_run
 
-GAINS = [900.0 + index for index in range(9)]
+GAINS = ([900.0 + index for index in range(9)], [700.0 + index for index in range(9)])
 
 
-def frontend_runs():
-    zero = {"input_term": 0.002, "reference_term": 1.01, "vex": 1.2, "integrator2_gain": 0.5,
-            "y1": np.array([0.0, 0.010, 0.0]), "y1_held": np.array([0.0, 0.010 * 0.99 + 0.0002])}
-    five = {"input_term": 0.002 + 0.98 * 5.0 / 15.625, "reference_term": 1.03, "vex": 1.19, "integrator2_gain": 0.95,
-            "y1": np.array([0.0, 0.030, 0.0]), "y1_held": np.array([0.0, 0.030 * 0.99 + 0.0002])}
-    return zero, five
+def table_terms(scale=15.625):
+    ratios = np.array([-10.0, -5.0, 0.0, 5.0, 10.0]) * scale / 15.625
+    inputs = 0.002 + 0.98 * ratios / scale + 1e-4 * (ratios / ratios[-1]) ** 2
+    return {"ratios": ratios, "input_terms": inputs, "reference_term": 1.02, "vex": 1.19, "transfer_loss": 0.0,
+            "hold_offset": 0.0, "leak1": 0.997, "leak2": 0.995, "a2": 0.96, "seconds": 100.0}
 
 
-def test_model_parameters_hand_computed():
-    zero, five = frontend_runs()
-    plusargs, offset_mvv, slope = conversion.model_parameters(0, {0.0: zero, 5.0: five}, GAINS)
+def test_model_parameters_carry_the_table():
+    plusargs = conversion.model_parameters(10, table_terms(), GAINS)
+    terms = table_terms()
+    assert plusargs["frontend_narrow_points"] == 5
+    assert [plusargs[f"frontend_narrow_ratio{index}"] for index in range(5)] == list(terms["ratios"])
+    assert [plusargs[f"frontend_narrow_input{index}"] for index in range(5)] == list(terms["input_terms"])
+    assert plusargs["reference_narrow"] == pytest.approx(1.02)
+    for name, value in (("leak1", 0.997), ("leak2", 0.995), ("a2", 0.96), ("vex", 1.19)):
+        assert plusargs[name] == pytest.approx(value)
+    assert plusargs["span"] == 0
+    assert plusargs["noise_input_v"] == 0.0
+    assert [plusargs[f"ota1_gain{index}"] for index in range(9)] == GAINS[0]
+    assert [plusargs[f"ota2_gain{index}"] for index in range(9)] == GAINS[1]
+    assert not any(key.startswith("frontend_wide") for key in plusargs)
+
+
+def test_model_parameters_add_the_offset_between_transfers():
+    terms = dict(table_terms(), transfer_loss=0.004, hold_offset=3e-4)
+    plusargs = conversion.model_parameters(10, terms, GAINS)
+    assert plusargs["frontend_narrow_input2"] == pytest.approx(terms["input_terms"][2] + 0.996 * 3e-4)
+    slope, offset_mvv = conversion.frontend_line(terms, 10)
+    assert slope == pytest.approx(0.98)
+    assert offset_mvv == pytest.approx((0.002 + 0.996 * 3e-4) * 15.625 / 0.98)
+
+
+def test_model_parameters_name_the_wide_span():
+    plusargs = conversion.model_parameters(40, table_terms(62.5), GAINS, noise_input_v=1e-4, noise_seed=7)
+    assert plusargs["span"] == 1
+    assert plusargs["frontend_wide_ratio4"] == pytest.approx(40.0)
+    assert plusargs["noise_input_v"] == 1e-4 and plusargs["noise_seed"] == 7
+
+
+def test_model_parameters_refuse_a_falling_or_short_table():
+    terms = table_terms()
+    with pytest.raises(measure.MeasurementError, match="rise"):
+        conversion.model_parameters(10, dict(terms, input_terms=-terms["input_terms"]), GAINS)
+    with pytest.raises(measure.MeasurementError, match="five"):
+        conversion.model_parameters(10, dict(terms, ratios=terms["ratios"][:4]), GAINS)
+    with pytest.raises(measure.MeasurementError, match="five"):
+        conversion.model_parameters(10, dict(terms, ratios=terms["ratios"][::-1]), GAINS)
+
+
+def test_two_point_terms_lie_on_the_line_through_two_points():
+    terms = table_terms()
+    line = conversion.two_point_terms(terms, 0.0, 5.0)
+    slope = (terms["input_terms"][3] - terms["input_terms"][2]) / 5.0
+    assert line["input_terms"] == pytest.approx(terms["input_terms"][2] + slope * terms["ratios"])
+    assert line["input_terms"][3] == pytest.approx(terms["input_terms"][3])
+    with pytest.raises(measure.MeasurementError):
+        conversion.two_point_terms(terms, 0.0, 7.0)
+    with pytest.raises(measure.MeasurementError):
+        conversion.two_point_terms(terms, 5.0, 0.0)
+
+
+def test_frontend_line_gain_and_offset():
+    slope, offset_mvv = conversion.frontend_line(table_terms(), 10)
     assert slope == pytest.approx(0.98)
     assert offset_mvv == pytest.approx(0.002 * 15.625 / 0.98)
-    assert plusargs["gain_narrow"] == pytest.approx(0.98)
-    assert plusargs["offset_narrow_mvv"] == pytest.approx(offset_mvv)
-    assert plusargs["reference_gain"] == pytest.approx(1.02)
-    assert plusargs["leak1"] == pytest.approx(0.99)
-    assert plusargs["vex"] == pytest.approx(1.19)
-    assert plusargs["a2"] == pytest.approx(0.95)
-    assert plusargs["span"] == 0
-    assert [plusargs[f"ota_gain{index}"] for index in range(9)] == GAINS
-    assert "gain_wide" not in plusargs
-
-
-def test_model_parameters_wide_span_full_scale():
-    zero, five = frontend_runs()
-    plusargs, _, slope = conversion.model_parameters(1, {0.0: zero, 5.0: five}, GAINS)
-    assert slope == pytest.approx(0.98 * 62.5 / 15.625)
-    assert plusargs["gain_wide"] == pytest.approx(slope)
-    assert plusargs["offset_wide_mvv"] == pytest.approx(0.002 * 62.5 / slope)
-    assert plusargs["span"] == 1
-
-
-def test_model_parameters_refuse_swapped_runs():
-    zero, five = frontend_runs()
-    with pytest.raises(measure.MeasurementError, match="slope"):
-        conversion.model_parameters(0, {0.0: five, 5.0: zero}, GAINS)
-
-
-def test_model_parameters_need_integrator_two_gain():
-    zero, five = frontend_runs()
-    five["integrator2_gain"] = None
+    slope, _ = conversion.frontend_line(table_terms(62.5), 40)
+    assert slope == pytest.approx(0.98)
+    terms = table_terms()
     with pytest.raises(measure.MeasurementError):
-        conversion.model_parameters(0, {0.0: zero, 5.0: five}, GAINS)
+        conversion.frontend_line(dict(terms, input_terms=-terms["input_terms"]), 10)
 
 
 def pwl_points(text):
