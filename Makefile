@@ -7,7 +7,7 @@ RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
 
-.PHONY: all build deps test convert crossings signoff layout picture clean
+.PHONY: all build deps test convert crossings signoff layout picture clean model-sweeps model-transfer model-dense table-check
 
 all: build
 
@@ -35,6 +35,22 @@ crossings: build
 
 signoff: layout
 	signoff run signoff/easbridge.toml
+
+# long model sweeps at tt with parameters from block runs, outside CI, summarised in doc/model_sweeps.md
+model-sweeps: model-transfer model-dense table-check
+
+model-transfer: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at transfer_points=4001
+	$(PYTHON) scripts/sweep_summary.py
+
+model-dense: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at dense_points=2001
+	$(PYTHON) scripts/sweep_summary.py
+
+# the stepped front-end table against separate runs of two of its ratios
+table-check: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10
+	$(PYTHON) scripts/sweep_summary.py
 
 # draw the front end into build/gds/eb_frontend.gds
 layout:

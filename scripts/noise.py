@@ -1,14 +1,20 @@
 """easbridge input-referred noise estimate at 256 cycles"""
 
 import math
-import re
 
+import numpy as np
+
+import conversion
 import measure
 import spice_run
 from spice_run import log
 
 BOLTZMANN = 1.380649e-23
 CYCLES = 256
+SPAN_MVV = 10
+# 256-cycle model conversions, one for each seed, at a ratio away from the idle tones of zero
+NOISE_SEEDS = tuple(range(101, 229))
+NOISE_RATIO_MVV = 1.3
 LOAD_PER_SIDE = 1.0e-12
 SWITCH_OHMS = 10e3
 
@@ -100,10 +106,23 @@ def cycle_noise(temperature_k, c_sample, c_reference, c_feedback, transfer_outpu
     return math.sqrt(sum(parts.values())), {name: math.sqrt(value) for name, value in parts.items()}
 
 
+def code_noise_uv(codes, vex, span_mvv, cycles):
+    """Rms spread of a set of codes of one input, referred to the bridge output in uV."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) < 8 or not np.all(np.isfinite(codes)):
+        raise measure.MeasurementError("the noise estimate needs eight or more finite codes")
+    if not vex > 0.1:
+        raise measure.MeasurementError(f"excitation {vex} V is not plausible")
+    middle = cycles * (cycles + 1) / 4.0
+    mvv_per_code = measure.FULL_SCALE_MVV[span_mvv] / middle
+    return float(np.std(codes, ddof=1)) * mvv_per_code * vex * 1e3
+
+
 def main():
     environment = spice_run.signoff_environment()
     directory = environment["directory"]
     spice_run.prepare(directory)
+    spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
     temperature = spice_run.parameter("temp") + 273.15
 
     # capacitor units of the front end as the netlist gives it
@@ -129,13 +148,27 @@ def main():
     if "transfer_output_uv" not in figures or "autozero_stored_uv" not in figures:
         raise measure.MeasurementError("the OTA noise run printed no totals")
 
-    # combine and decimate
+    # one cycle's parts, and their closed-form decimation
     per_cycle, parts = cycle_noise(temperature, c_sample, c_reference, c_feedback,
                                    figures["transfer_output_uv"] * 1e-6, figures["autozero_stored_uv"] * 1e-6)
     for name, value in parts.items():
         print(f"{name}_uv = {value * 1e6:.2f}")
     print(f"cycle_uv = {per_cycle * 1e6:.2f}")
-    print(f"input_noise_uv = {per_cycle * math.sqrt(decimation_factor(CYCLES)) * 1e6:.3f}")
+    closed_form = per_cycle * math.sqrt(decimation_factor(CYCLES)) * 1e6
+
+    # model with the same noise added at every transfer
+    terms, gains = conversion.characterise(environment, SPAN_MVV)
+    codes = []
+    for seed in NOISE_SEEDS:
+        plusargs = conversion.model_parameters(SPAN_MVV, terms, gains, noise_input_v=per_cycle, noise_seed=seed)
+        codes.append(conversion.model_code(environment, NOISE_RATIO_MVV, plusargs, short=0)["model_code"])
+    estimate = code_noise_uv(codes, terms["vex"], SPAN_MVV, CYCLES)
+    log(f"model estimate from {len(codes)} conversions of {CYCLES} cycles at {NOISE_RATIO_MVV} mV/V: "
+        f"{estimate:.3f} uV rms, standard error about {estimate / math.sqrt(2 * (len(codes) - 1)):.2f} uV; "
+        f"closed form {closed_form:.3f} uV rms")
+    print(f"noise_conversions = {len(codes)}")
+    print(f"input_noise_uv = {estimate:.3f}")
+    print(f"closed_form_noise_uv = {closed_form:.3f}")
     return 0
 
 

@@ -187,20 +187,42 @@ def test_inl_of_a_straight_line_is_zero():
     codes = middle * (1.0 + 0.98 * ratios / 15.625) + 3.0
     inl, _ = linearity.inl_percent(ratios, codes, 256, 15.625)
     assert inl == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        linearity.inl_percent(ratios, codes[::-1], 256, 15.625)
+
+
+def bump_codes(ratios, index, size):
+    middle = 256 * 257 / 4.0
+    converted = 0.99 * ratios + 0.05
+    converted[index] += size
+    return middle * (1.0 + converted / 15.625)
 
 
 def test_inl_finds_a_bump_of_known_size():
     import linearity
 
     ratios = np.linspace(-10.0, 10.0, 21)
-    middle = 256 * 257 / 4.0
-    converted = ratios.copy()
-    converted[15] += 0.02
-    codes = middle * (1.0 + converted / 15.625)
-    inl, where = linearity.inl_percent(ratios, codes, 256, 15.625)
-    # a 0.02 mV/V bump over a 20 mV/V span, less what the fitted line takes of it
-    assert 0.085 < inl < 0.1
+    # a 0.02 mV/V bump over a 20 mV/V span, against the line through the end points
+    inl, where = linearity.inl_percent(ratios, bump_codes(ratios, 15, 0.02), 256, 15.625)
+    assert inl == pytest.approx(0.1, rel=1e-6)
     assert where == pytest.approx(ratios[15])
+    doubled, _ = linearity.inl_percent(ratios, bump_codes(ratios, 15, 0.04), 256, 15.625)
+    assert doubled == pytest.approx(0.2, rel=1e-6)
+    negative, where = linearity.inl_percent(ratios, bump_codes(ratios, 4, -0.02), 256, 15.625)
+    assert negative == pytest.approx(0.1, rel=1e-6)
+    assert where == pytest.approx(ratios[4])
+
+
+def test_inl_of_a_bow_is_measured_from_the_end_points():
+    import linearity
+
+    # converted = r + k (r^2 - 100) is 100 k below the end-point line at zero
+    ratios = np.linspace(-10.0, 10.0, 41)
+    middle = 256 * 257 / 4.0
+    codes = middle * (1.0 + (ratios + 1e-4 * (ratios ** 2 - 100.0)) / 15.625)
+    inl, where = linearity.inl_percent(ratios, codes, 256, 15.625)
+    assert inl == pytest.approx(100.0 * 0.01 / 20.0, rel=1e-6)
+    assert where == pytest.approx(0.0)
 
 
 def test_inl_rejects_mismatched_points():
@@ -208,6 +230,92 @@ def test_inl_rejects_mismatched_points():
 
     with pytest.raises(measure.MeasurementError):
         linearity.inl_percent([0.0, 1.0], [1.0, 2.0, 3.0], 256, 15.625)
+
+
+def test_inl_rejects_garbled_sweeps():
+    import linearity
+
+    ratios = np.linspace(-10.0, 10.0, 21)
+    codes = bump_codes(ratios, 3, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        linearity.inl_percent(ratios[::-1], codes, 256, 15.625)
+    with pytest.raises(measure.MeasurementError):
+        linearity.inl_percent(ratios, codes[::-1], 256, 15.625)
+    garbled = codes.copy()
+    garbled[5] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        linearity.inl_percent(ratios, garbled, 256, 15.625)
+
+
+TABLE_RATIOS = [0.0, 0.0, 10.0, -10.0, 5.0, -5.0, 0.0]
+TABLE_SIGNS = [1, -1, 1, -1, 1, -1, -1]
+TABLE_STATES = [0.0, -1.0, 0.0, -0.36, 0.0, -0.68, 0.0]
+TABLE_INPUTS = {0.0: 0.001, 10.0: 0.641, -10.0: -0.638, 5.0: 0.321, -5.0: -0.319}
+
+
+def table_steps(reference=0.99, loss=0.0035):
+    return [TABLE_INPUTS[ratio] - sign * reference - loss * state
+            for ratio, sign, state in zip(TABLE_RATIOS, TABLE_SIGNS, TABLE_STATES)]
+
+
+def test_table_terms_separate_inputs_reference_and_transfer_loss():
+    found, reference, loss = measure.table_terms(TABLE_RATIOS, TABLE_SIGNS, table_steps(), TABLE_STATES)
+    assert reference == pytest.approx(0.99)
+    assert loss == pytest.approx(0.0035)
+    assert found == pytest.approx(TABLE_INPUTS)
+    doubled = [2.0 * step for step in table_steps()]
+    found, reference, loss = measure.table_terms(TABLE_RATIOS, TABLE_SIGNS, doubled, TABLE_STATES)
+    assert reference == pytest.approx(1.98)
+    assert loss == pytest.approx(0.007)
+    assert found[10.0] == pytest.approx(1.282)
+
+
+def test_table_terms_reject_swapped_signs_or_an_unsolvable_set():
+    swapped = [-sign for sign in TABLE_SIGNS]
+    with pytest.raises(measure.MeasurementError, match="wrong sign"):
+        measure.table_terms(TABLE_RATIOS, swapped, table_steps(), TABLE_STATES)
+    with pytest.raises(measure.MeasurementError, match="separate"):
+        measure.table_terms(TABLE_RATIOS, TABLE_SIGNS, table_steps(), [0.0] * 7)
+    with pytest.raises(measure.MeasurementError, match="separate"):
+        measure.table_terms(TABLE_RATIOS[:6], TABLE_SIGNS[:6], table_steps()[:6], TABLE_STATES[:6])
+    with pytest.raises(measure.MeasurementError):
+        measure.table_terms(TABLE_RATIOS, TABLE_SIGNS[:6], table_steps(), TABLE_STATES)
+    garbled = table_steps()
+    garbled[2] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.table_terms(TABLE_RATIOS, TABLE_SIGNS, garbled, TABLE_STATES)
+
+
+def test_fitted_line_slope_and_offset():
+    before = np.array([0.0, -0.03, 0.02, -0.04, 0.01])
+    assert measure.fitted_line(before, 0.997 * before + 2e-5) == pytest.approx((0.997, 2e-5))
+    assert measure.fitted_line(before, 2e-5 - 0.997 * before) == pytest.approx((-0.997, 2e-5))
+
+
+def test_fitted_slope_takes_the_offset_apart():
+    before = np.array([0.0, -0.03, 0.02, -0.04, 0.01])
+    assert measure.fitted_slope(before, 0.997 * before + 2e-5) == pytest.approx(0.997)
+    assert measure.fitted_slope(before, -2.0 * before) == pytest.approx(-2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_slope(np.full(5, 0.01), before)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_slope(before[:2], before[:2])
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_slope(before, np.append(before[:4], np.nan))
+
+
+def test_code_noise_is_referred_to_the_bridge_output():
+    import noise
+
+    # codes of rms 8 give 8 x 15.625 / 16448 mV/V, times 1.2 V
+    codes = 20000.0 + 8.0 * np.array([1.0, -1.0] * 8)
+    expected = np.std(codes, ddof=1) * 15.625 / 16448.0 * 1.2 * 1e3
+    assert noise.code_noise_uv(codes, 1.2, 10, 256) == pytest.approx(expected)
+    assert noise.code_noise_uv(codes, 1.2, 40, 256) == pytest.approx(4.0 * expected)
+    with pytest.raises(measure.MeasurementError):
+        noise.code_noise_uv(codes[:4], 1.2, 10, 256)
+    with pytest.raises(measure.MeasurementError):
+        noise.code_noise_uv(codes, 0.0, 10, 256)
 
 
 def test_mim_unit_is_the_design_unit():
@@ -343,3 +451,15 @@ def test_surrounding_blocks_include_only_what_the_netlist_lacks():
     assert [line.rsplit("/", 1)[1] for line in lines] == ["eb_comparator.spice", "eb_excite.spice", "eb_drivers.spice"]
     assert spice_run.surrounding_blocks(netlist + "".join(
         f".subckt {name} a\n.ends\n" for name in ("eb_comparator", "eb_excite", "eb_drivers"))) == []
+
+
+def test_separate_terms_take_the_transfer_loss_out():
+    import linearity
+
+    scale = measure.A1 * 1.2
+    held = [0.0001, -0.0366]
+    after = [held[0] * (1 - 0.0035) + scale * (0.02 - 0.985), held[1] * (1 - 0.0035) + scale * (0.02 + 0.985)]
+    run = {"vex": 1.2, "y1": np.array([0.0] + after), "y1_held": np.array(held)}
+    assert linearity.separate_terms(run, 0.0035) == pytest.approx((0.02, 0.985))
+    biased = linearity.separate_terms(run, 0.0)
+    assert biased[0] == pytest.approx(0.02 - 0.0035 * (held[0] + held[1]) / 2 / scale)
