@@ -259,6 +259,27 @@ before the controller registers the span, and the model took it for a narrow-spa
 Earlier the model had run that step on its ideal defaults and cleared it at the integrator
 reset. The model now counts a transfer only after its rising edge.
 
+## First cycle and transfer loss in the front-end table
+
+The model's front-end table comes from one run a span that steps the bridge ratio between
+excitation pulses. Its first version took the input term at zero from the first cycle of the
+conversion, which has no reference charge, and the reference term from the next. At tt that
+read the narrow-span input at zero 0.20% of full scale below the two-cycle front-end run
+(`signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10`). The step of
+that first cycle differs from the input term of the cycles with reference by 0.03% of full
+scale, so it now only leads into the forced cycles.
+
+The same runs showed that a transfer loses a fraction of the state that integrator 1 starts it
+from, 0.0034 at tt on the extracted front end, on top of what the integrator loses between
+transfers. With that fraction as an unknown, the steps of that stepped run and of the runs at
+0 and +10 mV/V fitted one set of input and reference terms within 0.0011% of full scale, so
+the table run now solves for it. The run with the present schedule still differs from the run
+at +10 mV/V by 0.015% of full scale (Model sweeps, Front-end table against separate runs), and
+that difference is not traced yet. The front-end benches still take the input term from two
+forced cycles without it, and the two cycles at zero input start from 0 and -36.6 mV, so the
+loss reads as an offset of 0.026 mV/V in the narrow span where the table gives -0.0004 mV/V.
+The offset, supply and gain figures carry that part.
+
 ## Corner crossings
 
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings
