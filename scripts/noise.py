@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 CYCLES = 256
 SPAN_MVV = 10
 # 256-cycle model conversions, one for each seed, at a ratio away from the idle tones of zero
-NOISE_SEEDS = tuple(range(101, 229))
+NOISE_SEEDS = tuple(range(101, 613))
 NOISE_RATIO_MVV = 1.3
 LOAD_PER_SIDE = 1.0e-12
 SWITCH_OHMS = 10e3
