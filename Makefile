@@ -10,7 +10,7 @@ RTL := rtl/eb_clock_gate.sv rtl/eb_controller.sv
 # typical Liberty, for the kit's clock-gating cell
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build deps test convert crossings signoff layout picture flow clean
+.PHONY: all build deps test convert crossings signoff layout picture flow clean model-sweeps model-transfer model-dense table-check
 
 all: build
 
@@ -38,6 +38,22 @@ crossings: build
 
 signoff: layout
 	signoff run signoff/easbridge.toml
+
+# long model sweeps at tt with parameters from block runs, outside CI, summarised in doc/model_sweeps.md
+model-sweeps: model-transfer model-dense table-check
+
+model-transfer: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at transfer_points=4001
+	$(PYTHON) scripts/sweep_summary.py
+
+model-dense: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at dense_points=2001
+	$(PYTHON) scripts/sweep_summary.py
+
+# the stepped front-end table against separate runs of two of its ratios
+table-check: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10
+	$(PYTHON) scripts/sweep_summary.py
 
 # draw the front end into build/gds/eb_frontend.gds
 layout:
