@@ -1,5 +1,6 @@
 """easbridge conversion: block runs, model and transistors"""
 
+import concurrent.futures
 import sys
 import time
 
@@ -181,15 +182,17 @@ def main():
     spice_run.prepare(directory)
     spice_run.compile_verilog(directory, spice_run.MODEL_SOURCES, "eb_model.vvp")
 
-    # block runs for the model
-    terms, gains = characterise(environment, span_mvv)
-    plusargs = model_parameters(span_mvv, terms, gains)
-    slope, offset_mvv = frontend_line(terms, span_mvv)
-    model = model_code(environment, ratio_mvv, plusargs)
-
-    # transistor conversion with the controller as built
-    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp")
-    transistor = transistor_code(environment, ratio_mvv, span_bit, start)
+    # Run the transistor conversion, with the controller as built, in a folder of its
+    # own beside the block runs for the model, since neither needs the other.
+    transistor_environment = frontend.in_subfolder(environment, "transistor")
+    spice_run.compile_verilog(transistor_environment["directory"], spice_run.COSIM_SOURCES, "eb_cosim.vvp")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(transistor_code, transistor_environment, ratio_mvv, span_bit, start)
+        terms, gains = characterise(environment, span_mvv)
+        plusargs = model_parameters(span_mvv, terms, gains)
+        slope, offset_mvv = frontend_line(terms, span_mvv)
+        model = model_code(environment, ratio_mvv, plusargs)
+        transistor = transistor_run.result()
     log(f"transistor code {transistor['code']}, model code {model['model_code']:.0f}")
 
     ratio = float(measure.code_to_ratio(transistor["code"], CONVERSION_CYCLES, measure.FULL_SCALE_MVV[span_mvv]))

@@ -1,5 +1,6 @@
 """easbridge front-end offset and supply benches"""
 
+import concurrent.futures
 import sys
 import time
 
@@ -40,7 +41,8 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
         "span_bit": span_bit,
         "period": f"{measure.PERIOD:.9e}",
         "comp_flip": f"{start + 1.5 * measure.CYCLE:.9e}",
-        "stop_time": f"{start + 3.4 * measure.CYCLE:.9e}",
+        # stop once y1 has been read after the third transfer
+        "stop_time": f"{start + (2.0 + 44.0 / 64.0) * measure.CYCLE:.9e}",
     }
     if vdd is not None:
         parameters["vdd"] = vdd
@@ -53,7 +55,7 @@ def characterise_frontend(environment, ratio_mvv, span_bit, name, vdd=None, extr
     table = measure.read_table(directory / "frontend.txt", FRONTEND_COLUMNS)
     (directory / "frontend.txt").rename(directory / f"{name}.txt")
     terms = frontend_cycles(table, environment["vdd"], CHARACTERISATION_WARMUP)
-    log(f"{name}: y1 {terms['y1']}, held {terms['y1_held']}, y2 {terms['y2']}, vex {terms['vex']:.4f} V")
+    log(f"{name}: y1 {terms['y1']}, held {terms['y1_held']}, vex {terms['vex']:.4f} V")
     return terms
 
 
@@ -62,8 +64,7 @@ def frontend_cycles(table, vdd, warmup):
 
     Each cycle is found by the end of its transfer (period 24). Integrator 1 is read
     where integrator 2 ends its sampling and, held, in the next cycle's period 7.5 just
-    before the next transfer. Integrator 2 is read after its integration, and the
-    excitation just before sampling ends.
+    before the next transfer, and the excitation just before sampling ends.
     """
     ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
     if len(ends) < warmup + 3:
@@ -72,14 +73,11 @@ def frontend_cycles(table, vdd, warmup):
     cycle_ends = ends[warmup:warmup + 3]
     y1 = measure.sample(table["time"], table["y1"], cycle_ends + 16.5 * measure.PERIOD)
     y1_held = measure.sample(table["time"], table["y1"], cycle_ends[:2] + 47.5 * measure.PERIOD)
-    y2 = measure.sample(table["time"], table["y2"], cycle_ends + 35 * measure.PERIOD)
     vex = float(measure.sample(table["time"], table["vex"], cycle_ends[1] - 17.1 * measure.PERIOD)[0])
     # Take each step across its transfer alone, from the value held just before it.
     # What integrator 1 loses between cycles is its leakage, which the model takes apart.
     steps = [y1[1] - y1_held[0], y1[2] - y1_held[1]]
     input_term, reference_term = measure.frontend_terms(steps, vex)
-    # integrator 2 gain only where y1 is large enough to divide by
-    integrator2_gain = (y2[2] - y2[1]) / y1[2] if abs(y1[2]) > 1e-3 else None
     return {
         "table": table,
         "transfer_ends": cycle_ends,
@@ -87,9 +85,7 @@ def frontend_cycles(table, vdd, warmup):
         "reference_term": reference_term,
         "y1": y1,
         "y1_held": y1_held,
-        "y2": y2,
         "vex": vex,
-        "integrator2_gain": integrator2_gain,
     }
 
 
@@ -107,13 +103,16 @@ STEP_PERIOD = 32
 STEP_EDGE = 10e-9
 
 
-def table_steps(schedule, limit_mvv, warmup, vdd):
-    """PWL sources of the bridge imbalance and the forced decisions of a table run.
+def table_steps(schedule, limit_mvv, warmup, vdd, arm_scales):
+    """PWL sources of the bridge imbalance, arm scale and forced decisions of a table run.
 
     Each level holds from period 32 of the cycle before its own, so the bridge
     takes it at the next excitation and the comparator at the strobe before the
-    cycle whose reference it sets. A sign of +1 subtracts the reference.
+    cycle whose reference it sets. A sign of +1 subtracts the reference, and each
+    cycle scales the arms' resistance by its own factor.
     """
+    if len(arm_scales) != len(schedule) or not all(scale > 0.0 for scale in arm_scales):
+        raise measure.MeasurementError("a table run needs a positive arm scale for every cycle")
     if schedule[0][1] != 0 or any(sign not in (-1, +1) for _, sign in schedule[1:]):
         raise measure.MeasurementError("a table run starts without reference and forces every later cycle")
 
@@ -130,6 +129,7 @@ def table_steps(schedule, limit_mvv, warmup, vdd):
     imbalance = [fraction * limit_mvv / 1000.0 for fraction, _ in schedule]
     comp = [0.0] + [vdd if sign > 0 else 0.0 for _, sign in schedule[1:]]
     return (f"vimbalance imbalance 0 pwl({pwl(imbalance)})\n"
+            f"varm arm_scale 0 pwl({pwl(list(arm_scales))})\n"
             f"vcomp comp_source 0 pwl({pwl(comp)})\n")
 
 
@@ -206,7 +206,8 @@ def characterise_table(environment, span_mvv, name):
         "supply_start": "{vdd}",
     }
     (directory / "table_steps.inc").write_text(
-        table_steps(TABLE_SCHEDULE, GAIN_INPUT_MVV[span_mvv], CHARACTERISATION_WARMUP, environment["vdd"]))
+        table_steps(TABLE_SCHEDULE, GAIN_INPUT_MVV[span_mvv], CHARACTERISATION_WARMUP, environment["vdd"],
+                    [1.0] * len(TABLE_SCHEDULE)))
     (directory / "forced_points.inc").write_text(spice_run.forced_points([(sampling_windows(stop), SAMPLING_STEP)]))
     wall = time.time()
     spice_run.run_deck(directory, "benches/frontend_table.sp", name, environment, parameters)
@@ -303,50 +304,104 @@ def settling(environment):
     print(f"error_pct = {100.0 * error / abs(step):.6f}")
 
 
-def ratio_gain(low, high, span_mvv):
-    """Slope of the ratio that the loop sees against the bridge ratio, from two inputs."""
-    (low_ratio, low_terms), (high_ratio, high_terms) = low, high
-    if not high_ratio > low_ratio:
-        raise measure.MeasurementError("the gain needs two inputs in rising order")
-    seen = [measure.converted_ratio(terms["input_term"], terms["reference_term"], span_mvv)
-            for terms in (low_terms, high_terms)]
-    return (seen[1] - seen[0]) / (high_ratio - low_ratio)
+def span_gain(terms, span_mvv):
+    """Slope of the ratio that the loop sees against the bridge ratio, between the span's edges."""
+    edge = GAIN_INPUT_MVV[span_mvv]
+    inputs = dict(zip((float(ratio) for ratio in terms["ratios"]), terms["input_terms"]))
+    if -edge not in inputs or edge not in inputs:
+        raise measure.MeasurementError(f"the {span_mvv} mV/V table has no input at +/-{edge} mV/V")
+    seen = [measure.converted_ratio(inputs[ratio], terms["reference_term"], span_mvv) for ratio in (-edge, edge)]
+    return (seen[1] - seen[0]) / (2.0 * edge)
 
 
 def sampling_difference(short_arms, long_arms):
-    """Change of the input term between two bridge resistances, in % of the input term.
+    """Change of a term between two bridge resistances, in % of the term.
 
     A negative figure is charge lost with the longer arms, for inputs of either sign.
     """
     if abs(short_arms) < 1e-3:
-        raise measure.MeasurementError("input term too small to compare the sampling")
+        raise measure.MeasurementError("term too small to compare the sampling")
     return 100.0 * (long_arms - short_arms) / short_arms
 
 
+def in_subfolder(environment, name):
+    """The environment of a run in a folder of its own, so that runs can go side by side."""
+    folder = environment["directory"] / name
+    spice_run.prepare(folder)
+    return dict(environment, directory=folder)
+
+
 def gain(environment):
-    """Front-end gain before trim in both spans, and the sampling error of 10 kOhm arms."""
-    gains, terms = {}, {}
-    for span in SPANS:
-        edge = GAIN_INPUT_MVV[span]
-        span_bit = 1 if span == 40 else 0
-        for ratio in (-edge, edge):
-            terms[span, ratio] = characterise_frontend(environment, ratio, span_bit, f"gain_{span}_{ratio:+.0f}")
-        gains[span] = ratio_gain((-edge, terms[span, -edge]), (edge, terms[span, edge]), span)
+    """Front-end gain before trim in both spans, from one table run a span side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SPANS)) as pool:
+        runs = {span: pool.submit(characterise_table, in_subfolder(environment, f"gain_{span}"), span, f"gain_{span}")
+                for span in SPANS}
+        tables = {span: run.result() for span, run in runs.items()}
+    gains = {}
+    for span, terms in tables.items():
+        gains[span] = span_gain(terms, span)
         print(f"frontend_gain_{span} = {gains[span]:.6f}")
     print(f"frontend_gain_error_pct = {100.0 * measure.worst_magnitude(g - 1.0 for g in gains.values()):.5f}")
 
-    # the same narrow-span input through arms of twice the resistance
-    edge = GAIN_INPUT_MVV[10]
-    long_arms = characterise_frontend(environment, edge, 0, f"gain_10_{edge:+.0f}_10k", extra={"arm": "10k"})
-    difference = sampling_difference(terms[10, edge]["input_term"], long_arms["input_term"])
-    print(f"sampling_difference_pct = {difference:.5f}")
-    print(f"sampling_error_pct = {abs(difference):.5f}")
+
+# Sampling with 5 and 10 kOhm arms in one run at +10 mV/V in the narrow span.
+# After the lead-in cycle the arms alternate, each with both signs, and y1
+# stays between -17 and +80 mV.
+SAMPLING_SIGNS = (0, +1, +1, +1, -1, +1, +1, -1)
+SAMPLING_ARMS = (1.0, 1.0, 2.0, 1.0, 2.0, 1.0, 2.0, 1.0)
+SAMPLING_RATIO_MVV = 10.0
+
+
+def sampling(environment):
+    """Ratio seen by the loop, and its input term, with 10 kOhm against 5 kOhm arms."""
+    directory = environment["directory"]
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp",
+                              {"eb_cosim.WARMUP_CYCLES": CHARACTERISATION_WARMUP})
+    count = len(SAMPLING_SIGNS)
+    stop = (spice_run.FIRST_CYCLE_EDGE + 64 * (CHARACTERISATION_WARMUP + count - 1) + 42.0) * measure.PERIOD
+    parameters = {"span_bit": 0, "period": f"{measure.PERIOD:.9e}", "stop_time": f"{stop:.9e}",
+                  "supply_start": "{vdd}"}
+    schedule = [(1.0, sign) for sign in SAMPLING_SIGNS]
+    (directory / "table_steps.inc").write_text(
+        table_steps(schedule, SAMPLING_RATIO_MVV, CHARACTERISATION_WARMUP, environment["vdd"], SAMPLING_ARMS))
+    (directory / "forced_points.inc").write_text(spice_run.forced_points([(sampling_windows(stop), SAMPLING_STEP)]))
+    spice_run.run_deck(directory, "benches/frontend_table.sp", "sampling", environment, parameters)
+    table = measure.read_table(directory / "frontend_table.txt", TABLE_COLUMNS)
+    steps, states = transfer_steps(table, environment["vdd"], CHARACTERISATION_WARMUP, count)
+    forced = range(1, count)
+    terms = measure.arm_terms([SAMPLING_ARMS[index] for index in forced], [SAMPLING_SIGNS[index] for index in forced],
+                              steps[1:], states[1:])
+    (short_input, short_reference), (long_input, long_reference) = terms[1.0], terms[2.0]
+    log(f"sampling: 5 kOhm input {short_input:.6f} reference {short_reference:.6f}, "
+        f"10 kOhm input {long_input:.6f} reference {long_reference:.6f}")
+    input_difference = sampling_difference(short_input, long_input)
+    ratio_difference = sampling_difference(short_input / short_reference, long_input / long_reference)
+    print(f"input_difference_pct = {input_difference:.5f}")
+    print(f"reference_difference_pct = {sampling_difference(short_reference, long_reference):.5f}")
+    print(f"ratio_difference_pct = {ratio_difference:.5f}")
+    print(f"sampling_error_pct = {abs(ratio_difference):.5f}")
+
+
+def transfer_steps(table, vdd, warmup, count):
+    """Step of every transfer after warm-up and y1 before it, both divided by a1 VEX."""
+    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
+    if len(ends) < warmup + count:
+        raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + count}")
+    spice_run.check_schedule(ends, TRANSFER_END_PERIOD)
+    ends = ends[warmup:warmup + count]
+    before = measure.sample(table["time"], table["y1"], ends - 16.5 * measure.PERIOD)
+    after = measure.sample(table["time"], table["y1"], ends + 16.5 * measure.PERIOD)
+    vex = measure.sample(table["time"], table["vex"], ends - 17.1 * measure.PERIOD)
+    if not np.all(vex > 0.1):
+        raise measure.MeasurementError(f"excitation {vex.min()} V is not plausible")
+    scale = measure.A1 * vex
+    return (after - before) / scale, before / scale
 
 
 def main():
-    modes = {"offset": offset, "supply": supply, "settling": settling, "gain": gain}
+    modes = {"offset": offset, "supply": supply, "settling": settling, "gain": gain, "sampling": sampling}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        log("usage: frontend.py offset|supply|settling|gain")
+        log("usage: frontend.py offset|supply|settling|gain|sampling")
         return 2
     environment = spice_run.signoff_environment()
     spice_run.prepare(environment["directory"])

@@ -97,6 +97,28 @@ def table_terms(ratios, signs, terms, states):
     return dict(zip(points, solution[:-2])), float(solution[-2]), float(solution[-1])
 
 
+def arm_terms(arms, signs, terms, states):
+    """Input and reference terms for each bridge resistance of one ratio, and the transfer loss.
+
+    As table_terms, with one input term and one reference term for every arm
+    resistance, because a longer arm changes the excitation that both capacitors
+    sample as well as how far the input capacitors settle.
+    """
+    if not len(arms) == len(signs) == len(terms) == len(states):
+        raise MeasurementError("every cycle needs an arm, a sign, a step and a state")
+    values = sorted(set(float(arm) for arm in arms))
+    matrix = np.zeros((len(terms), 2 * len(values) + 1))
+    for row, (arm, sign, state) in enumerate(zip(arms, signs, states)):
+        index = values.index(float(arm))
+        matrix[row, 2 * index] = 1.0
+        matrix[row, 2 * index + 1] = -float(sign)
+        matrix[row, -1] = -float(state)
+    solution = fitted_coefficients(matrix, terms, "the cycles do not separate each arm's input and reference terms")
+    if not all(solution[2 * index + 1] > 0.0 for index in range(len(values))):
+        raise MeasurementError("reference charge has the wrong sign")
+    return {arm: (float(solution[2 * index]), float(solution[2 * index + 1])) for index, arm in enumerate(values)}
+
+
 def fitted_coefficients(matrix, values, unsolvable):
     """Least-squares coefficients of the columns of a matrix; every one must be determined."""
     matrix = np.asarray(matrix, dtype=float)

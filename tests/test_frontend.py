@@ -64,7 +64,6 @@ def test_frontend_cycles_known_terms():
     assert terms["input_term"] == pytest.approx(0.3, rel=1e-6)
     assert terms["reference_term"] == pytest.approx(0.98, rel=1e-6)
     assert terms["vex"] == pytest.approx(VEX, rel=1e-9)
-    assert terms["integrator2_gain"] == pytest.approx(A2, rel=1e-6)
     assert terms["transfer_ends"][0] == pytest.approx(phase_time(WARMUP, 24.0), abs=1e-12)
 
 
@@ -107,26 +106,27 @@ def test_frontend_cycles_reject_missing_excitation():
         frontend.frontend_cycles(table, VDD, WARMUP)
 
 
-def test_ratio_gain_known_answer():
-    def terms(ratio):
-        reference = 1.02
-        return {"input_term": 0.98 * (ratio + 0.1) / 15.625 * reference, "reference_term": reference}
+def test_span_gain_known_answer():
+    reference = 1.02
+    ratios = np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
+    narrow = {"ratios": ratios, "input_terms": 0.98 * (ratios + 0.1) / 15.625 * reference,
+              "reference_term": reference}
+    assert frontend.span_gain(narrow, 10) == pytest.approx(0.98)
+    wide = {"ratios": 4.0 * ratios, "input_terms": np.array([-0.64 * 1.03, -0.3, 0.0, 0.3, 0.64 * 0.99]),
+            "reference_term": 1.0}
+    assert frontend.span_gain(wide, 40) == pytest.approx(62.5 * 0.64 * 2.02 / 80.0)
+    # the sign of the input terms sets the sign of the gain
+    flipped = dict(narrow, input_terms=-narrow["input_terms"])
+    assert frontend.span_gain(flipped, 10) == pytest.approx(-0.98)
 
-    low, high = (-10.0, terms(-10.0)), (10.0, terms(10.0))
-    assert frontend.ratio_gain(low, high, 10) == pytest.approx(0.98)
-    wide_low = (-40.0, {"input_term": -0.64 * 1.03, "reference_term": 1.0})
-    wide_high = (40.0, {"input_term": 0.64 * 0.99, "reference_term": 1.0})
-    assert frontend.ratio_gain(wide_low, wide_high, 40) == pytest.approx(62.5 * 0.64 * 2.02 / 80.0)
 
-
-def test_ratio_gain_rejects_reversed_or_equal_inputs():
-    low = (-10.0, {"input_term": -0.63, "reference_term": 1.0})
-    high = (10.0, {"input_term": 0.64, "reference_term": 1.0})
+def test_span_gain_needs_both_edges():
+    terms = {"ratios": np.array([-5.0, 0.0, 5.0, 10.0]), "input_terms": np.array([-0.3, 0.0, 0.3, 0.6]),
+             "reference_term": 1.0}
     with pytest.raises(measure.MeasurementError):
-        frontend.ratio_gain(high, low, 10)
+        frontend.span_gain(terms, 10)
     with pytest.raises(measure.MeasurementError):
-        frontend.ratio_gain(low, low, 10)
-
+        frontend.span_gain(dict(terms, ratios=4.0 * terms["ratios"]), 10)
 
 def test_sampling_difference_known_answer_in_both_orders():
     assert frontend.sampling_difference(0.64, 0.6393) == pytest.approx(-0.109375)
@@ -260,14 +260,18 @@ def pwl_levels(line):
 
 
 def test_table_steps_hold_each_ratio_through_its_excitation_and_each_decision_through_its_strobe():
-    text = frontend.table_steps(frontend.TABLE_SCHEDULE, LIMIT, WARMUP, VDD)
-    imbalance, comp = text.splitlines()
+    scales = [1.0, 2.0, 1.0, 2.0, 1.0, 2.0, 1.0, 2.0]
+    text = frontend.table_steps(frontend.TABLE_SCHEDULE, LIMIT, WARMUP, VDD, scales)
+    imbalance, arm, comp = text.splitlines()
     assert imbalance.startswith("vimbalance imbalance 0 pwl(")
+    assert arm.startswith("varm arm_scale 0 pwl(")
     assert comp.startswith("vcomp comp_source 0 pwl(")
     for cycle, (fraction, sign) in enumerate(frontend.TABLE_SCHEDULE):
         times, levels = pwl_levels(imbalance)
         excitation = phase_time(WARMUP + cycle, 6.5)
         assert np.interp(excitation, times, levels) == pytest.approx(fraction * LIMIT / 1000.0)
+        times, levels = pwl_levels(arm)
+        assert np.interp(excitation, times, levels) == pytest.approx(scales[cycle])
         if cycle > 0:
             times, levels = pwl_levels(comp)
             for period in (58.0, 59.0, 61.5):
@@ -275,6 +279,14 @@ def test_table_steps_hold_each_ratio_through_its_excitation_and_each_decision_th
                 assert level == pytest.approx(VDD if sign > 0 else 0.0)
 
 
+def test_table_steps_refuse_missing_or_negative_arm_scales():
+    with pytest.raises(measure.MeasurementError):
+        frontend.table_steps(frontend.TABLE_SCHEDULE, LIMIT, WARMUP, VDD, [1.0] * 3)
+    with pytest.raises(measure.MeasurementError):
+        frontend.table_steps(frontend.TABLE_SCHEDULE, LIMIT, WARMUP, VDD, [1.0] * 7 + [-1.0])
+
+
 def test_table_steps_refuse_a_first_cycle_with_reference():
     with pytest.raises(measure.MeasurementError):
-        frontend.table_steps(((0.0, 1),) + frontend.TABLE_SCHEDULE[1:], LIMIT, WARMUP, VDD)
+        frontend.table_steps(((0.0, 1),) + frontend.TABLE_SCHEDULE[1:], LIMIT, WARMUP, VDD,
+                             [1.0] * len(frontend.TABLE_SCHEDULE))

@@ -463,3 +463,37 @@ def test_separate_terms_take_the_transfer_loss_out():
     assert linearity.separate_terms(run, 0.0035) == pytest.approx((0.02, 0.985))
     biased = linearity.separate_terms(run, 0.0)
     assert biased[0] == pytest.approx(0.02 - 0.0035 * (held[0] + held[1]) / 2 / scale)
+
+
+ARM_VALUES = [1.0, 2.0, 1.0, 2.0, 1.0, 2.0, 1.0]
+ARM_SIGNS = [+1, +1, +1, -1, +1, +1, -1]
+ARM_STATES = [0.6, 0.3, -0.1, -0.4, 1.2, 0.8, 0.5]
+ARM_TERMS = {1.0: (0.64, 0.98), 2.0: (0.6392, 0.9791)}
+ARM_LOSS = 0.0034
+
+
+def arm_steps(terms=ARM_TERMS, loss=ARM_LOSS):
+    return [terms[arm][0] - sign * terms[arm][1] - loss * state
+            for arm, sign, state in zip(ARM_VALUES, ARM_SIGNS, ARM_STATES)]
+
+
+def test_arm_terms_known_answer():
+    found = measure.arm_terms(ARM_VALUES, ARM_SIGNS, arm_steps(), ARM_STATES)
+    for arm, (input_term, reference_term) in ARM_TERMS.items():
+        assert found[arm][0] == pytest.approx(input_term, abs=1e-9)
+        assert found[arm][1] == pytest.approx(reference_term, abs=1e-9)
+    doubled = measure.arm_terms(ARM_VALUES, ARM_SIGNS, [2.0 * step for step in arm_steps()], ARM_STATES)
+    assert doubled[2.0][0] == pytest.approx(2.0 * ARM_TERMS[2.0][0], rel=1e-6)
+
+
+def test_arm_terms_reject_swapped_signs_and_missing_cycles():
+    with pytest.raises(measure.MeasurementError):
+        measure.arm_terms(ARM_VALUES, [-sign for sign in ARM_SIGNS], arm_steps(), ARM_STATES)
+    with pytest.raises(measure.MeasurementError):
+        measure.arm_terms(ARM_VALUES[:4], ARM_SIGNS[:4], arm_steps()[:4], ARM_STATES[:4])
+    with pytest.raises(measure.MeasurementError):
+        measure.arm_terms(ARM_VALUES, ARM_SIGNS[:6], arm_steps(), ARM_STATES)
+    garbled = arm_steps()
+    garbled[2] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.arm_terms(ARM_VALUES, ARM_SIGNS, garbled, ARM_STATES)
