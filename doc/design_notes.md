@@ -323,3 +323,25 @@ AND gate in simulation) clock the rest: the state, cycle and pin registers once 
 the decimator three times a cycle, the code registers twice a conversion, the pin
 synchronisers in idle and in periods 61 and 62, the phase registers only on the edges
 where a phase changes, and the upper period bits on the carry of the lower two.
+
+## Sampling with 10 kOhm arms read from two runs
+
+The sampling row compared the input term of two separate runs, with 5 and 10 kOhm arms, and
+missed at slow (0.016%) and fast (0.075%). Two things were wrong with the measurement. Two
+separate runs of the same front end differ by up to 0.03% in y1 from their start-up alone
+(a run whose operating point skipped gmin and source stepping moved y1 by 10 uV in 37 mV),
+and the input term moved with the excitation, which the longer arms load less: at fast the
+reference term moved with it, and the ratio of the two runs changed by only 0.002%. The
+sampling bench now steps the arms between excitation pulses of one run, solves each arm's
+input and reference terms together with the transfer loss, and judges the ratio that the
+loop sees. It reads 0.0046% at slow and 0.021% at fast (`signoff sim signoff/easbridge.toml
+sampling --corner slow`, and `--corner fast`), so the fast corner is still open.
+
+## Front-end gain from the table run
+
+The gain row took each span's slope from two separate runs at the span's edges, each read
+from two forced cycles without the transfer loss, and gave 0.21% at tt. The table run of
+each span solves the transfer loss with the input terms and gives 0.48% at tt (+0.48% narrow,
++0.22% wide), closer to the +0.6% that the +5 mV/V transistor conversion reads. Both spans
+now run side by side, so the planted span fault reruns the row in about two minutes a
+corner; it still fails the row (302% at tt).

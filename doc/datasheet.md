@@ -1,0 +1,139 @@
+# easbridge datasheet
+
+easbridge converts the imbalance of an off-chip piezoresistive Wheatstone bridge into a
+digital ratio for a low-power microcontroller on IHP SG13G2. It powers the bridge for one
+488 ns clock period in every 64, samples the bridge outputs and the excitation voltage on
+capacitors during that pulse, and converts their ratio with a second-order incremental
+delta-sigma modulator. A synthesisable SystemVerilog controller sequences the phases and
+decimates the bit stream into an unsigned code. Because the reference capacitors sample the
+same excitation voltage as the input capacitors, the code is a ratio and you need no
+reference voltage or reference buffer.
+
+The IP runs from the host chip's 1.2 V rail (1.08 to 1.32 V, 0 to 85 C) and uses sg13_lv
+MOS devices, cap_cmim capacitors and rhigh resistors only.
+
+| Feature | Value |
+|---|---|
+| Input spans | +/-10 mV/V and +/-40 mV/V, selected by a pin |
+| Conversion | 32 or 256 cycles of 31.25 us (1 ms or 8 ms), after four warm-up cycles |
+| Resolution | 16-bit unsigned code, 32768 steps over full scale at 256 cycles |
+| Clock | 2.048 MHz |
+| Bridge | 5 to 10 kOhm arms, excited for 488 ns in every 31.25 us |
+
+## Block diagram
+
+```
+ vdd -[eb_excite]- exp ---------+------- off-chip bridge
+                                |
+ inp, inn <---------------------+
+ exn (bridge return) -----------'
+   |
+   v
+ [eb_sampler] input and reference capacitors, span switches, top-plate short and purge
+   | topp, topn
+   v
+ [eb_int1] OTA1, autozero, Cf1, SC CMFB --- y1 ---> [eb_int2] OTA2, Cs2 = Cf2, SC CMFB
+   |                                        |              | y2
+   |                                        '--> [eb_comparator] <--'
+   |                                            StrongARM, sign(y1 + y2)
+   v                                                 | d
+ [eb_bias] beta multiplier, start-up, VCM     [eb_controller] phases, warm-up, decimation
+ [eb_drivers] phase buffers                   <-----'          -> code, valid
+```
+
+During the excitation pulse the input capacitors' bottom plates take the bridge outputs
+while their top plates are cut off from the integrator and shorted together, so they follow
+the bridge common mode and keep only the differential charge. The reference capacitors
+sample the voltage across exp and exn. Once the bridge is off its outputs fall to ground
+and the first integrator takes the charge. The second integrator and the comparator follow
+in the same cycle, and the decision sets the polarity of the reference charge of the next
+cycle. eb_sampler and eb_int1 together form eb_frontend, the drawn block.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V rail of the host chip |
+| exp | analog out | bridge excitation, high for one period of each cycle |
+| exn | analog in | bridge return, sensed by the reference capacitors |
+| inp, inn | analog in | bridge outputs |
+| clk | in | 2.048 MHz |
+| rst_n | in | asynchronous reset, released on a clock edge |
+| enable | in | converts continuously while high |
+| span | in | 0 for +/-10 mV/V, 1 for +/-40 mV/V |
+| short_mode | in | 1 for 32 cycles, 0 for 256 cycles |
+| code[15:0] | out | unsigned result |
+| code_span, code_short | out | span and length that produced code |
+| valid | out | high for one clock when code is new |
+
+The phase outputs of the controller (hold1, az1, reset, share, purge, excite, transfer1,
+sample2, integrate2, strobe, dac_p, dac_n, span_q) and the comparator input comp connect
+the controller to the analog top cell easbridge inside the IP. They are not pins of the IP.
+
+## Timing
+
+A cycle is 64 clock periods. Edges are counted in periods from the start of the cycle, so
+5.5 is the falling edge in period 5.
+
+| Phase | On | Off | Action |
+|---|---|---|---|
+| hold1 | 0 | 5.5 | Cf1 output plates open |
+| az1 | 0.5 | 5 | OTA1 autozero |
+| reset | 1 | 4 | first cycle of a conversion and warm-up only: both integrators cleared |
+| share | 0.5 | 7 | sampling top plates shorted together |
+| purge | 0.5 | 4.5 | shorted top plates tied to VCM |
+| excite | 6 | 7 | bridge powered, input and reference capacitors sample |
+| transfer1 | 8 | 24 | charge into integrator 1 |
+| sample2 | 25 | 41 | integrator 2 samples y1 |
+| integrate2 | 42 | 58 | integrator 2 integrates |
+| strobe | 59 | 60 | comparator decides sign(y1 + y2) |
+| dac_p, dac_n | 61 | | reference polarity of the next cycle |
+
+A conversion is 32 or 256 cycles. Valid is high for the whole of period 63 of the last
+cycle, and code, code_span and code_short change at its start and hold until the next
+valid. The enable, span and short_mode pins pass a two-stage synchroniser and are taken on
+the rising edge that starts a conversion, so a change made in response to valid applies to
+the conversion after the next one. Read code_span and code_short with each code rather than
+assuming the pins. When enable falls the running conversion completes and gives its code.
+After reset, and whenever enable rises from idle, the converter runs four warm-up cycles
+before cycle 0, with every phase, integrator reset and no reference charge, so that
+autozero and common-mode feedback have recovered from idle. The first code therefore comes
+36 cycles (1.125 ms) or 260 cycles (8.125 ms) after enable.
+
+## Code to ratio
+
+With N cycles the code runs from N/2 to N/2 + N(N-1)/2, and mid-scale is N(N+1)/4. The
+ratio is
+
+    ratio = FS (code - N(N+1)/4) / (N(N+1)/4)
+
+with FS = 15.625 mV/V in the narrow span and 62.5 mV/V in the wide span (the capacitor
+ratio Cref/Cs). The input span uses 64% of FS, where the loop is stable. Inputs beyond FS
+clamp at 16 and 512 (32 cycles) or 128 and 32768 (256 cycles). One code is 0.059 mV/V in
+a 32-cycle narrow-span conversion and 0.95 uV/V in a 256-cycle one.
+
+## Integration
+
+Place the IP next to four analog pads for exp, exn, inp and inn. The benches load each of
+these pins with 0.3 pF, the loading of the kit's analog pad cell sg13g2_IOPadAnalog that the
+pad bench measures (0.26 pF and under 1.2 nA at the pin at every corner), and keep the
+kit's 2 um rppd secondary-protection resistor in series with inp and inn. The pad cell
+itself was not simulated with the converter, because its separate clamp fingers made the
+operating point of the whole converter fail. Bond wires and package were taken as 0.1 Ohm,
+1 nH and 0.5 pF per pin. The return exn must reach the bridge on its own trace, because
+the reference capacitors sense the voltage between exp and exn.
+
+The converter draws its supply from the host chip's 1.2 V rail, which the benches model
+with 0.5 Ohm of source resistance and 1 nF of decoupling. The bridge current flows from vdd
+through the excitation switch for 488 ns in every cycle (about 240 uA with 5 kOhm arms), so
+keep the decoupling close to the IP.
+
+Bridge arms from 5 to 10 kOhm were simulated. Lower arms raise the excitation current and
+the drop across the excitation switch, which the ratiometric reference cancels; higher arms
+slow the bridge's outputs while the input capacitors sample. The specified input range is
++/-10 or +/-40 mV/V, 64% of FS. Codes beyond it are not specified, and beyond FS the code
+clamps.
+
+The controller runs from the 2.048 MHz clock, whose edges only reach the logic. Keep enable,
+span and short_mode steady for three clock periods around the end of a conversion, or
+accept that a change lands on either side of it; code_span and code_short tell you which.
