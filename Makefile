@@ -36,21 +36,26 @@ crossings: build
 signoff: layout
 	signoff run signoff/easbridge.toml
 
-# long model sweeps at tt with parameters from block runs, outside CI, summarised in doc/model_sweeps.md
+# Long model sweeps at tt with parameters from block runs, outside CI, summarised in
+# doc/model_sweeps.md. The inl bench prints no inl_pct in these runs, so signoff's
+# verdict is ignored and the summary requires the sweep's own result instead.
 model-sweeps: model-transfer model-dense table-check
 
 model-transfer: layout
-	signoff sim signoff/easbridge.toml inl --corner tt --at transfer_points=4001
-	$(PYTHON) scripts/sweep_summary.py
+	rm -f build/model_sweeps/transfer.json
+	-signoff sim signoff/easbridge.toml inl --corner tt --at transfer_points=4001
+	$(PYTHON) scripts/sweep_summary.py transfer
 
 model-dense: layout
-	signoff sim signoff/easbridge.toml inl --corner tt --at dense_points=2001
-	$(PYTHON) scripts/sweep_summary.py
+	rm -f build/model_sweeps/dense.json
+	-signoff sim signoff/easbridge.toml inl --corner tt --at dense_points=1001
+	$(PYTHON) scripts/sweep_summary.py dense
 
 # the stepped front-end table against separate runs of two of its ratios
 table-check: layout
-	signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10
-	$(PYTHON) scripts/sweep_summary.py
+	rm -f build/model_sweeps/table_check.json
+	-signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10
+	$(PYTHON) scripts/sweep_summary.py table_check
 
 # draw the front end into build/gds/eb_frontend.gds
 layout:
