@@ -159,6 +159,7 @@ module eb_model (
     full_scale = span_q ? FULL_SCALE_WIDE : FULL_SCALE_NARROW;
     load_ratio = span_q ? CS_OVER_CF_WIDE : CS_OVER_CF_NARROW;
     feedback   = (dac_n ? 1.0 : 0.0) - (dac_p ? 1.0 : 0.0);
+    // Input-referred noise reaches y1 as Cs/Cf1 times itself, 1000 a1 / full scale.
     noise      = noise_input_v * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     step       = A1 * vex * (input_term(span, ratio_mvv) - reference_gain[span] * feedback)
         + A1 * 1000.0 / full_scale * noise;
