@@ -49,13 +49,17 @@ def table_section(result):
     lines += [f"The stepped run that gives the model its narrow-span table, against the front-end runs of one "
               f"ratio each that the conversion bench used before. Run with `make table-check` on revision "
               f"{result['revision']} at the {result['corner']} corner. The stepped run took "
-              f"{result['stepped_seconds']:.0f} s.", "",
-              "| Ratio | Stepped run | Separate run | Difference | Reference term, stepped | Reference term, separate |",
-              "|---|---|---|---|---|---|"]
+              f"{result['stepped_seconds']:.0f} s. A run of one ratio has too few cycles to find the transfer "
+              f"loss as well, so its terms take the stepped run's ({result['transfer_loss']:.6f}). The last "
+              f"column is the ratio that the front-end benches read from the same run without it.", "",
+              "| Ratio | Stepped run | Separate run | Difference | Reference term, stepped | "
+              "Reference term, separate | Separate run without the loss |",
+              "|---|---|---|---|---|---|---|"]
     for ratio, figures in result["ratios"].items():
         lines.append(f"| {float(ratio):+.0f} mV/V | {figures['stepped_mvv']:.5f} mV/V | "
                      f"{figures['separate_mvv']:.5f} mV/V | {figures['difference_pct']:+.5f}% of full scale | "
-                     f"{figures['stepped_reference']:.6f} | {figures['separate_reference']:.6f} |")
+                     f"{figures['stepped_reference']:.6f} | {figures['separate_reference']:.6f} | "
+                     f"{figures['separate_without_loss_mvv']:.5f} mV/V |")
     return lines + [""]
 
 
