@@ -74,11 +74,12 @@ signoff/pending.
 | power_analog | part of 30 uW | 11.9 uW | | | transistors |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL |
 
-The noise figure adds the sampling and transfer kT/C of the drawn input capacitors to the OTA
-noise of the transfer and autozero phases from .noise (the stretch goal of 8 uV is missed).
-The linearity figure comes from a model that takes the front end from two characterisation
-points, so it shows quantisation and the OTA gain against swing but not the front end's own
-nonlinearity. The conversions of 32 cycles agreed with the model to within one code:
+The noise figure of that run adds the sampling and transfer kT/C of the drawn input capacitors
+to the OTA noise of the transfer and autozero phases from .noise (the stretch goal of 8 uV is
+missed), and its linearity figure comes from a model that took the front end from two
+characterisation points. Both benches now run the model with a front-end table (Model, below),
+whose figures at tt differ from these. The conversions of 32 cycles agreed with the model to
+within one code:
 
 | Input | Span | Corner | Transistor code | Model code | Ratio from the transistor code |
 |---|---|---|---|---|---|
@@ -106,6 +107,56 @@ to 63.4 deg, the integrator 2 margin from 81.3 to 61.6 deg and the common-mode m
 65.7 to 57.2 deg, where the new margins are the worst of every phase configuration
 (`signoff sim signoff/easbridge.toml ota` and `stability` at `--corner fast`, on the schematic,
 before and after the bench change).
+
+### Model
+
+model/eb_model.sv runs the difference equations of the modulator. Every parameter comes from
+block runs on the netlist that the bench simulates, at the bench's corner, and a missing one
+stops the model:
+
+| Parameter | Block run |
+|---|---|
+| Input term at -1, -0.5, 0, +0.5 and +1 times the span's limit, reference term | one front-end table run of the span |
+| leak1, the transfer loss times what integrator 1 keeps between transfers | the same run |
+| a2 and leak2, the integration loss times what integrator 2 keeps between integrations | the same run |
+| Gain of OTA1 and of OTA2 against differential output | the .dc sweep of the ota bench, each OTA biased by eb_bias and loaded by the comparator |
+| Input-referred noise of one cycle | the noise bench only: kT/C of the drawn capacitors and OTA .noise |
+
+Between table points the model takes the polynomial through all five, because the front end
+bends smoothly with the sampled voltage and straight segments would add slope steps of their
+own to a linearity sweep. An input outside the table stops the model. The noise enters as one
+seeded Gaussian draw a transfer, and every other bench passes zero noise.
+
+The table run steps the bench bridge's ratio in period 32 of each cycle, between excitation
+pulses, through arm resistors that follow a bench-only control node, and forces the decisions.
+After two warm-up cycles and a first cycle without reference charge, seven forced cycles give
+the five input terms, the reference term and the transfer loss, 9.7 cycles in all against the
+10.8 of the two runs of one ratio each that the conversion bench made before. At tt the table
+run took 127 s in the conversion bench and 112 to 139 s in other runs, while the two runs of one
+ratio took 189 s (98 and 91 s) in the conversion bench of the previous revision and 144 s in the
+table check. The conversion bench characterises its own span and the inl bench both.
+
+Figures of `signoff sim signoff/easbridge.toml BENCH --corner tt` on this revision's model:
+
+| Figure | With the table | Before |
+|---|---|---|
+| conversion, +5 mV/V narrow: transistor code, model code | 349, 349 | 349, 349 |
+| front-end gain and offset seen by the model, narrow span | 0.98873, 0.0072 mV/V | 0.9835, 0.0263 mV/V |
+| inl_pct, narrow span | 0.0136% of span | 0.0054% (CI run) |
+| inl_wide_pct | 0.0102% of span | |
+| inl_two_point_pct, inl_two_point_wide_pct | 0.0058%, 0.0057% of span | |
+| noise, model estimate from 512 seeded 256-cycle conversions | 8.65 uV rms | 8.74 uV rms (closed form) |
+| closed_form_noise_uv | 8.74 uV rms | 8.74 uV rms |
+
+The table raised the narrow-span INL from the 0.0058% that the same bench gives with two of its
+points to 0.0136%. How much of that is the front end's own bend is not settled, because the table
+run and a run at +10 mV/V alone differ by 0.015% of full scale (Model sweeps), which stands in
+signoff/pending. The model's noise estimate and the closed form agree within the estimate's
+standard error of 0.27 uV, and both miss the stretch goal of 8 uV. `make model-sweeps` runs the
+long sweeps of the model at tt and the table check outside CI and writes doc/model_sweeps.md. On
+this revision's model the dense grid of 1001 256-cycle codes a span gave 0.0138% and 0.0127% of
+span in the narrow and wide spans with no falling code, while the 32-cycle transfer curve of 4001
+points a span falls by a code at 102 and 117 of its steps.
 
 ### Drawn front end
 
