@@ -46,3 +46,15 @@ picture: layout
 
 clean:
 	rm -rf build
+
+# long sweeps outside CI, recorded in doc/sweeps.md; JOBS is signoff sim -j
+JOBS ?= 3
+.PHONY: offset_sweep agreement_sweep
+
+# offset over 30 mismatch samples at every corner
+offset_sweep: layout
+	$(PYTHON) scripts/sweeps.py offset --jobs $(JOBS) $(if $(REFERENCE),--reference $(REFERENCE))
+
+# 32-cycle conversions against the model over both spans at every corner
+agreement_sweep: layout
+	$(PYTHON) scripts/sweeps.py model_agreement --jobs $(JOBS)
