@@ -120,7 +120,7 @@ def read_record(record):
             body.append(line)
     for key in ("revision", "revision at end", "command", "exit"):
         if key not in fields:
-            raise SweepError(f"{path.relative_to(ROOT)} has no {key} line")
+            raise SweepError(f"{path} has no {key} line")
     fields["body"] = body
     return fields
 
@@ -208,7 +208,7 @@ def read_reference():
         return None
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# sign-off run: "):
-        raise SweepError(f"{path.relative_to(ROOT)} has no source line")
+        raise SweepError(f"{path} has no source line")
     values = {}
     for row in csv.DictReader(lines[1:]):
         values[row["corner"], int(row["sample"])] = float(row["offset_mvv"])
@@ -252,7 +252,7 @@ def number(value, digits=4):
 
 def offset_section():
     """Section of the offset sweep."""
-    lines = ["## Offset over 30 mismatch samples", ""]
+    lines = [f"## Offset over {OFFSET_SAMPLES} mismatch samples", ""]
     record = read_record("offset")
     if record is None:
         return lines + ["Not run yet.", ""]
@@ -285,15 +285,13 @@ def offset_section():
                 lines.append(f"| {corner} | {name} | {len(good)} | {failed} | | | | | | no figures |")
                 continue
             values = statistics_of([figures[name] for figures in good])
-            within = "yes" if values["reach"] <= OFFSET_LIMIT_MVV and values["worst"] <= OFFSET_LIMIT_MVV else "no"
-            if failed:
-                within += f", {failed} failed"
-            mean = "" if name == "offset_mvv" else number(values["mean"])
-            sigma = "" if name == "offset_mvv" else number(values["sigma"])
-            three = "" if name == "offset_mvv" else number(values["three_sigma"])
-            reach = "" if name == "offset_mvv" else number(values["reach"])
-            lines.append(f"| {corner} | {name} | {len(good)} | {failed} | {mean} | {sigma} | {three} | {reach} | "
-                         f"{number(values['worst'])} | {within} |")
+            # offset_mvv is already a magnitude, so only its worst is shown
+            signed = name != "offset_mvv"
+            reached = max(values["reach"], values["worst"]) if signed else values["worst"]
+            within = ("yes" if reached <= OFFSET_LIMIT_MVV else "no") + (f", {failed} failed" if failed else "")
+            spread = [number(values[key]) if signed else "" for key in ("mean", "sigma", "three_sigma", "reach")]
+            lines.append(f"| {corner} | {name} | {len(good)} | {failed} | " + " | ".join(spread) +
+                         f" | {number(values['worst'])} | {within} |")
     lines.append("")
 
     # top plates
