@@ -19,6 +19,7 @@ DOCUMENT = ROOT / "doc" / "sweeps.md"
 GDS = ROOT / "build" / "gds" / "eb_frontend.gds"
 OFFSET_LIMIT_MVV = 0.25
 CODE_LIMIT = 2
+PROGRESS_SECONDS = 300
 
 # offset bench over fixed-seed mismatch samples
 OFFSET_SAMPLES = 30
@@ -98,12 +99,27 @@ def run_sweep(name, jobs):
         started = revision()
         gds_hash = hashlib.sha256(GDS.read_bytes()).hexdigest()[:12]
         log(f"running {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = LOGS / f"{record}.output"
+        with open(output, "w") as handle:
+            process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
+            while True:
+                try:
+                    returncode = process.wait(timeout=PROGRESS_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    log(f"{record}: {started_runs(command)} runs started")
         header = [f"revision: {started}", f"revision at end: {revision()}",
                   f"gds: build/gds/eb_frontend.gds sha256 {gds_hash}", f"command: {' '.join(command)}",
-                  f"exit: {result.returncode}"]
-        (LOGS / f"{record}.log").write_text("\n".join(header) + "\n" + result.stdout + result.stderr)
-        log(f"{record}: signoff exited with {result.returncode}, log in build/sweeps/{record}.log")
+                  f"exit: {returncode}"]
+        (LOGS / f"{record}.log").write_text("\n".join(header) + "\n" + output.read_text())
+        output.unlink()
+        log(f"{record}: signoff exited with {returncode}, log in build/sweeps/{record}.log")
+
+
+def started_runs(command):
+    """Run folders that signoff has made so far under the invocation's --out folder."""
+    folder = ROOT / command[command.index("--out") + 1] / "spec" / command[3]
+    return sum(1 for run in folder.glob("*/header.spice")) if folder.is_dir() else 0
 
 
 def read_record(record):
@@ -215,23 +231,31 @@ def read_reference():
     return lines[0][len("# sign-off run: "):], values
 
 
-def netlists(body):
-    """The netlist line that signoff sim printed, with the front end named."""
-    for line in body:
-        if line.startswith("Not a sign-off. "):
-            text = line[len("Not a sign-off. "):].split("; runs in")[0]
-            if "eb_frontend" not in text:
-                text += ", eb_frontend extracted from its layout"
-            return text
-    return "no netlist line printed"
+def extracted_cells(folder):
+    """Cells that signoff handed the runs as extractions, from the first run's netlist header."""
+    for netlist in sorted(folder.glob("spec/*/*/cells.spice")):
+        with open(netlist, errors="replace") as handle:
+            header = [line for _, line in zip(range(50), handle)]
+        return [match.group(1) for match in (re.match(r"^\* (\w+), extracted by ", line) for line in header) if match]
+    return None
 
 
-def provenance(record):
-    """Revision, netlists and command of one invocation, as its log records them."""
+def netlists(body, folder):
+    """The netlist line that signoff sim printed, and the cells that were extractions."""
+    printed = [line for line in body if line.startswith("Not a sign-off. ")]
+    text = printed[0][len("Not a sign-off. "):].split("; runs in")[0] if printed else "No netlist line printed"
+    extracted = extracted_cells(folder)
+    if extracted is None:
+        return text + ". No run netlist to read"
+    return text + (f". Extracted: {', '.join(extracted)}" if extracted else ". No cell extracted")
+
+
+def provenance(record, folder):
+    """Revision, netlists and command of one invocation, as its log and run folder record them."""
     text = f"Run on revision {record['revision']}"
     if record["revision at end"] != record["revision"]:
         text += f" (at the end {record['revision at end']}{changed_inputs(record)})"
-    text += f" with `{record['command']}`. {netlists(record['body'])}"
+    text += f" with `{record['command']}`. {netlists(record['body'], folder)}"
     if "gds" in record:
         text += f" (build/gds/eb_frontend.gds, sha256 {record['gds'].split()[-1]})"
     text += f". signoff exited with {record['exit']}."
@@ -257,9 +281,9 @@ def offset_section():
     if record is None:
         return lines + ["Not run yet.", ""]
     results = offset_results(LOGS / "offset")
-    lines += [provenance(record), ""]
+    lines += [provenance(record, LOGS / "offset"), ""]
 
-    # seeds
+    # check the seeds
     seeds_match = all(results[point]["seed"] == point[1] for point in results if results[point]["seed"] is not None)
     read = sum(1 for point in results if results[point]["seed"] is not None)
     lines.append(f"Sample k ran with mismatch seed k in {read} of {len(results)} run headers"
@@ -271,7 +295,7 @@ def offset_section():
         lines += ["", reference_comparison(results, *reference)]
     lines.append("")
 
-    # statistics per corner
+    # summarise each corner
     lines += ["Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. "
               "The worst magnitude is that of offset_mvv, the worse span of each sample.", "",
               "| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Mean magnitude + 3 sigma | Worst magnitude | Within 0.25 |",
@@ -294,7 +318,7 @@ def offset_section():
                          f" | {number(values['worst'])} | {within} |")
     lines.append("")
 
-    # top plates
+    # list the top plates
     lines += ["Extracted top-plate capacitances that the bench printed, in fF.", "",
               "| Corner | p | n | p - n | p to exp | n to exp | Same in every sample |", "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -312,13 +336,13 @@ def offset_section():
                      f"{same} ({len(printed)} samples) |")
     lines.append("")
 
-    # failures
+    # list the failures
     failures = [(point, results[point]["reason"]) for point in results if not results[point]["figures"]]
     lines += ["Failed samples:", ""]
     lines += [f"- {corner} sample {sample}: {reason}" for (corner, sample), reason in failures] or ["- none"]
     lines.append("")
 
-    # every sample
+    # list every sample
     header = " | ".join(f"{corner} {span}" for corner in CORNERS for span in SPANS)
     lines += ["Offset of every sample, in mV/V.", "", f"| Sample | {header} |", "|---" * (1 + 2 * len(CORNERS)) + "|"]
     for sample in range(1, OFFSET_SAMPLES + 1):
@@ -371,7 +395,7 @@ def agreement_section():
         if record is None:
             lines += ["Not run yet.", ""]
             continue
-        lines += [provenance(record), ""]
+        lines += [provenance(record, LOGS / f"model_agreement_{span}"), ""]
         lines += ["| Corner | Input, mV/V | Transistor code | Model code | Difference | Within 2 | Decision errors | Ratio error, mV/V |",
                   "|---|---|---|---|---|---|---|---|"]
         for (corner, ratio), (figures, reason) in agreement_results(span).items():

@@ -18,6 +18,7 @@ def write_record(logs, name, body):
 def write_run(folder, text, seed=None):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(text)
+    (folder / "cells.spice").write_text("* The cells of bench offset\n* eb_frontend, extracted by Magic\n.subckt eb_frontend\n")
     if seed is not None:
         (folder / "header.spice").write_text(f"* run\n.lib x mos_tt_mismatch\n.option seed={seed} \n")
 
@@ -114,7 +115,7 @@ def test_offset_section_keeps_failed_samples(logs, monkeypatch):
     assert "- slow sample 3: printed no offset_10_mvv, offset_40_mvv, offset_mvv: error: no transfers" in text
     assert "- fast sample 1:" in text and "- fast sample 2:" in text
     assert "Sample k ran with mismatch seed k in 9 of 9 run headers" in text
-    assert "eb_frontend extracted from its layout" in text and "revision abc1234" in text
+    assert "eb_excite, eb_drivers. Extracted: eb_frontend" in text and "revision abc1234" in text
 
 
 def test_agreement_section_lists_every_point(logs, monkeypatch):
@@ -129,3 +130,19 @@ def test_agreement_section_lists_every_point(logs, monkeypatch):
     assert "| tt | -9.5 | failed |" in text
     assert "- slow, -9.5 mV/V, +/-10 mV/V: no run folder" in text
     assert "### +/-40 mV/V span\n\nNot run yet." in text
+
+
+def test_sweep_log_keeps_header_and_output(logs, tmp_path, monkeypatch):
+    gds = tmp_path / "eb_frontend.gds"
+    gds.write_bytes(b"layout")
+    monkeypatch.setattr(sweeps, "GDS", gds)
+    monkeypatch.setattr(sweeps, "PROGRESS_SECONDS", 0.05)
+    command = ["sh", "-c", "sleep 0.2; echo 'Not a sign-off. Configured netlists; runs in x'; exit 1",
+               "offset", "--out", str(tmp_path / "out")]
+    monkeypatch.setattr(sweeps, "sweep_commands", lambda jobs: {"offset": [("offset", command)]})
+    sweeps.run_sweep("offset", 3)
+    record = sweeps.read_record("offset")
+    assert record["exit"] == "1"
+    assert record["body"] == ["Not a sign-off. Configured netlists; runs in x"]
+    assert record["gds"].endswith(sweeps.hashlib.sha256(b"layout").hexdigest()[:12])
+    assert not (logs / "offset.output").exists()
