@@ -298,7 +298,7 @@ def offset_section():
     # summarise each corner
     lines += ["Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. "
               "The worst magnitude is that of offset_mvv, the worse span of each sample.", "",
-              "| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Mean magnitude + 3 sigma | Worst magnitude | Within 0.25 |",
+              "| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within 0.25 |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         good = [results[corner, sample]["figures"] for sample in range(1, OFFSET_SAMPLES + 1)
