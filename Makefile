@@ -6,17 +6,20 @@ PYTHON_EXE ?= python3
 RATIO ?= 5
 SPAN ?= 10
 BUILD := build/logic
+RTL := rtl/eb_clock_gate.sv rtl/eb_controller.sv
+# typical Liberty, for the kit's clock-gating cell
+LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build deps test convert crossings signoff layout picture clean
+.PHONY: all build deps test convert crossings signoff layout picture flow clean model-sweeps model-transfer model-dense table-check
 
 all: build
 
 # compile the controller, its co-simulation wrapper and the model, and synthesise the controller
 build:
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/eb_cosim.vvp rtl/eb_controller.sv benches/logic/eb_cosim.sv
-	iverilog -g2012 -o $(BUILD)/eb_model.vvp rtl/eb_controller.sv model/eb_model.sv benches/logic/eb_conversion_tb.sv
-	yosys -q -l $(BUILD)/synth.log -p "read_slang rtl/eb_controller.sv; synth -top eb_controller; check -assert"
+	iverilog -g2012 -o $(BUILD)/eb_cosim.vvp $(RTL) benches/logic/eb_cosim.sv
+	iverilog -g2012 -o $(BUILD)/eb_model.vvp $(RTL) model/eb_model.sv benches/logic/eb_conversion_tb.sv
+	yosys -q -l $(BUILD)/synth.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL); synth -top eb_controller; check -assert"
 
 # install the Python packages that the scripts and tests import
 deps:
@@ -36,9 +39,29 @@ crossings: build
 signoff: layout
 	signoff run signoff/easbridge.toml
 
+# long model sweeps at tt with parameters from block runs, outside CI, summarised in doc/model_sweeps.md
+model-sweeps: model-transfer model-dense table-check
+
+model-transfer: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at transfer_points=4001
+	$(PYTHON) scripts/sweep_summary.py
+
+model-dense: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at dense_points=2001
+	$(PYTHON) scripts/sweep_summary.py
+
+# the stepped front-end table against separate runs of two of its ratios
+table-check: layout
+	signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10
+	$(PYTHON) scripts/sweep_summary.py
+
 # draw the front end into build/gds/eb_frontend.gds
 layout:
 	$(PYTHON_EXE) layout/eb_frontend.py
+
+# route the controller with the stock flow into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # picture of the drawn front end for the documents
 picture: layout

@@ -55,11 +55,22 @@ module eb_controller #(
 
   assign rst_sync_n = reset_sync[1];
 
-  // synchronise the pins of the microcontroller
+  // Synchronise the pins of the microcontroller. They count only in idle and on the
+  // edge that ends a cycle, so both stages run in idle and in periods 61 and 62,
+  // which hands the last edge the pins of period 61 as a free-running pair would.
   logic [1:0] enable_sync, span_sync, short_sync;
   logic       enable_q, span_pin, short_pin;
+  logic       pin_clk, pin_enable;
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  assign pin_enable = (state == IDLE) || (period == 6'd61) || (period == 6'd62);
+
+  eb_clock_gate pin_gate (
+      .clk      (clk),
+      .enable   (pin_enable),
+      .gated_clk(pin_clk)
+  );
+
+  always_ff @(posedge pin_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       enable_sync <= 2'b00;
       span_sync   <= 2'b00;
@@ -85,11 +96,61 @@ module eb_controller #(
   assign last_cycle       = (state == CONVERT) && (cycle == cycles_minus_one);
   assign first_cycle      = (state == WARMUP) || (cycle == 8'd0);
 
-  // sequence states and count periods
+  // Registers that change once a cycle or less run on gated clocks; the period
+  // counter, the pin synchronisers and the phases keep the free-running clock.
+  logic sequence_clk, decimator_clk, code_clk;
+  logic sequence_enable, decimator_enable, code_enable;
+
+  assign sequence_enable  = last_period || ((state == IDLE) && enable_q);
+  assign decimator_enable = (period == 6'd59) || (period == 6'd60) || last_period;
+  assign code_enable      = valid || (last_cycle && (period == 6'd62));
+
+  eb_clock_gate sequence_gate (
+      .clk      (clk),
+      .enable   (sequence_enable),
+      .gated_clk(sequence_clk)
+  );
+
+  eb_clock_gate decimator_gate (
+      .clk      (clk),
+      .enable   (decimator_enable),
+      .gated_clk(decimator_clk)
+  );
+
+  eb_clock_gate code_gate (
+      .clk      (clk),
+      .enable   (code_enable),
+      .gated_clk(code_clk)
+  );
+
+  // Count periods. Only the two low bits see every edge; the upper four take the
+  // carry on a gated clock. Idle is entered only where the count wraps to 0.
+  logic       period_clk;
+  logic [1:0] period_low;
+  logic [3:0] period_high;
+
+  assign period = {period_high, period_low};
+
+  eb_clock_gate period_gate (
+      .clk      (clk),
+      .enable   (period_low == 2'd3),
+      .gated_clk(period_clk)
+  );
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) period_low <= 2'd0;
+    else if (state != IDLE) period_low <= period_low + 2'd1;
+  end
+
+  always_ff @(posedge period_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) period_high <= 4'd0;
+    else if (state != IDLE) period_high <= period_high + 4'd1;
+  end
+
+  // sequence states, cycles and the pins of each conversion
+  always_ff @(posedge sequence_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state        <= IDLE;
-      period       <= 6'd0;
       cycle        <= 8'd0;
       warmup_count <= 3'd0;
       span_q       <= 1'b0;
@@ -97,8 +158,7 @@ module eb_controller #(
     end else begin
       case (state)
         IDLE: begin
-          period <= 6'd0;
-          cycle  <= 8'd0;
+          cycle <= 8'd0;
           if (enable_q) begin
             state        <= (WARMUP_CYCLES > 0) ? WARMUP : CONVERT;
             warmup_count <= 3'd0;
@@ -107,7 +167,6 @@ module eb_controller #(
           end
         end
         WARMUP: begin
-          period <= period + 6'd1;
           if (last_period) begin
             warmup_count <= warmup_count + 3'd1;
             if (warmup_count == 3'(WARMUP_CYCLES - 1)) begin
@@ -119,7 +178,6 @@ module eb_controller #(
           end
         end
         default: begin
-          period <= period + 6'd1;
           if (last_period) begin
             if (last_cycle) begin
               cycle <= 8'd0;
@@ -159,32 +217,37 @@ module eb_controller #(
     end
   end
 
-  // register whole-period phases
-  logic hold1_rise, az1_window, share_rise;
+  // Register whole-period phases. Their clock runs only on the edges where one of
+  // them changes, about a dozen edges a cycle.
+  logic       hold1_rise, az1_window, share_rise;
+  logic [8:0] phase_next, phase_q;
+  logic       phase_clk, phase_enable;
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      hold1_rise <= 1'b0;
-      az1_window <= 1'b0;
-      share_rise <= 1'b0;
-      reset      <= 1'b0;
-      excite     <= 1'b0;
-      transfer1  <= 1'b0;
-      sample2    <= 1'b0;
-      integrate2 <= 1'b0;
-      strobe     <= 1'b0;
-    end else begin
-      hold1_rise <= next_running && (next_period < 6'd5);
-      az1_window <= next_running && (next_period < 6'd5);
-      share_rise <= next_running && (next_period < 6'd7);
-      reset      <= next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4);
-      excite     <= next_running && (next_period == 6'd6);
-      transfer1  <= next_running && (next_period >= 6'd8) && (next_period < 6'd24);
-      sample2    <= next_running && (next_period >= 6'd25) && (next_period < 6'd41);
-      integrate2 <= next_running && (next_period >= 6'd42) && (next_period < 6'd58);
-      strobe     <= next_running && (next_period == 6'd59);
-    end
+  assign phase_next = {
+    next_running && (next_period < 6'd5),
+    next_running && (next_period < 6'd5),
+    next_running && (next_period < 6'd7),
+    next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4),
+    next_running && (next_period == 6'd6),
+    next_running && (next_period >= 6'd8) && (next_period < 6'd24),
+    next_running && (next_period >= 6'd25) && (next_period < 6'd41),
+    next_running && (next_period >= 6'd42) && (next_period < 6'd58),
+    next_running && (next_period == 6'd59)
+  };
+  assign phase_enable = (phase_next != phase_q);
+
+  eb_clock_gate phase_gate (
+      .clk      (clk),
+      .enable   (phase_enable),
+      .gated_clk(phase_clk)
+  );
+
+  always_ff @(posedge phase_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) phase_q <= 9'd0;
+    else phase_q <= phase_next;
   end
+
+  assign {hold1_rise, az1_window, share_rise, reset, excite, transfer1, sample2, integrate2, strobe} = phase_q;
 
   // register half-period phases on the falling edge
   logic hold1_fall, share_fall;
@@ -210,42 +273,49 @@ module eb_controller #(
   // nanoseconds after that edge.
   assign share = share_rise & share_fall;
 
-  // decimate with two cascaded integrators
+  // Register the comparator once, at the end of the strobe period, and let the
+  // decimator and both reference registers take that copy a period later.
+  logic       comp_q;
   logic [7:0] acc1_next;
   logic       decide;
 
-  assign acc1_next = acc1 + {7'd0, comp};
+  assign acc1_next = acc1 + {7'd0, comp_q};
   assign decide    = (state == CONVERT) && (period == 6'd60);
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  // decimate with two cascaded integrators
+  always_ff @(posedge decimator_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      acc1  <= 8'd0;
-      acc2  <= 15'd0;
-      dac_p <= 1'b0;
-      dac_n <= 1'b0;
-    end else if (state != CONVERT) begin
-      acc1  <= 8'd0;
-      acc2  <= 15'd0;
-      dac_p <= 1'b0;
-      dac_n <= 1'b0;
-    end else if (decide) begin
-      if (last_cycle) begin
+      comp_q <= 1'b0;
+      acc1   <= 8'd0;
+      acc2   <= 15'd0;
+      dac_p  <= 1'b0;
+      dac_n  <= 1'b0;
+    end else begin
+      if (period == 6'd59) comp_q <= comp;
+      if (state != CONVERT) begin
+        acc1  <= 8'd0;
+        acc2  <= 15'd0;
         dac_p <= 1'b0;
         dac_n <= 1'b0;
-      end else begin
-        acc1  <= acc1_next;
-        acc2  <= acc2 + 15'(acc1_next);
-        dac_p <= !comp;
-        dac_n <= comp;
+      end else if (decide) begin
+        if (last_cycle) begin
+          dac_p <= 1'b0;
+          dac_n <= 1'b0;
+        end else begin
+          acc1  <= acc1_next;
+          acc2  <= acc2 + 15'(acc1_next);
+          dac_p <= !comp_q;
+          dac_n <= comp_q;
+        end
+      end else if (last_period && last_cycle) begin
+        acc1 <= 8'd0;
+        acc2 <= 15'd0;
       end
-    end else if (last_period && last_cycle) begin
-      acc1 <= 8'd0;
-      acc2 <= 15'd0;
     end
   end
 
   // publish the code with the span and length it was taken in
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  always_ff @(posedge code_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       code       <= 16'd0;
       code_span  <= 1'b0;

@@ -259,13 +259,38 @@ before the controller registers the span, and the model took it for a narrow-spa
 Earlier the model had run that step on its ideal defaults and cleared it at the integrator
 reset. The model now counts a transfer only after its rising edge.
 
+## First cycle and transfer loss in the front-end table
+
+The model's front-end table comes from one run a span that steps the bridge ratio between
+excitation pulses. Its first version took the input term at zero from the first cycle of the
+conversion, which has no reference charge, and the reference term from the next. At tt that
+read the narrow-span input at zero 0.20% of full scale below the two-cycle front-end run
+(`signoff sim signoff/easbridge.toml inl --corner tt --at table_check_mvv=10`). The step of
+that first cycle differs from the input term of the cycles with reference by 0.03% of full
+scale, so it now only leads into the forced cycles.
+
+The same runs showed that a transfer loses a fraction of the state that integrator 1 starts it
+from, 0.0034 at tt on the extracted front end, on top of what the integrator loses between
+transfers. With that fraction as an unknown, the steps of that stepped run and of the runs at
+0 and +10 mV/V fitted one set of input and reference terms within 0.0011% of full scale, so
+the table run now solves for it. The run with the present schedule still differs from the run
+at +10 mV/V by 0.015% of full scale (Model sweeps, Front-end table against separate runs), and
+that difference is not traced yet. The front-end benches still take the input term from two
+forced cycles without it, and the two cycles at zero input start from 0 and -36.6 mV, so the
+loss reads as an offset of 0.026 mV/V in the narrow span where the table gives -0.0004 mV/V.
+The offset, supply and gain figures carry that part.
+
 ## Corner crossings
 
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings
 of doc/crossings.md. Every block worked there and every row that its bench carries was met,
 but the comparator bench made one wrong decision of its ten cases at ss with bcs passives,
-1.2 V and 85 C, where the conversion made none; that case is not traced yet and stands in
-signoff/pending.
+1.2 V and 85 C, where the conversion made none. The case was +6.9 mV with y1 at -46.9 mV and
+y2 at +53.8 mV, and y1's common mode sat 73 mV below y2's (0.370 V against 0.443 V), so the
+y1 pair had more overdrive and outweighed the y2 pair. The bench fed integrator 1 from two
+capacitors whose top plates floated between transfers, and at 85 C they drifted. With the
+sampler's own share and purge switches on those plates, y1's common mode stayed within
+1 mV of y2's and the comparator decided every case right at all five crossings and at tt.
 The weakest case is the one the review expected: at the fast process, 85 C and 1.08 V the
 NMOS output cascodes of the OTAs keep little drain voltage at the edge of the output swing,
 and OTA1's gain falls from 55.1 dB at zero output to 46.4 dB at 0.1 V and 43.3 dB at 0.2 V
@@ -275,3 +300,26 @@ agreed with the model to the code, so the cascode bias was left as it is. The fi
 run at that crossing read 0.30%, on a revision whose forced time points were written with
 too few digits; later runs there gave 0.0012% on the schematic front end and 0.0013% on the
 drawn one.
+
+## Controller bench that could not see its own netlist
+
+The controller testbench read the state, period and cycle registers of the RTL, so it could
+not run on a gate netlist, and it judged 256-cycle codes only against the ideal code within
+two codes, which a wrong code base passes. The bench now sees the controller through its
+ports and follows a reference schedule of its own, written from the cycle table, that checks
+every output in every half period and each code exactly. Two mistakes of that rewrite are
+worth knowing. The bench first changed a pin half a period before the edge that starts a
+conversion, where the synchroniser still hands the controller the old value, so the bench
+now changes pins only a few periods after a valid. On the gate netlist the code settles a
+few simulation events after valid rises, so the bench reads the code 1 ns after valid.
+
+## Clocked power of the controller
+
+With every register on the free-running clock the routed controller drew more than its
+budget. comp is now registered once at the end of the strobe period, and only two period
+bits, the reset synchroniser and the three falling-edge phase registers see every clock
+edge. Six of the kit's clock-gating cells (sg13g2_lgcp_1 under synthesis, a latch and an
+AND gate in simulation) clock the rest: the state, cycle and pin registers once a cycle,
+the decimator three times a cycle, the code registers twice a conversion, the pin
+synchronisers in idle and in periods 61 and 62, the phase registers only on the edges
+where a phase changes, and the upper period bits on the carry of the lower two.
