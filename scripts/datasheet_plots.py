@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import pathlib
 import sys
 
@@ -19,6 +20,9 @@ FIGURES = ROOT / "doc" / "figures"
 FIGURE_SIZE = (8.0, 5.0)
 DPI = 100
 TRANSFER_COLUMNS = ["span_mvv", "cycles", "ratio_mvv", "code"]
+TRANSFER_COLUMNS_SUMMARISED = ["span_mvv", "ratio_mvv", "code"]
+# written by the inl bench through make model-dense
+DEFAULT_TRANSFER = "build/model_sweeps/dense.csv"
 NOISE_COLUMNS = ["seed", "code", "cycles", "span_mvv", "vex_v"]
 
 
@@ -86,10 +90,32 @@ def single(data, name, path):
     return values.pop()
 
 
+def sweep_summary(path):
+    """The summary that the inl bench's long sweeps write beside their CSV, or None."""
+    summary = pathlib.Path(path).with_suffix(".json")
+    if not summary.exists():
+        return None
+    try:
+        values = json.loads(summary.read_text())
+        return {"cycles": int(values["cycles"]), "corner": str(values["corner"]), "revision": str(values["revision"])}
+    except (ValueError, KeyError, TypeError) as error:
+        raise PlotError(f"{summary}: unreadable summary: {error}") from error
+
+
 def read_transfer(path):
-    """Model codes against input ratio, by span, each span sorted by ratio."""
-    data = read_csv(path, TRANSFER_COLUMNS)
-    cycles = int(single(data, "cycles", path))
+    """Model codes against input ratio by span, each sorted by ratio, the conversion length and the conditions.
+
+    The conversion length comes from a cycles column, or else from the summary beside the file.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    with open(path) as handle:
+        has_cycles = "cycles" in handle.readline().strip().split(",")
+    summary = None if has_cycles else sweep_summary(path)
+    data = read_csv(path, TRANSFER_COLUMNS_SUMMARISED if summary else TRANSFER_COLUMNS)
+    cycles = summary["cycles"] if summary else int(single(data, "cycles", path))
+    conditions = f"{summary['corner']}, revision {summary['revision']}" if summary else ""
     spans = {}
     for span in sorted(set(data["span_mvv"].tolist())):
         if span not in measure.FULL_SCALE_MVV:
@@ -100,7 +126,7 @@ def read_transfer(path):
         if len(ratios) < 3 or len(set(ratios.tolist())) != len(ratios):
             raise PlotError(f"{path}: span {span:g} needs three or more distinct ratios")
         spans[int(span)] = (ratios, codes)
-    return cycles, spans
+    return cycles, spans, conditions
 
 
 def endpoint_inl(ratios, codes, cycles, span_mvv):
@@ -164,18 +190,19 @@ def plot_conversion(run_folder, output):
 
 def plot_transfer(path, output):
     """Transfer curve and end-point INL of the model, each span in the file."""
-    cycles, spans = read_transfer(path)
+    cycles, spans, conditions = read_transfer(path)
     source = shown(path)
     figure = Figure(figsize=FIGURE_SIZE)
     curve, inl = figure.subplots(1, 2)
     for span, (ratios, codes) in spans.items():
         deviation = endpoint_inl(ratios, codes, cycles, span)
         log(f"span {span}: {len(ratios)} points, largest INL {np.max(np.abs(deviation)):.5f}% of span")
-        curve.plot(ratios, codes, marker=".", linewidth=0.8, label=f"+/-{span} mV/V")
-        inl.plot(ratios / np.max(np.abs(ratios)), deviation, marker=".", linewidth=0.8, label=f"+/-{span} mV/V")
+        marker = "." if len(ratios) <= 100 else None
+        curve.plot(ratios, codes, marker=marker, linewidth=0.8, label=f"+/-{span} mV/V")
+        inl.plot(ratios / np.max(np.abs(ratios)), deviation, marker=marker, linewidth=0.8, label=f"+/-{span} mV/V")
     curve.set_xlabel("Input ratio (mV/V)")
     curve.set_ylabel(f"Code, {cycles} cycles")
-    curve.set_title("Model transfer")
+    curve.set_title("Model transfer" + (f", {conditions}" if conditions else ""))
     inl.set_xlabel("Input ratio (fraction of range)")
     inl.set_ylabel("INL, end-point fit (% of span)")
     inl.set_title("Model INL")
@@ -211,7 +238,8 @@ def main():
     parser = argparse.ArgumentParser(description="easbridge datasheet plots")
     parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help="signoff run folder")
     parser.add_argument("--plots", default="conversion,transfer,noise", help="plots to draw, with commas")
-    parser.add_argument("--transfer", help="CSV of model codes: span_mvv, cycles, ratio_mvv, code")
+    parser.add_argument("--transfer", default=DEFAULT_TRANSFER,
+                        help="CSV of model codes: span_mvv, ratio_mvv, code, and cycles or a summary beside it")
     parser.add_argument("--noise", help="CSV of noise conversions: seed, code, cycles, span_mvv, vex_v")
     parser.add_argument("--output", default=str(FIGURES), help="folder for the PNG files")
     args = parser.parse_args()
@@ -221,16 +249,16 @@ def main():
         raise PlotError(f"unknown plot {', '.join(unknown)}")
     output = pathlib.Path(args.output)
 
-    # The inl and noise benches write no table yet, so their plots take a CSV named here.
-    if "transfer" in chosen and not args.transfer:
-        raise PlotError("the transfer plot needs --transfer CSV: the inl bench writes no transfer table yet")
+    # The noise bench writes no table of its conversions yet, so its plot takes a CSV named here.
+    if "transfer" in chosen and not (ROOT / args.transfer).exists():
+        raise PlotError(f"{args.transfer} is missing: make model-dense writes it from the inl bench")
     if "noise" in chosen and not args.noise:
         raise PlotError("the noise plot needs --noise CSV: the noise bench writes no conversions yet")
 
     if "conversion" in chosen:
         plot_conversion(ROOT / args.run, output)
     if "transfer" in chosen:
-        plot_transfer(args.transfer, output)
+        plot_transfer(ROOT / args.transfer, output)
     if "noise" in chosen:
         plot_noise(args.noise, output)
     return 0

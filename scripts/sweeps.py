@@ -318,6 +318,14 @@ def offset_section():
                          f" | {number(values['worst'])} | {within} |")
     lines.append("")
 
+    # list the samples beyond the limit
+    beyond = [(corner, sample, results[corner, sample]["figures"]) for corner, sample in offset_points()
+              if results[corner, sample]["figures"] and results[corner, sample]["figures"]["offset_mvv"] > OFFSET_LIMIT_MVV]
+    lines += [f"Samples beyond the specification's {OFFSET_LIMIT_MVV} mV/V:", ""]
+    lines += [f"- {corner} sample {sample}: offset_10_mvv {figures['offset_10_mvv']:+.5f}, "
+              f"offset_40_mvv {figures['offset_40_mvv']:+.5f}" for corner, sample, figures in beyond] or ["- none"]
+    lines += [""] + judged_rows(record)
+
     # list the top plates
     lines += ["Extracted top-plate capacitances that the bench printed, in fF.", "",
               "| Corner | p | n | p - n | p to exp | n to exp | Same in every sample |", "|---|---|---|---|---|---|---|"]
@@ -353,6 +361,14 @@ def offset_section():
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     lines.append("")
     return lines
+
+
+def judged_rows(record):
+    """The rows that signoff judged in one invocation, as it printed them."""
+    rows = [line for line in record["body"] if line.startswith("row ")]
+    heading = ("signoff judged these rows over the runs. Its words on the schematic refer to the cells "
+               "that have no layout, which the netlist line above lists.")
+    return [heading, ""] + [f"- {row}" for row in rows] + [""] if rows else []
 
 
 def reference_comparison(results, source, reference):
@@ -408,6 +424,7 @@ def agreement_section():
             lines.append(f"| {corner} | {ratio:g} | {figures['transistor_code']:.0f} | {figures['model_code']:.0f} | "
                          f"{difference:+.0f} | {within} | {figures['decision_errors']:.0f} | {figures['ratio_error_mvv']:+.3f} |")
         lines.append("")
+        lines += judged_rows(record)
     lines += ["Failed conversions:", ""] + (failures or ["- none"]) + [""]
     return lines
 

@@ -67,8 +67,8 @@ def test_transfer_sorted_by_span_and_ratio(tmp_path):
     rows = [(40, 256, 20, 18000), (10, 256, 5, 21712), (10, 256, -5, 11184), (10, 256, 0, 16448),
             (40, 256, -20, 14000), (40, 256, 0, 16448)]
     path = write_csv(tmp_path / "transfer.csv", datasheet_plots.TRANSFER_COLUMNS, rows)
-    cycles, spans = datasheet_plots.read_transfer(path)
-    assert cycles == 256
+    cycles, spans, conditions = datasheet_plots.read_transfer(path)
+    assert cycles == 256 and conditions == ""
     assert sorted(spans) == [10, 40]
     assert spans[10][0] == pytest.approx([-5, 0, 5])
     assert spans[10][1] == pytest.approx([11184, 16448, 21712])
@@ -86,6 +86,20 @@ def test_transfer_sorted_by_span_and_ratio(tmp_path):
 def test_transfer_garbled_fails(tmp_path, header, rows, message):
     path = write_csv(tmp_path / "transfer.csv", header, rows)
     with pytest.raises(datasheet_plots.PlotError, match=message):
+        datasheet_plots.read_transfer(path)
+
+
+def test_transfer_length_from_the_summary_beside_it(tmp_path):
+    rows = [(10, -10, 96), (10, 0, 264), (10, 10, 433)]
+    path = write_csv(tmp_path / "transfer.csv", ["span_mvv", "ratio_mvv", "code"], rows)
+    with pytest.raises(datasheet_plots.PlotError, match="no column cycles"):
+        datasheet_plots.read_transfer(path)
+    (tmp_path / "transfer.json").write_text('{"cycles": 32, "corner": "tt", "revision": "abc1234"}')
+    cycles, spans, conditions = datasheet_plots.read_transfer(path)
+    assert cycles == 32 and conditions == "tt, revision abc1234"
+    assert spans[10][1] == pytest.approx([96, 264, 433])
+    (tmp_path / "transfer.json").write_text('{"corner": "tt"}')
+    with pytest.raises(datasheet_plots.PlotError, match="unreadable summary"):
         datasheet_plots.read_transfer(path)
 
 

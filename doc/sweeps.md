@@ -26,6 +26,15 @@ Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. The
 | fast | offset_40_mvv | 30 | 0 | -0.0080 | 0.0415 | 0.1245 | 0.1325 | 0.0995 | yes |
 | fast | offset_mvv | 30 | 0 |  |  |  |  | 0.0995 | yes |
 
+Samples beyond the specification's 0.25 mV/V:
+
+- slow sample 11: offset_10_mvv -0.61909, offset_40_mvv -0.73292
+
+signoff judged these rows over the runs. Its words on the schematic refer to the cells that have no layout, which the netlist line above lists.
+
+- row offset, missed on the schematic: 0.73292 mV/V (at most 0.25) at slow sample 11; 90 values from 0.00595 to 0.73292, 1 outside
+- row offset_stretch, missed on the schematic: 0.73292 mV/V (at most 0.1) at slow sample 11; 90 values from 0.00595 to 0.73292, 2 outside
+
 Extracted top-plate capacitances that the bench printed, in fF.
 
 | Corner | p | n | p - n | p to exp | n to exp | Same in every sample |
