@@ -113,7 +113,7 @@ def frontend_line(terms, span_mvv):
 def characterise(environment, span_mvv, gains=None):
     """Block runs of one corner: OTA sweep and the front-end table of one span."""
     gains = gains or ota_gains(environment)
-    terms = frontend.characterise_table(environment, span_mvv, f"frontend_table_{span_mvv}")
+    terms = frontend.characterise_span(environment, span_mvv, f"frontend_table_{span_mvv}")
     return terms, gains
 
 

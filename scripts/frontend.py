@@ -224,6 +224,50 @@ def characterise_table(environment, span_mvv, name):
     return terms
 
 
+def separate_terms(separate, transfer_loss):
+    """Input and reference terms of a run at one ratio, with the transfer loss of the table run.
+
+    A run at one ratio has two transfers with reference, too few to find the loss
+    from y1's state as well, so the loss comes from the table run.
+    """
+    held = np.asarray(separate["y1_held"])
+    steps = np.asarray(separate["y1"][1:]) - held + transfer_loss * held
+    return measure.frontend_terms(list(steps), separate["vex"])
+
+
+def characterise_span(environment, span_mvv, name):
+    """Front-end table of one span for the model.
+
+    The stepped run gives the reference term, the transfer loss and the
+    integrators' leakage. Its input terms away from zero carry what the previous
+    cycles' ratios left behind: at the fast corner they differed from runs of each
+    ratio alone by up to 0.07% of full scale, with a bow that the model turned into
+    0.05% of INL, while the runs alone lay within 0.004% of a line. So each input
+    term comes from a run of its ratio alone, held through warm-up, as in a
+    conversion. The stepped run's first three cycles are that run at zero (the same
+    warm-up, lead-in and signs), so zero is read from them. The runs go side by side.
+    """
+    span_bit = 1 if span_mvv == 40 else 0
+    limit = GAIN_INPUT_MVV[span_mvv]
+    ratios = sorted(fraction * limit for fraction in set(fraction for fraction, _ in TABLE_SCHEDULE))
+    wall = time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+        stepped_run = pool.submit(characterise_table, environment, span_mvv, name)
+        alone_runs = {ratio: pool.submit(characterise_frontend, in_subfolder(environment, f"{name}_{ratio:+g}"),
+                                         ratio, span_bit, f"{name}_{ratio:+g}")
+                      for ratio in ratios if ratio != 0.0}
+        terms = stepped_run.result()
+        alone = {ratio: run.result() for ratio, run in alone_runs.items()}
+    alone[0.0] = frontend_cycles(terms["table"], environment["vdd"], CHARACTERISATION_WARMUP)
+    if not np.allclose(terms["ratios"], ratios):
+        raise measure.MeasurementError(f"table ratios {terms['ratios']} are not the runs' {ratios}")
+    inputs = np.array([separate_terms(alone[ratio], terms["transfer_loss"])[0] for ratio in ratios])
+    difference = 100.0 * (terms["input_terms"] - inputs) / terms["reference_term"]
+    log(f"{name}: input terms of the runs alone {inputs}; the stepped run's differ by {difference} % of full scale")
+    return dict(terms, input_terms=inputs, stepped_input_terms=terms["input_terms"],
+                seconds=time.time() - wall)
+
+
 def converted(environment, ratio_mvv, span_mvv, name, vdd=None):
     """Ratio that the loop sees for a bridge input, in mV/V."""
     if vdd is not None:

@@ -120,17 +120,6 @@ def long_sweep(environment, name, points):
     log(f"wrote {SWEEP_FOLDER / (name + '.csv')} and its summary")
 
 
-def separate_terms(separate, transfer_loss):
-    """Input and reference terms of a run at one ratio, with the transfer loss of the table run.
-
-    A run at one ratio has two transfers with reference, too few to find the loss
-    from y1's state as well, so the loss comes from the table run.
-    """
-    held = np.asarray(separate["y1_held"])
-    steps = np.asarray(separate["y1"][1:]) - held + transfer_loss * held
-    return measure.frontend_terms(list(steps), separate["vex"])
-
-
 def table_check(environment, check_mvv):
     """The stepped table run against separate runs at zero and one more of its ratios, narrow span."""
     span = 10
@@ -145,7 +134,7 @@ def table_check(environment, check_mvv):
             raise measure.MeasurementError(f"{ratio} mV/V is not a ratio of the table")
         stepped_input = float(terms["input_terms"][found[0]])
         stepped = full_scale * stepped_input / terms["reference_term"]
-        separate_input, separate_reference = separate_terms(separate, terms["transfer_loss"])
+        separate_input, separate_reference = frontend.separate_terms(separate, terms["transfer_loss"])
         alone = full_scale * separate_input / separate_reference
         without_loss = measure.converted_ratio(separate["input_term"], separate["reference_term"], span)
         difference = 100.0 * (stepped - alone) / full_scale

@@ -454,14 +454,14 @@ def test_surrounding_blocks_include_only_what_the_netlist_lacks():
 
 
 def test_separate_terms_take_the_transfer_loss_out():
-    import linearity
+    import frontend
 
     scale = measure.A1 * 1.2
     held = [0.0001, -0.0366]
     after = [held[0] * (1 - 0.0035) + scale * (0.02 - 0.985), held[1] * (1 - 0.0035) + scale * (0.02 + 0.985)]
     run = {"vex": 1.2, "y1": np.array([0.0] + after), "y1_held": np.array(held)}
-    assert linearity.separate_terms(run, 0.0035) == pytest.approx((0.02, 0.985))
-    biased = linearity.separate_terms(run, 0.0)
+    assert frontend.separate_terms(run, 0.0035) == pytest.approx((0.02, 0.985))
+    biased = frontend.separate_terms(run, 0.0)
     assert biased[0] == pytest.approx(0.02 - 0.0035 * (held[0] + held[1]) / 2 / scale)
 
 
