@@ -15,8 +15,9 @@ easbridge power in continuous conversion
 rcomp decision comp 100
 
 .control
-save i(vsupply) transfer1_i
+* the bridge current leaves the chip through the exp pin's package inductor
+save i(vsupply) transfer1_i i(lexp_pkg)
 tran 20n {stop_time}
-wrdata power.txt -i(vsupply) v(transfer1_i)
+wrdata power.txt -i(vsupply) v(transfer1_i) -i(lexp_pkg)
 .endc
 .end

@@ -14,7 +14,10 @@ from conversion import CONVERSION_COLUMNS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_RUN = "build/signoff/easbridge"
-CONVERSION_RUN = "spec/conversion/tt_ratio_mvv_5_span_mvv_10"
+# the conversion bench runs the transistor conversion in a folder of its own
+CONVERSION_RUN = "spec/conversion/tt_ratio_mvv_5_span_mvv_10/transistor"
+# written by the noise bench
+NOISE_RUN = "spec/noise/tt/noise_conversions.csv"
 FIGURES = ROOT / "doc" / "figures"
 # 800 x 500 px
 FIGURE_SIZE = (8.0, 5.0)
@@ -240,7 +243,8 @@ def main():
     parser.add_argument("--plots", default="conversion,transfer,noise", help="plots to draw, with commas")
     parser.add_argument("--transfer", default=DEFAULT_TRANSFER,
                         help="CSV of model codes: span_mvv, ratio_mvv, code, and cycles or a summary beside it")
-    parser.add_argument("--noise", help="CSV of noise conversions: seed, code, cycles, span_mvv, vex_v")
+    parser.add_argument("--noise", help="CSV of noise conversions: seed, code, cycles, span_mvv, vex_v; "
+                        f"the run's {NOISE_RUN} unless given")
     parser.add_argument("--output", default=str(FIGURES), help="folder for the PNG files")
     args = parser.parse_args()
     chosen = args.plots.split(",")
@@ -249,18 +253,18 @@ def main():
         raise PlotError(f"unknown plot {', '.join(unknown)}")
     output = pathlib.Path(args.output)
 
-    # The noise bench writes no table of its conversions yet, so its plot takes a CSV named here.
     if "transfer" in chosen and not (ROOT / args.transfer).exists():
         raise PlotError(f"{args.transfer} is missing: make model-dense writes it from the inl bench")
-    if "noise" in chosen and not args.noise:
-        raise PlotError("the noise plot needs --noise CSV: the noise bench writes no conversions yet")
+    noise = pathlib.Path(args.noise) if args.noise else ROOT / args.run / NOISE_RUN
+    if "noise" in chosen and not noise.exists():
+        raise PlotError(f"{noise} is missing: the noise bench writes it")
 
     if "conversion" in chosen:
         plot_conversion(ROOT / args.run, output)
     if "transfer" in chosen:
         plot_transfer(ROOT / args.transfer, output)
     if "noise" in chosen:
-        plot_noise(args.noise, output)
+        plot_noise(noise, output)
     return 0
 
 

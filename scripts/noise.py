@@ -162,6 +162,11 @@ def main():
     for seed in NOISE_SEEDS:
         plusargs = conversion.model_parameters(SPAN_MVV, terms, gains, noise_input_v=per_cycle, noise_seed=seed)
         codes.append(conversion.model_code(environment, NOISE_RATIO_MVV, plusargs, short=0)["model_code"])
+    # the codes stay in the run folder for the datasheet's histogram
+    with open(directory / "noise_conversions.csv", "w") as handle:
+        handle.write("seed,code,cycles,span_mvv,vex_v\n")
+        handle.writelines(f"{seed},{code:.0f},{CYCLES},{SPAN_MVV},{terms['vex']:.6f}\n"
+                          for seed, code in zip(NOISE_SEEDS, codes))
     estimate = code_noise_uv(codes, terms["vex"], SPAN_MVV, CYCLES)
     log(f"model estimate from {len(codes)} conversions of {CYCLES} cycles at {NOISE_RATIO_MVV} mV/V: "
         f"{estimate:.3f} uV rms, standard error about {estimate / math.sqrt(2 * (len(codes) - 1)):.2f} uV; "

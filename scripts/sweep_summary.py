@@ -46,8 +46,10 @@ def table_section(result):
     lines = ["## Front-end table against separate runs", ""]
     if result is None:
         return lines + ["Not run yet. `make table-check` runs it.", ""]
-    lines += [f"The stepped run that gives the model its narrow-span table, against the front-end runs of one "
-              f"ratio each that the conversion bench used before. Run with `make table-check` on revision "
+    lines += [f"The stepped run of the narrow span, against runs of one ratio each. The model takes its reference "
+              f"term, transfer loss and leakage from the stepped run and each input term from a run of that ratio "
+              f"alone, because the stepped run's input terms carry the previous cycles' ratios. Run with "
+              f"`make table-check` on revision "
               f"{result['revision']} at the {result['corner']} corner. The stepped run took "
               f"{result['stepped_seconds']:.0f} s. A run of one ratio has too few cycles to find the transfer "
               f"loss as well, so its terms take the stepped run's ({result['transfer_loss']:.6f}). The last "

@@ -146,3 +146,16 @@ def test_sweep_log_keeps_header_and_output(logs, tmp_path, monkeypatch):
     assert record["body"] == ["Not a sign-off. Configured netlists; runs in x"]
     assert record["gds"].endswith(sweeps.hashlib.sha256(b"layout").hexdigest()[:12])
     assert not (logs / "offset.output").exists()
+
+
+def test_document_keeps_a_section_whose_logs_are_absent(logs, tmp_path, monkeypatch):
+    document = tmp_path / "sweeps.md"
+    monkeypatch.setattr(sweeps, "DOCUMENT", document)
+    monkeypatch.setattr(sweeps, "AGREEMENT_INPUTS", {10: [5], 40: [38]})
+    kept = f"## Offset over {sweeps.OFFSET_SAMPLES} mismatch samples\n\nRun on revision abc1234, with its table.\n"
+    document.write_text("# Long sweeps\n\n" + kept + "## Model agreement over both spans\n\nold agreement text\n")
+    write_record(logs, "model_agreement_10", [NETLIST_LINE])
+    sweeps.write_document()
+    text = document.read_text()
+    assert kept in text
+    assert "old agreement text" not in text and "| tt | 5 | failed |" in text

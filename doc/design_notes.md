@@ -273,12 +273,32 @@ The same runs showed that a transfer loses a fraction of the state that integrat
 from, 0.0034 at tt on the extracted front end, on top of what the integrator loses between
 transfers. With that fraction as an unknown, the steps of that stepped run and of the runs at
 0 and +10 mV/V fitted one set of input and reference terms within 0.0011% of full scale, so
-the table run now solves for it. The run with the present schedule still differs from the run
-at +10 mV/V by 0.015% of full scale (Model sweeps, Front-end table against separate runs), and
-that difference is not traced yet. The front-end benches still take the input term from two
+the table run now solves for it. The stepped run still differed from the run at +10 mV/V by
+0.015% of full scale at tt (Model sweeps, Front-end table against separate runs), which the
+next note takes up. The front-end benches still take the input term from two
 forced cycles without it, and the two cycles at zero input start from 0 and -36.6 mV, so the
 loss reads as an offset of 0.026 mV/V in the narrow span where the table gives -0.0004 mV/V.
 The offset, supply and gain figures carry that part.
+
+## Stepped front-end table bent at the fast corner
+
+The inl row missed at fast in a CI run: 0.052% of span at +7.2 mV/V against 0.05%, while tt
+gave 0.014%. The model's narrow-span table at fast had its +/-5 mV/V points 0.027% and
+0.036% of span above the line through its ends, and the polynomial through the five points
+carried that bow into the sweep. Runs of each ratio alone at fast (`signoff sim
+signoff/easbridge.toml inl --corner fast --at table_check_mvv=R` for R = -10, -5, 5 and 10)
+put the stepped run's input terms 0.050% of full scale below at -10 mV/V and 0.022%, 0.069%
+and 0.032% above at -5, +5 and +10 mV/V, while the runs alone, with the stepped run's
+reference term and transfer loss, lay within 0.0034% of span of their own line. The stepped
+run's input terms carry the ratios of the cycles before them, by an amount that grows at the
+hot fast corner; the mechanism is not traced. A conversion holds one ratio, as the runs alone
+do, so the model now takes each input term from a run of its ratio alone (four runs a span
+beside the stepped run, zero read from the stepped run's first three cycles, which are that
+run) and keeps the stepped run for the reference term, the transfer loss and the leakage. The
+inl bench at fast then reads 0.0070% in the narrow span and 0.0071% in the wide one (`signoff
+sim signoff/easbridge.toml inl --corner fast` on revision 9a41db7). The characterisation costs
+twice the processor time in the same wall time. The gain bench still reads the stepped run's
+end points, which lie within 0.05% of full scale of the runs alone.
 
 ## Corner crossings
 
