@@ -15,9 +15,10 @@ easbridge power in continuous conversion
 rcomp decision comp 100
 
 .control
-* the bridge current leaves the chip through the exp pin's package inductor
-save i(vsupply) transfer1_i i(lexp_pkg)
+* The bridge current leaves the chip through the exp pin's package inductor, as a
+* negative branch current. wrdata would read a second leading minus as a subtraction.
+save i(vsupply) transfer1_i lexp_pkg#branch
 tran 20n {stop_time}
-wrdata power.txt -i(vsupply) v(transfer1_i) -i(lexp_pkg)
+wrdata power.txt -i(vsupply) v(transfer1_i) lexp_pkg#branch
 .endc
 .end

@@ -4,7 +4,7 @@ Design review of the architecture
 The plan was reviewed before any circuit was drawn, by working concrete cases through the
 difference equations, the capacitor budget and the phase table. Each case below failed on
 the plan as first written. The table gives the fix that the design carries now and the run
-that covers the case. A run marked *not built yet* is on the pending list.
+that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -51,17 +51,19 @@ that covers the case. A run marked *not built yet* is on the pending list.
      - serious
      - Smaller swing from case 1. The model reads OTA gain against differential output from
        the OTA sweep at the same corner.
-     - Conversion bench (OTA sweep feeds the model); ``inl`` is *not built yet*.
+     - ``inl``: the model reads both OTAs' gain against output from the OTA sweep, and the
+       bench prints the INL of both spans with the front-end table and with two of its points.
    * - 6
      - The autozero noise left out the tie switch of the summing node.
      - minor
      - C_AZ = 4 pF per side.
-     - ``noise`` is *not built yet*.
+     - ``noise``: the closed form and the model estimate both count the autozero noise.
    * - 7
      - The controller power was under-estimated for 84 flip-flops at 2.048 MHz.
      - minor
-     - 6 uW budgeted for the routed controller.
-     - ``power_logic`` is *not built yet*.
+     - comp registered once, and the kit's clock-gating cell on every register that
+       changes once a cycle or less (row 21 of the second table).
+     - ``power_logic`` from the stock flow's routed power, and the goal ``power_uw``.
    * - 8
      - Nine conversions of ten minutes each need two rounds on eight cores.
      - minor
@@ -87,8 +89,9 @@ that covers the case. A run marked *not built yet* is on the pending list.
      - After reset or enable the controller runs four warm-up cycles, with every phase
        active, integrator reset and no reference charge, before cycle 0. Both integrators
        also re-initialise their common-mode feedback during reset.
-     - Controller testbench (warm-up length on enable and on restart). A transistor
-       conversion from discharged common-mode and autozero capacitors is *not built yet*.
+     - Controller testbench (warm-up length on enable and on restart), and
+       ``conversion_from_discharged``: a transistor conversion after a 1 us supply ramp with
+       every capacitor discharged, against the model.
    * - 12
      - After a span or length change the microcontroller cannot tell which span a code was
        taken in, because the plan fixed neither the period of valid nor the edge that
@@ -155,8 +158,15 @@ run of CI. The cases are numbered as in that review. Runs named here are rows of
    * - 15
      - The linearity row cannot see the front end.
      - serious
-     - Not built yet: front-end table, OTA2's own gain table and a measured leak2.
-     - Listed in signoff/pending.
+     - The model takes the front end as a table of input terms at -1, -0.5, 0, +0.5 and +1
+       times each span's limit, each from a run of that ratio alone on the extracted front
+       end, with the reference term, the transfer loss, leak1, leak2 and a2 from a run that
+       steps the ratio under forced decisions. OTA1 and OTA2 enter with their own gain
+       against output. A missing parameter stops the model. The noise row is the rms of 512
+       seeded 256-cycle model conversions with kT/C and OTA noise added at each transfer.
+     - ``inl`` (both spans, with the table and with two of its points), ``noise`` (model
+       estimate and closed form), ``conversion_typical``, ``conversion_corners``; the long
+       sweeps of ``make model-sweeps`` and ``make agreement_sweep`` outside CI.
    * - 16
      - The start-up row could not fail, because the ramp coupled the core out of its
        zero-current state.
@@ -199,8 +209,15 @@ run of CI. The cases are numbered as in that review. Runs named here are rows of
    * - 21
      - comp is used unregistered, and the controller power is above its budget.
      - minor
-     - Not built yet.
-     - Listed in signoff/pending.
+     - comp is registered once at the end of the strobe period, and the decimator and both
+       reference registers read that register. Six of the kit's clock-gating cells clock
+       the registers that change once a cycle or less (state, cycle and pins, decimator,
+       code, pin synchronisers, phase registers, upper period bits). The routed controller
+       has 85 flip-flops and drew 3.456 uW at 2.048 MHz in the stock flow, against
+       12.845 uW before the gating.
+     - ``logic_bench`` on the RTL and on the synthesised netlist; the flow bench:
+       ``power_logic``, ``logic_setup_slack``, ``logic_hold_slack``,
+       ``logic_route_violations`` and the goal ``power_uw``.
    * - 22
      - Edge and sign choices of the measurements were untested, a negative power passed,
        and ``make test`` relied on packages that only CI installed.

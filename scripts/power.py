@@ -39,7 +39,9 @@ def main():
         "stop_time": f"{stop:.9e}",
     }
     spice_run.run_deck(directory, "benches/power.sp", "power", environment, parameters)
-    table = measure.read_table(directory / "power.txt", ["current", "transfer1", "bridge_current"])
+    table = measure.read_table(directory / "power.txt", ["current", "transfer1", "package_current"])
+    # the package inductor's branch current runs into the chip
+    table["bridge_current"] = -table["package_current"]
     power = average_power(table, environment["vdd"], AVERAGED_CYCLES)
     # the part of it that the rail sends through the excitation switch into the bridge
     bridge = average_power(table, environment["vdd"], AVERAGED_CYCLES, "bridge_current")
