@@ -72,14 +72,18 @@ def span_inl(environment, span, terms, gains):
 
 
 def revision():
-    """Revision of the project, marked where the working tree differs from it."""
+    """Revision of the project, marked where a file outside doc/ differs from it.
+
+    The sweeps write their summaries into doc/, so one make target's document
+    does not mark the next target's run.
+    """
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=spice_run.ROOT, capture_output=True, text=True).stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
     if not commit:
         raise spice_run.RunError("the project is not a git checkout, so the sweep cannot name its revision")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+    return commit + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc") else "")
 
 
 def long_sweep(environment, name, points):

@@ -116,9 +116,10 @@ stops the model:
 
 | Parameter | Block run |
 |---|---|
-| Input term at -1, -0.5, 0, +0.5 and +1 times the span's limit, reference term | one front-end table run of the span |
-| leak1, the transfer loss times what integrator 1 keeps between transfers | the same run |
-| a2 and leak2, the integration loss times what integrator 2 keeps between integrations | the same run |
+| Input term at -1, -0.5, 0, +0.5 and +1 times the span's limit | a front-end run of each ratio alone, with the transfer loss of the stepped run |
+| Reference term and transfer loss | one stepped front-end run of the span |
+| leak1, the transfer loss times what integrator 1 keeps between transfers | the stepped run |
+| a2 and leak2, the integration loss times what integrator 2 keeps between integrations | the stepped run |
 | Gain of OTA1 and of OTA2 against differential output | the .dc sweep of the ota bench, each OTA biased by eb_bias and loaded by the comparator |
 | Input-referred noise of one cycle | the noise bench only: kT/C of the drawn capacitors and OTA .noise |
 
@@ -127,36 +128,20 @@ bends smoothly with the sampled voltage and straight segments would add slope st
 own to a linearity sweep. An input outside the table stops the model. The noise enters as one
 seeded Gaussian draw a transfer, and every other bench passes zero noise.
 
-The table run steps the bench bridge's ratio in period 32 of each cycle, between excitation
+The stepped run changes the bench bridge's ratio in period 32 of each cycle, between excitation
 pulses, through arm resistors that follow a bench-only control node, and forces the decisions.
 After two warm-up cycles and a first cycle without reference charge, seven forced cycles give
-the five input terms, the reference term and the transfer loss, 9.7 cycles in all against the
-10.8 of the two runs of one ratio each that the conversion bench made before. At tt the table
-run took 127 s in the conversion bench and 112 to 139 s in other runs, while the two runs of one
-ratio took 189 s (98 and 91 s) in the conversion bench of the previous revision and 144 s in the
-table check. The conversion bench characterises its own span and the inl bench both.
+the reference term and the transfer loss, and the run's integrator readings give leak1, leak2
+and a2. Its input terms away from zero carry what the previous cycles' ratios left: at the fast
+corner they lay up to 0.07% of full scale from runs of each ratio alone, with a bow that the
+model turned into 0.052% of INL (doc/design_notes.md, Stepped front-end table bent at the fast
+corner). A conversion holds one ratio, so each input term comes from a run of its ratio alone,
+read with the stepped run's transfer loss; the stepped run's first three cycles are that run at
+zero. The four other runs go beside the stepped run, so a span's table takes the stepped run's
+wall time at twice its processor time. The conversion bench characterises its own span and the
+inl bench both.
 
-Figures of `signoff sim signoff/easbridge.toml BENCH --corner tt` on this revision's model:
-
-| Figure | With the table | Before |
-|---|---|---|
-| conversion, +5 mV/V narrow: transistor code, model code | 349, 349 | 349, 349 |
-| front-end gain and offset seen by the model, narrow span | 0.98873, 0.0072 mV/V | 0.9835, 0.0263 mV/V |
-| inl_pct, narrow span | 0.0136% of span | 0.0054% (CI run) |
-| inl_wide_pct | 0.0102% of span | |
-| inl_two_point_pct, inl_two_point_wide_pct | 0.0058%, 0.0057% of span | |
-| noise, model estimate from 512 seeded 256-cycle conversions | 8.65 uV rms | 8.74 uV rms (closed form) |
-| closed_form_noise_uv | 8.74 uV rms | 8.74 uV rms |
-
-The table raised the narrow-span INL from the 0.0058% that the same bench gives with two of its
-points to 0.0136%. How much of that is the front end's own bend is not settled, because the table
-run and a run at +10 mV/V alone differ by 0.015% of full scale (Model sweeps), which stands in
-signoff/pending. The model's noise estimate and the closed form agree within the estimate's
-standard error of 0.27 uV, and both miss the stretch goal of 8 uV. `make model-sweeps` runs the
-long sweeps of the model at tt and the table check outside CI and writes doc/model_sweeps.md. On
-this revision's model the dense grid of 1001 256-cycle codes a span gave 0.0138% and 0.0127% of
-span in the narrow and wide spans with no falling code, while the 32-cycle transfer curve of 4001
-points a span falls by a code at 102 and 117 of its steps.
+MODEL_FIGURES
 
 ### Drawn front end
 
@@ -237,7 +222,16 @@ PYTHON_EXE, which must have the klayout module; `make convert` and `make signoff
 first. `make convert` prints the transistor code, the model code, the converted ratio
 and its error against the applied input. `make signoff` runs the converter's sign-off.
 `make crossings` runs each block's shortest bench and one conversion at the corner
-crossings, which takes about an hour on eight cores.
+crossings, which takes about an hour on eight cores. `make flow` routes the controller with
+the kit's stock OpenROAD flow into build/flow (the flow bench of the sign-off runs the same
+script); the flow's own `make lvs` fails as installed, so the script skips it and the
+controller's netlist is checked by the controller bench on the synthesised netlist instead.
+The long runs outside CI write their results into doc/: `make model-sweeps` (the model's
+transfer curve, dense 256-cycle grid and table check at tt, doc/model_sweeps.md), `make
+offset_sweep` and `make agreement_sweep JOBS=8` (offset over 30 mismatch samples and 32-cycle
+transistor conversions against the model at every corner, doc/sweeps.md). `make picture`
+draws the layout picture, and scripts/datasheet_tables.py, scripts/datasheet_plots.py and
+scripts/area_estimate.py write the datasheet's tables and plots from a named run.
 .ci/run installs the packages, runs `make test` and `make layout`, runs `signoff run` on
 each configuration in signoff/ and prints signoff/pending.
 
@@ -247,14 +241,15 @@ each configuration in signoff/ and prints signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit per block, easbridge at the top |
 | layout/ | eb_frontend.py, the klayout.db script that draws the front end, and its picture script |
-| rtl/ | eb_controller.sv |
+| rtl/ | eb_controller.sv and eb_clock_gate.sv |
+| flow/ | run_flow.py, the stock-flow configuration, the SDC and the report scripts |
 | model/ | eb_model.sv, the real-number model of the modulator |
 | benches/ | ngspice decks, the bench board and the controller testbenches |
 | scripts/ | measurement and bench scripts, in Python |
 | tests/ | pytest tests of the scripts on signals of known answer |
 | signoff/ | sign-off configurations of the converter and the drawn front end, the locked limits and the pending list |
 | crossings/ | the corner-crossing configuration, run outside CI |
-| doc/ | design notes, the design review, the crossing results and the layout picture |
+| doc/ | the datasheet and its figures, design notes, the design review, the crossing results, the long sweeps and the layout picture |
 
 ## Bench conditions
 

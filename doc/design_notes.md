@@ -300,6 +300,16 @@ sim signoff/easbridge.toml inl --corner fast` on revision 9a41db7). The characte
 twice the processor time in the same wall time. The gain bench still reads the stepped run's
 end points, which lie within 0.05% of full scale of the runs alone.
 
+## Comparator decision against a 3 mV input at slow
+
+The model-agreement sweep outside CI (`make agreement_sweep JOBS=8` on revision 9a41db7, Long
+sweeps) ran 27 conversions of 32 cycles over both spans at every corner. Every code lay within
+one of the model's, but the -20 mV/V wide-span conversion at slow made one decision against
+the sign of y1 + y2 = -3.17 mV, with y1 at +17.2 mV and y2 at -20.4 mV. While the comparator
+regenerated, its kickback moved y2 by up to 1.7 mV and y1 + y2 to -0.95 mV, so kickback and
+the weight of the two input pairs at the slow corner are the suspects; the cause is not
+traced. Not repaired yet; it stands in signoff/pending.
+
 ## Corner crossings
 
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings

@@ -6,27 +6,27 @@ These sweeps run the real-number model with parameters from block runs at one co
 
 ## Transfer curve
 
-32-cycle codes over the whole input range of each span. Run with `make model-transfer` on revision f0efe2f at the tt corner, 4001 points a span of 32-cycle conversions.
+32-cycle codes over the whole input range of each span. Run with `make model-transfer` on revision a2c8962 at the tt corner, 4001 points a span of 32-cycle conversions.
 
 | Span | INL, end-point fit | at | Lowest code | Highest code | Falling steps | Largest step |
 |---|---|---|---|---|---|---|
-| +/-10 mV/V | 0.4835% of span | -9.72 mV/V | 95 | 433 | 102 | 2 |
-| +/-40 mV/V | 0.4321% of span | +38.70 mV/V | 95 | 433 | 117 | 1 |
+| +/-10 mV/V | 0.4867% of span | -9.66 mV/V | 95 | 433 | 106 | 1 |
+| +/-40 mV/V | 0.4250% of span | +39.42 mV/V | 95 | 433 | 112 | 1 |
 
 ## Dense 256-cycle codes
 
-256-cycle codes on a dense grid over the whole input range of each span. Run with `make model-dense` on revision 6f8a2f5 at the tt corner, 1001 points a span of 256-cycle conversions.
+256-cycle codes on a dense grid over the whole input range of each span. Run with `make model-dense` on revision a2c8962 with uncommitted changes at the tt corner, 1001 points a span of 256-cycle conversions.
 
 | Span | INL, end-point fit | at | Lowest code | Highest code | Falling steps | Largest step |
 |---|---|---|---|---|---|---|
-| +/-10 mV/V | 0.0138% of span | +7.06 mV/V | 5882 | 27031 | 0 | 22 |
-| +/-40 mV/V | 0.0127% of span | -34.08 mV/V | 5903 | 27002 | 0 | 23 |
+| +/-10 mV/V | 0.0060% of span | +0.64 mV/V | 5881 | 27029 | 0 | 22 |
+| +/-40 mV/V | 0.0072% of span | +31.84 mV/V | 5905 | 26998 | 0 | 22 |
 
 ## Front-end table against separate runs
 
-The stepped run that gives the model its narrow-span table, against the front-end runs of one ratio each that the conversion bench used before. Run with `make table-check` on revision 6f8a2f5 at the tt corner. The stepped run took 116 s. A run of one ratio has too few cycles to find the transfer loss as well, so its terms take the stepped run's (0.003423). The last column is the ratio that the front-end benches read from the same run without it.
+The stepped run of the narrow span, against runs of one ratio each. The model takes its reference term, transfer loss and leakage from the stepped run and each input term from a run of that ratio alone, because the stepped run's input terms carry the previous cycles' ratios. Run with `make table-check` on revision a2c8962 with uncommitted changes at the tt corner. The stepped run took 228 s. A run of one ratio has too few cycles to find the transfer loss as well, so its terms take the stepped run's (0.003425). The last column is the ratio that the front-end benches read from the same run without it.
 
 | Ratio | Stepped run | Separate run | Difference | Reference term, stepped | Reference term, separate | Separate run without the loss |
 |---|---|---|---|---|---|---|
-| +0 mV/V | -0.00038 mV/V | -0.00039 mV/V | +0.00006% of full scale | 0.984041 | 0.984041 | 0.02617 mV/V |
-| +10 mV/V | 10.04832 mV/V | 10.04603 mV/V | +0.01462% of full scale | 0.984041 | 0.984051 | 10.01512 mV/V |
+| +0 mV/V | -0.00040 mV/V | -0.00041 mV/V | +0.00005% of full scale | 0.984041 | 0.984040 | 0.02617 mV/V |
+| +10 mV/V | 10.04822 mV/V | 10.04605 mV/V | +0.01387% of full scale | 0.984041 | 0.984050 | 10.01512 mV/V |
