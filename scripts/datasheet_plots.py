@@ -172,10 +172,17 @@ def save(figure, name, output, source):
     return path
 
 
-def plot_conversion(run_folder, output):
+def named(path, folder, name):
+    """A file of a run as the run's name and the file's place in the run folder."""
+    if not name:
+        return shown(path)
+    return f"{name}, {pathlib.Path(path).resolve().relative_to(pathlib.Path(folder).resolve())}"
+
+
+def plot_conversion(run_folder, output, name=None):
     """y1 and y2 of one 32-cycle conversion."""
     table, path = read_conversion(run_folder)
-    source = shown(path)
+    source = named(path, run_folder, name)
     log(f"read {len(table['time'])} time points from {source}")
     figure = Figure(figsize=FIGURE_SIZE)
     axes = figure.subplots()
@@ -205,22 +212,24 @@ def plot_transfer(path, output):
         inl.plot(ratios / np.max(np.abs(ratios)), deviation, marker=marker, linewidth=0.8, label=f"+/-{span} mV/V")
     curve.set_xlabel("Input ratio (mV/V)")
     curve.set_ylabel(f"Code, {cycles} cycles")
-    curve.set_title("Model transfer" + (f", {conditions}" if conditions else ""))
+    curve.set_title("Model transfer")
+    if conditions:
+        figure.suptitle(f"Model at {conditions}", fontsize=10)
     inl.set_xlabel("Input ratio (fraction of range)")
     inl.set_ylabel("INL, end-point fit (% of span)")
     inl.set_title("Model INL")
     for axes in (curve, inl):
         axes.grid(True, linewidth=0.3)
         axes.legend()
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.03, 1, 0.96 if conditions else 1))
     footer(figure, source)
     return save(figure, "model_transfer_inl.png", output, source)
 
 
-def plot_noise(path, output):
+def plot_noise(path, output, source=None):
     """Histogram of the model's noise conversions, input-referred."""
     microvolts, code_step, cycles = read_noise(path)
-    source = shown(path)
+    source = source or shown(path)
     rms = float(np.std(microvolts, ddof=1))
     log(f"{len(microvolts)} conversions, {rms:.3f} uV rms")
     figure = Figure(figsize=FIGURE_SIZE)
@@ -246,6 +255,7 @@ def main():
     parser.add_argument("--noise", help="CSV of noise conversions: seed, code, cycles, span_mvv, vex_v; "
                         f"the run's {NOISE_RUN} unless given")
     parser.add_argument("--output", default=str(FIGURES), help="folder for the PNG files")
+    parser.add_argument("--name", help="how the plots name the run, such as 'the CI run on revision abc1234'")
     args = parser.parse_args()
     chosen = args.plots.split(",")
     unknown = [name for name in chosen if name not in ("conversion", "transfer", "noise")]
@@ -260,11 +270,11 @@ def main():
         raise PlotError(f"{noise} is missing: the noise bench writes it")
 
     if "conversion" in chosen:
-        plot_conversion(ROOT / args.run, output)
+        plot_conversion(ROOT / args.run, output, args.name)
     if "transfer" in chosen:
         plot_transfer(ROOT / args.transfer, output)
     if "noise" in chosen:
-        plot_noise(noise, output)
+        plot_noise(noise, output, None if args.noise else named(noise, ROOT / args.run, args.name))
     return 0
 
 

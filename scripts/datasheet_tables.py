@@ -70,8 +70,14 @@ def rows_of(path):
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         rows.update(rows_of(ROOT / include))
+    goals = data.get("goal", [])
     for row in data.get("spec", []):
         rows[row["name"]] = row
+    # a row without a bar of its own counts towards a goal's bound
+    for goal in goals:
+        for name, row in rows.items():
+            if f"spec.{name}" in str(goal.get("value", "")) and "max" in goal:
+                row.setdefault("goal", f"part of {goal['figure']}, at most {number(goal['max'])}")
     return rows
 
 
@@ -108,7 +114,7 @@ def limit_text(row):
         return f"at most {number(row['max'])}"
     if "min" in row:
         return f"at least {number(row['min'])}"
-    return "none"
+    return row.get("goal", "none")
 
 
 def summary(figures):
@@ -143,10 +149,10 @@ def table(values, rows):
 def corner_table(values, rows):
     """The README's results table: the worst magnitude of each row at each corner."""
     lines = [
-        "| Row | Limit | tt | slow | fast | Unit | Source |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Conditions | Limit | tt | slow | fast | Unit | Source |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for name, _, _, source in LINES:
+    for name, _, conditions, source in LINES:
         if name not in rows:
             raise DatasheetError(f"no row {name} in the configuration")
         if name not in values:
@@ -154,8 +160,9 @@ def corner_table(values, rows):
         cells = []
         for corner in CORNERS:
             found = [value for where, value, _ in values[name] if where.split()[0] == corner]
-            cells.append(number(max(found, key=abs)) if found else "not run")
-        lines.append(f"| {name} | {limit_text(rows[name])} | {' | '.join(cells)} | {values[name][0][2]} | {source} |")
+            cells.append(number(max(found, key=abs)) if found else "-")
+        lines.append(f"| {name} | {conditions} | {limit_text(rows[name])} | {' | '.join(cells)} | "
+                     f"{values[name][0][2]} | {source} |")
     return "\n".join(lines)
 
 
@@ -184,7 +191,11 @@ def main():
     log(f"wrote the characteristics into {datasheet}")
     readme = pathlib.Path(arguments.readme)
     results = (f"Worst figure of each row at each corner (over mismatch samples and inputs where the row has them) "
-               f"in {arguments.name}.\n\n" + corner_table(values, rows_of(CONFIG)))
+               f"in {arguments.name}. A dash marks a corner that the row does not run: the specification "
+               f"states noise and power at tt only and runs the full set of conversions there, and the "
+               f"controller rows are RTL and gate simulations and the stock flow, which times setup at the kit's "
+               f"slow Liberty corner and hold at its fast one whatever the column.\n\n"
+               + corner_table(values, rows_of(CONFIG)))
     readme.write_text(replace_section(readme.read_text(), results, RESULTS_BEGIN, RESULTS_END))
     log(f"wrote the results table into {readme}")
     return 0

@@ -171,3 +171,9 @@ def test_plots_are_800_by_500(tmp_path):
 
 def test_code_step_matches_the_controller_scale():
     assert measure.code_to_ratio(16449, 256, 15.625) == pytest.approx(NARROW_STEP_MVV)
+
+
+def test_a_named_run_shows_the_file_inside_its_folder(tmp_path):
+    path = tmp_path / "spec" / "noise" / "tt" / "noise_conversions.csv"
+    assert datasheet_plots.named(path, tmp_path, "the CI run on revision abc1234") == \
+        "the CI run on revision abc1234, spec/noise/tt/noise_conversions.csv"

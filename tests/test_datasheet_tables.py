@@ -23,8 +23,8 @@ def test_corner_table_lines(tmp_path, monkeypatch):
     ]))
     rows = {"offset": {"max": 0.25}, "inl": {"max": 0.05}}
     text = tables.corner_table(values, rows)
-    assert "| offset | at most 0.25 | -0.06 | 0.09 | not run | mV/V | extracted |" in text
-    assert "| inl | at most 0.05 | 0.01 | not run | not run | % | model |" in text
+    assert "| offset |  | at most 0.25 | -0.06 | 0.09 | - | mV/V | extracted |" in text
+    assert "| inl |  | at most 0.05 | 0.01 | - | - | % | model |" in text
     characteristics = tables.table(values, rows)
     assert "| Offset |  | -0.06 | -0.06 | 0.09 | mV/V | at most 0.25 | extracted |" in characteristics
 
@@ -52,3 +52,9 @@ def test_sections_go_between_their_markers():
         f"intro\n{tables.RESULTS_BEGIN}\nnew\n{tables.RESULTS_END}\ntail\n"
     with pytest.raises(tables.DatasheetError, match="no markers"):
         tables.replace_section("no markers here", "new")
+
+
+def test_power_rows_name_their_goal():
+    rows = tables.rows_of(tables.CONFIG)
+    assert tables.limit_text(rows["power_analog"]) == "part of power_uw, at most 30"
+    assert tables.limit_text(rows["noise"]) == "at most 15"
