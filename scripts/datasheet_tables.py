@@ -117,6 +117,14 @@ def limit_text(row):
     return row.get("goal", "none")
 
 
+def missed(figures, row):
+    """A note where a figure of the run breaks the row's bar."""
+    values = [value for _, value, _ in figures]
+    if ("max" in row and max(values) > row["max"]) or ("min" in row and min(values) < row["min"]):
+        return ", not met"
+    return ""
+
+
 def summary(figures):
     """Least, typical (worst magnitude at tt) and greatest of a row's figures."""
     values = [value for _, value, _ in figures]
@@ -142,7 +150,7 @@ def table(values, rows):
         least, typical, greatest = summary(values[name])
         unit = values[name][0][2]
         lines.append(f"| {parameter} | {conditions} | {least} | {typical} | {greatest} | {unit} | "
-                     f"{limit_text(rows[name])} | {source} |")
+                     f"{limit_text(rows[name])}{missed(values[name], rows[name])} | {source} |")
     return "\n".join(lines)
 
 
@@ -161,7 +169,8 @@ def corner_table(values, rows):
         for corner in CORNERS:
             found = [value for where, value, _ in values[name] if where.split()[0] == corner]
             cells.append(number(max(found, key=abs)) if found else "-")
-        lines.append(f"| {name} | {conditions} | {limit_text(rows[name])} | {' | '.join(cells)} | "
+        lines.append(f"| {name} | {conditions} | {limit_text(rows[name])}{missed(values[name], rows[name])} | "
+                     f"{' | '.join(cells)} | "
                      f"{values[name][0][2]} | {source} |")
     return "\n".join(lines)
 

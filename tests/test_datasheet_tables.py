@@ -58,3 +58,11 @@ def test_power_rows_name_their_goal():
     rows = tables.rows_of(tables.CONFIG)
     assert tables.limit_text(rows["power_analog"]) == "part of power_uw, at most 30"
     assert tables.limit_text(rows["noise"]) == "at most 15"
+
+
+def test_a_figure_beyond_its_bar_is_marked(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "LINES", [("offset", "Offset", "", "extracted")])
+    values = tables.read_values(values_file(tmp_path, ["offset,tt,0.02,mV/V", "offset,fast,0.3,mV/V"]))
+    rows = {"offset": {"max": 0.25}}
+    assert "| at most 0.25, not met |" in tables.corner_table(values, rows)
+    assert "| at most 0.25, not met |" in tables.table(values, rows)

@@ -120,13 +120,13 @@ Min, Typ and Max are taken over the tt, slow and fast corners (and mismatch samp
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Input-referred noise | +/-10 mV/V span, 256 cycles, 1.2 V, 27 C | 8.66 | 8.66 | 8.66 | uV rms | at most 15 | model estimate |
-| Input-referred noise, against the stretch goal | as noise | 8.66 | 8.66 | 8.66 | uV rms | at most 8 | model estimate |
+| Input-referred noise, against the stretch goal | as noise | 8.66 | 8.66 | 8.66 | uV rms | at most 8, not met | model estimate |
 | Integral nonlinearity | +/-10 mV/V span, 256 cycles, endpoint fit | 0.0056 | 0.0056 | 0.02116 | % of span | at most 0.05 | model |
 | Offset before trim, magnitude | worse span, 8 mismatch samples a corner | 0.01098 | 0.06514 | 0.0894 | mV/V | at most 0.25 | front end extracted |
 | Offset before trim, against the stretch goal | as offset | 0.01098 | 0.06514 | 0.0894 | mV/V | at most 0.1 | front end extracted |
 | Gain error before trim, magnitude | worse span, against the capacitor ratio | 0.4337 | 0.4754 | 0.5134 | % | at most 1 | front end extracted |
 | Ratio change with supply | +5 mV/V, 1.08 V to 1.32 V, worse span | 0.011 | 0.011 | 0.01537 | mV/V | at most 0.05 | front end extracted |
-| Ratio, 10 kOhm against 5 kOhm arms | +10 mV/V, +/-10 mV/V span | 0.00459 | 0.00698 | 0.0206 | % of the input charge | at most 0.01 | front end extracted |
+| Ratio, 10 kOhm against 5 kOhm arms | +10 mV/V, +/-10 mV/V span | 0.00459 | 0.00698 | 0.0206 | % of the input charge | at most 0.01, not met | front end extracted |
 | First-integrator settling error | full-scale step, 10 kOhm arms | 0.000757 | 0.001748 | 0.001795 | % of step | at most 0.01 | front end extracted |
 | OTA1 DC gain |  | 62.5 | 63.59 | 64.01 | dB | at least 54 | schematic |
 | Integrator 1 phase margin | worst phase configuration | 63.38 | 72.88 | 77.5 | deg | at least 60 | schematic |
@@ -154,25 +154,65 @@ runs of that netlist at the same corner.
 
 ## Offset and gain before trim
 
-The block has no trim, so the figures above are what you get. OFFSET_TEXT
+The block has no trim, so the figures above are what you get. The offset at zero input, after autozero, is the
+ratio that a conversion of a balanced bridge reads. With the kit's mismatch models at eight
+fixed seeds a corner, in the CI run on revision 3be45b1, the worse span gave at most 0.065 mV/V at tt, 0.089 mV/V at slow
+and 0.066 mV/V at fast, against the specification's 0.25 mV/V. Over 30 fixed seeds a corner
+(the offset sweep outside CI on revision 775067d) the tt samples had a mean of 0.021 mV/V and a
+sigma of 0.021 mV/V in the narrow span, and 89 of the 90 samples stayed within 0.1 mV/V; one
+slow sample read -0.62 mV/V in the narrow span and -0.73 mV/V in the wide one, where integrator
+1's output common mode did not settle to VCM. That sample is an open item of the design, so
+plan a system offset calibration if your application needs the 0.25 mV/V at every part.
 
-GAIN_TEXT
+The gain is the slope of the ratio that the loop sees against the bridge ratio, taken at
+the edges of each span, against the capacitor ratio Cref/Cs. In the CI run on revision 3be45b1 it was 0.475% high at tt
+(narrow span +0.475%, wide span +0.224%), 0.434% at slow and 0.513% at fast, against 1%. One
+Cref unit mismatches by 0.16% rms in the kit's model, so part-to-part gain spreads by a few
+tenths of a percent around that; a two-point calibration of the bridge removes both.
 
 ## Noise and linearity
 
-NOISE_TEXT
+The noise is a model estimate: the real-number model adds, at every transfer, a seeded
+Gaussian charge whose rms is the kT/C of the drawn input and reference capacitors and the OTA1
+.noise integrated over the transfer and autozero bandwidths, and the rms of 512 conversions of
+256 cycles at 0 mV/V, referred to the input, is 8.66 uV rms at tt in the CI run on revision 3be45b1. The closed-form sum of
+the same parts through the decimation gives 8.74 uV rms. Both meet 15 uV and miss the stretch
+goal of 8 uV. One cycle's parts, in uV referred to the input: sampling 45.5, transfer path
+45.5, OTA in transfer 80.2, autozero 64.1, 121.2 in all. At 1.2 V of excitation 8.66 uV is
+about 7.2 uV/V of ratio, 0.046% of the narrow span's full scale of 15.625 mV/V.
 
-INL_TEXT
+The INL is the largest deviation of the converted ratio from the line through the end points
+of a 201-point model sweep over each span at 256 cycles, in % of the span, with the model's
+front end from the transistor table of that corner. In the CI run on revision 3be45b1: narrow span 0.0056% (tt), 0.0212%
+(slow) and 0.0070% (fast); wide span 0.0061%, 0.0061% and 0.0071%, against 0.05%. The same
+sweep with the table replaced by the straight line through two of its points gives 0.0038%,
+0.0065% and 0.0056% in the narrow span, so at slow most of the INL comes from the front end's
+bend. The dense grid of 1001 codes a span at tt (Model sweeps) has no falling code. 32-cycle
+codes are not monotonic: the 32-cycle transfer curve falls by one code at about a hundred of
+its 4001 steps, so use 256-cycle conversions where monotonic codes matter.
 
 ## Power
 
-POWER_TEXT
+Power from the 1.2 V rail at 27 C in continuous conversion, in the CI run on revision 3be45b1:
+
+| Part | Power | Source |
+|---|---|---|
+| Bridge, 5 kOhm arms, through the excitation switch | 4.59 uW | power bench: exp pin current times the rail |
+| OTA1 | 3.45 uW | ota bench, schematic OTA biased by eb_bias: 2.871 uA at 1.2 V |
+| OTA2 | 2.26 uW | ota bench, the same: 1.883 uA at 1.2 V |
+| Bias, VCM, comparator, phase drivers and switched charge | 1.58 uW | power bench less the three parts above |
+| Analog blocks and bridge | 11.88 uW | power bench, transistors with the extracted front end |
+| Controller, routed, 2.048 MHz | 3.46 uW | stock flow, typical Liberty, switching activity of the controller bench run on the routed netlist |
+| Total | 15.33 uW | against the specification's 30 uW |
+
+The bridge share scales with 1/R of the arms: 10 kOhm arms halve it. The OTA currents scale
+with eb_bias's current, which is about 0.5 uA at tt, 0.29 uA at slow and 1.1 uA at fast.
 
 ## Area
 
 The front end (eb_sampler and eb_int1) is drawn: 199.7 um by 595.5 um, 118,900 um2 as the
 sign-off counts it, with zero DRC errors in the kit's deck and an LVS match. The controller is
-routed by the kit's stock OpenROAD flow: CONTROLLER_AREA. The other blocks are not drawn, and
+routed by the kit's stock OpenROAD flow: a core of 14,230 um2 with 640 cells and 85 flip-flops. The other blocks are not drawn, and
 their area below is an estimate from their subcircuits, not a layout:
 
 <!-- area: generated by scripts/area_estimate.py, do not edit by hand -->
@@ -194,7 +234,15 @@ Footprints in um2 from the subcircuits in cells/: each MOS finger's gate plus 0.
 
 ## Plots
 
-PLOTS_TEXT
+Made by scripts/datasheet_plots.py: the waveforms and the noise histogram from the CI run on revision 3be45b1, the
+transfer curve and INL from the dense model grid of `make model-dense` (Model sweeps), whose
+revision the plot names.
+
+![y1 and y2 of a +5 mV/V conversion](figures/conversion_waveforms.png)
+
+![Model transfer curve and INL at 256 cycles](figures/model_transfer_inl.png)
+
+![Model noise of 512 conversions](figures/model_noise_histogram.png)
 
 ## Integration
 
@@ -214,7 +262,9 @@ keep the decoupling close to the IP.
 
 Bridge arms from 5 to 10 kOhm were simulated. Lower arms raise the excitation current and
 the drop across the excitation switch, which the ratiometric reference cancels; higher arms
-slow the bridge's outputs while the input capacitors sample. The specified input range is
+slow the bridge's outputs while the input capacitors sample: at the fast corner the ratio that
+the loop sees with 10 kOhm arms lies 0.021% above the one with 5 kOhm arms, against the
+specification's 0.01%, which is open (slow 0.0046%, tt 0.0070%). The specified input range is
 +/-10 or +/-40 mV/V, 64% of FS. Codes beyond it are not specified, and beyond FS the code
 clamps.
 

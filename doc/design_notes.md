@@ -310,6 +310,17 @@ regenerated, its kickback moved y2 by up to 1.7 mV and y1 + y2 to -0.95 mV, so k
 the weight of the two input pairs at the slow corner are the suspects; the cause is not
 traced. Not repaired yet; it stands in signoff/pending.
 
+## Bridge current lost in the power bench's output
+
+The power bench first wrote `wrdata power.txt -i(vsupply) v(transfer1_i) -i(lexp_pkg)` to
+split the bridge's share from the analog power, and the file came out with two vectors, not
+three: ngspice read the second leading minus as a subtraction and merged the last two
+vectors into one. The bench now writes the inductor's branch current `lexp_pkg#branch`
+without a sign and the script negates it. The table reader stops on a wrong column count,
+which is how the slip showed.
+At tt the rail sends 4.59 of the 11.88 uW into the bridge (`signoff sim signoff/easbridge.toml
+power --corner tt`).
+
 ## Corner crossings
 
 Each block's shortest bench and one +5 mV/V narrow-span conversion ran at the five crossings

@@ -15,7 +15,7 @@ These sweeps run the real-number model with parameters from block runs at one co
 
 ## Dense 256-cycle codes
 
-256-cycle codes on a dense grid over the whole input range of each span. Run with `make model-dense` on revision a2c8962 with uncommitted changes at the tt corner, 1001 points a span of 256-cycle conversions.
+256-cycle codes on a dense grid over the whole input range of each span. Run with `make model-dense` on revision 6524279 at the tt corner, 1001 points a span of 256-cycle conversions.
 
 | Span | INL, end-point fit | at | Lowest code | Highest code | Falling steps | Largest step |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ These sweeps run the real-number model with parameters from block runs at one co
 
 ## Front-end table against separate runs
 
-The stepped run of the narrow span, against runs of one ratio each. The model takes its reference term, transfer loss and leakage from the stepped run and each input term from a run of that ratio alone, because the stepped run's input terms carry the previous cycles' ratios. Run with `make table-check` on revision a2c8962 with uncommitted changes at the tt corner. The stepped run took 228 s. A run of one ratio has too few cycles to find the transfer loss as well, so its terms take the stepped run's (0.003425). The last column is the ratio that the front-end benches read from the same run without it.
+The stepped run of the narrow span, against runs of one ratio each. The model takes its reference term, transfer loss and leakage from the stepped run and each input term from a run of that ratio alone, because the stepped run's input terms carry the previous cycles' ratios. Run with `make table-check` on revision 6524279 at the tt corner. The stepped run took 100 s. A run of one ratio has too few cycles to find the transfer loss as well, so its terms take the stepped run's (0.003425). The last column is the ratio that the front-end benches read from the same run without it.
 
 | Ratio | Stepped run | Separate run | Difference | Reference term, stepped | Reference term, separate | Separate run without the loss |
 |---|---|---|---|---|---|---|
