@@ -306,9 +306,15 @@ The model-agreement sweep outside CI (`make agreement_sweep JOBS=8` on revision 
 sweeps) ran 27 conversions of 32 cycles over both spans at every corner. Every code lay within
 one of the model's, but the -20 mV/V wide-span conversion at slow made one decision against
 the sign of y1 + y2 = -3.17 mV, with y1 at +17.2 mV and y2 at -20.4 mV. While the comparator
-regenerated, its kickback moved y2 by up to 1.7 mV and y1 + y2 to -0.95 mV, so kickback and
-the weight of the two input pairs at the slow corner are the suspects; the cause is not
-traced. Not repaired yet; it stands in signoff/pending.
+regenerated, its kickback moved y2 by up to 1.7 mV and y1 + y2 to -0.95 mV. A rerun of that
+conversion's deck with the common modes of y1 and y2 written as well showed y1's at 0.383 V
+and y2's at 0.403 V from the second cycle to the end, with VCM at 0.4015 V. The comparator's
+two input pairs share one tail, so the pair on the lower common mode takes more of its
+current and y1 weighs more than y2: with +17.2 mV on y1 and -20.4 mV on y2 a weight ratio of
+1.19 already decides high. Integrator 1's common-mode feedback sits 19 mV below VCM at slow,
+the same loop that lets one mismatch sample's common mode run 0.13 to 0.2 V high in the offset
+sweep. Not repaired yet: either integrator 1's common mode held to VCM or a comparator that
+weighs its pairs apart from their common mode would do; both stand in signoff/pending.
 
 ## Bridge current lost in the power bench's output
 
