@@ -136,7 +136,9 @@ The controller has 85 flip-flops and six clock gates. The stock flow routed it w
 or antenna violation on a core of 14,230 um2 (640 cells), with a setup slack of 145.6 ns at the
 slow Liberty corner and a hold slack of 0.109 ns at the fast one, both with a 5% derate, and
 reported 3.456 uW at 2.048 MHz, against 12.845 uW for the 84 flip-flops on the free-running
-clock before the gating (the flow bench on revision a83ef79). The analog power of 11.875 uW
+clock before the gating (the flow bench on revision a83ef79), and against an aim of 3 uW that
+it misses: the flow's report splits it into 1.618 uW of flip-flops and gating latches, 1.419 uW
+of clock network and 0.420 uW of logic. The analog power of 11.875 uW
 splits into 4.591 uW that the rail sends into the bridge through the excitation switch and
 7.284 uW for the converter's own blocks (power bench); the datasheet splits it further.
 

@@ -205,7 +205,9 @@ Power from the 1.2 V rail at 27 C in continuous conversion, in the CI run on rev
 | Controller, routed, 2.048 MHz | 3.46 uW | stock flow, typical Liberty, switching activity of the controller bench run on the routed netlist |
 | Total | 15.33 uW | against the specification's 30 uW |
 
-The bridge share scales with 1/R of the arms: 10 kOhm arms halve it. The OTA currents scale
+The controller's 3.46 uW splits into 1.62 uW of flip-flops and clock-gating latches, 1.42 uW of
+clock network and 0.42 uW of logic in the flow's report. The bridge share scales with 1/R of
+the arms: 10 kOhm arms halve it. The OTA currents scale
 with eb_bias's current, which is about 0.5 uA at tt, 0.29 uA at slow and 1.1 uA at fast.
 
 ## Area
