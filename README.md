@@ -198,7 +198,7 @@ picture above. The block is 199.7 um by 595.5 um, 118,900 um2 by the sign-off's 
 DRC errors in the kit's deck and an LVS match. The input and reference capacitors form one
 common-centroid array of 62.5 fF units with a dummy ring, the reference units at the centre,
 and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
-top-plate buses are mirror images: in the CI run the offset bench read 205.822 fF and 205.817 fF
+top-plate buses are mirror images: in the CI run on revision 3be45b1 the offset bench read 205.822 fF and 205.817 fF
 of extracted wiring capacitance on the p and n top plates (a difference of 0.0049 fF), and no
 coupling from exp.
 
