@@ -125,15 +125,30 @@ def missed(figures, row):
     return ""
 
 
+def worst_at(figures, corner):
+    """The figure of largest magnitude at one corner, or None where the row does not run there."""
+    found = [value for where, value, _ in figures if where.split()[0] == corner]
+    return max(found, key=abs) if found else None
+
+
 def summary(figures):
     """Least, typical (worst magnitude at tt) and greatest of a row's figures."""
     values = [value for _, value, _ in figures]
-    typical = [value for where, value, _ in figures if where.split()[0] == "tt"]
-    if not typical:
-        typical_text = "-"
-    else:
-        typical_text = number(max(typical, key=abs))
+    typical = worst_at(figures, "tt")
+    typical_text = "-" if typical is None else number(typical)
     return number(min(values)), typical_text, number(max(values))
+
+
+def listed_rows(values, rows):
+    """Each datasheet line with its figures and its bar; a row missing from the configuration or the run stops."""
+    for name, parameter, conditions, source in LINES:
+        if name not in rows:
+            raise DatasheetError(f"no row {name} in the configuration")
+        if name not in values:
+            raise DatasheetError(f"the run has no figure for {name}")
+        figures = values[name]
+        bar = limit_text(rows[name]) + missed(figures, rows[name])
+        yield name, parameter, conditions, source, figures, bar
 
 
 def table(values, rows):
@@ -142,15 +157,10 @@ def table(values, rows):
         "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, parameter, conditions, source in LINES:
-        if name not in rows:
-            raise DatasheetError(f"no row {name} in the configuration")
-        if name not in values:
-            raise DatasheetError(f"the run has no figure for {name}")
-        least, typical, greatest = summary(values[name])
-        unit = values[name][0][2]
-        lines.append(f"| {parameter} | {conditions} | {least} | {typical} | {greatest} | {unit} | "
-                     f"{limit_text(rows[name])}{missed(values[name], rows[name])} | {source} |")
+    for _, parameter, conditions, source, figures, bar in listed_rows(values, rows):
+        least, typical, greatest = summary(figures)
+        lines.append(f"| {parameter} | {conditions} | {least} | {typical} | {greatest} | {figures[0][2]} | "
+                     f"{bar} | {source} |")
     return "\n".join(lines)
 
 
@@ -160,18 +170,10 @@ def corner_table(values, rows):
         "| Row | Conditions | Limit | tt | slow | fast | Unit | Source |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, _, conditions, source in LINES:
-        if name not in rows:
-            raise DatasheetError(f"no row {name} in the configuration")
-        if name not in values:
-            raise DatasheetError(f"the run has no figure for {name}")
-        cells = []
-        for corner in CORNERS:
-            found = [value for where, value, _ in values[name] if where.split()[0] == corner]
-            cells.append(number(max(found, key=abs)) if found else "-")
-        lines.append(f"| {name} | {conditions} | {limit_text(rows[name])}{missed(values[name], rows[name])} | "
-                     f"{' | '.join(cells)} | "
-                     f"{values[name][0][2]} | {source} |")
+    for name, _, conditions, source, figures, bar in listed_rows(values, rows):
+        worst = [worst_at(figures, corner) for corner in CORNERS]
+        cells = " | ".join("-" if value is None else number(value) for value in worst)
+        lines.append(f"| {name} | {conditions} | {bar} | {cells} | {figures[0][2]} | {source} |")
     return "\n".join(lines)
 
 

@@ -453,12 +453,12 @@ def write_document():
     ]
     previous = sections_of(DOCUMENT.read_text()) if DOCUMENT.exists() else {}
     for record, section in (("offset", offset_section), ("model_agreement_10", agreement_section)):
-        if read_record(record) is None and section()[0] in previous:
+        written = section()
+        if read_record(record) is None and written[0] in previous:
             # build/sweeps holds no logs of this sweep: keep the section as last written from them
             log(f"no logs of {record} in build/sweeps: keeping the section as last written")
-            lines += previous[section()[0]]
-        else:
-            lines += section()
+            written = previous[written[0]]
+        lines += written
     DOCUMENT.write_text("\n".join(lines))
     log(f"wrote {DOCUMENT}")
 
