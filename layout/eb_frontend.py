@@ -111,8 +111,8 @@ def side_net(net, side):
 SPINES = ["topp", "topp_b", "vg1p", "gaten", "vss", "cmsp", "inp", "inp_b", "refp", "platep", "y1p", "cmfbp",
           "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b"]
 INNER_SPINES = ["transfer1", "transfer1_b", "share", "share_b", "purge", "span", "span_b", "dacp", "dacp_b",
-                "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias"]
-SPINE_START = 78.0
+                "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias", "init", "init_b"]
+SPINE_START = 86.0
 INNER_START = 44.0
 SPINE_PITCH = 1.2
 SPINE_WIDTH = 0.5
@@ -296,12 +296,52 @@ INT1_COLUMNS = [(8.0, "vg1p", "gaten"), (16.0, "vg1p", "gaten"), (24.0, "vg1p", 
                 (42.0, "vg1p", "platep"), (50.0, "vg1p", "platep")]
 INT1_SHIELD_X = 37.0
 INT1_TOP_SHIELD_X = 56.0
-INT1_MIXED_X = 62.0
 INT1_TOP_BUS = {"vg1p": 8.0, "cmsp": 12.0}
 INT1_BOTTOM_BUS = {"gaten": -6.0, "vss": -7.5, "platep": -9.0, "cmfb": -10.5, "cmfbp": -12.0}
 INT1_OUTPUT_BUS = -16.0
-# the outer column: 8 loads on y1p, 4 sense units to cmfb, 4 refresh units, bottom up
-INT1_MIXED = [("y1p", "vss", 8, -2.5), ("y1p", "cmfb", 4, 0.0), ("cmsp", "cmfbp", 4, 2.5)]
+# Outer columns, bottom up: 8 loads on y1p, 4 sense units to cmfb and 8 refresh units.
+# Each group is (top net, bottom net, units, x offset of its bottom-plate riser); the
+# top net None marks dummies with both plates on vss.
+INT1_MIXED = {62.0: [("y1p", "vss", 8, -2.5), ("y1p", "cmfb", 4, 0.0), ("cmsp", "cmfbp", 4, 2.5)],
+              70.0: [(None, "vss", 12, -2.5), ("cmsp", "cmfbp", 4, 2.5)]}
+INT1_MIXED_X = max(INT1_MIXED)
+
+
+def mixed_column(frame, x, groups, top_y, used):
+    """One column of unit groups; plates of equal nets share a TopMetal1 strip, which TopMetal2 takes to its bus."""
+    row = 1
+    strips = []
+    for top_net, bottom_net, count, offset in groups:
+        first, last = row * PITCH, (row + count - 1) * PITCH
+        for r in range(row, row + count):
+            frame.unit(x, r * PITCH)
+            frame.cuts("M4", "M5", x + offset, r * PITCH, 1, 5)
+        frame.box("M5", x - M5_HALF, first - M5_HALF, x + M5_HALF, last + M5_HALF)
+        frame.wire("M4", x + offset, last, x + offset, INT1_BOTTOM_BUS[bottom_net])
+        frame.cuts("M3", "M4", x + offset, INT1_BOTTOM_BUS[bottom_net], 1, 2)
+        used.setdefault(bottom_net, []).append(x + offset)
+        if strips and strips[-1][0] == top_net:
+            strips[-1][2] = last
+        else:
+            strips.append([top_net, first, last])
+        row += count
+
+    for top_net, first, last in strips:
+        frame.box("TM1", x - TM1_HALF, first - TM1_HALF, x + TM1_HALF, last + TM1_HALF)
+        if top_net is None:
+            # tie the dummies' top plates to their grounded bottom plates beside the column
+            frame.box("M5", x, last - 2.0, x + 5.0, last + 2.0)
+            frame.cuts("M5", "TM1", x + 3.95, last, 2, 2)
+            continue
+        # y1p leaves downwards to the output bus, cmsp upwards to its top bus
+        if top_net == "y1p":
+            end_y, end = first, INT1_OUTPUT_BUS
+        else:
+            end_y, end = last, top_y + INT1_TOP_BUS[top_net]
+        frame.wire("TM2", x, end_y, x, end, TM2_WIDTH)
+        frame.cuts("TM1", "TM2", x, end_y)
+        frame.cuts("TM1", "TM2", x, end)
+        used.setdefault(top_net, []).append(x)
 
 
 def int1_array(y_top):
@@ -320,29 +360,9 @@ def int1_array(y_top):
         frame.box("M5", INT1_SHIELD_X - 0.5, M5_HALF - 0.1, INT1_SHIELD_X + 0.5, top_y - M5_HALF + 0.1)
         frame.box("TM1", INT1_TOP_SHIELD_X - 1.0, TM1_HALF - 0.1, INT1_TOP_SHIELD_X + 1.0, top_y - TM1_HALF + 0.1)
 
-        # build the outer column of loads and common-mode capacitors
-        x = INT1_MIXED_X
-        row = 1
-        for top_net, bottom_net, count, offset in INT1_MIXED:
-            first, last = row * PITCH, (row + count - 1) * PITCH
-            for r in range(row, row + count):
-                frame.unit(x, r * PITCH)
-                frame.cuts("M4", "M5", x + offset, r * PITCH, 1, 5)
-            frame.box("M5", x - M5_HALF, first - M5_HALF, x + M5_HALF, last + M5_HALF)
-            frame.wire("M4", x + offset, last, x + offset, INT1_BOTTOM_BUS[bottom_net])
-            frame.cuts("M3", "M4", x + offset, INT1_BOTTOM_BUS[bottom_net], 1, 2)
-            used.setdefault(bottom_net, []).append(x + offset)
-            row += count
-        frame.box("TM1", x - TM1_HALF, PITCH - TM1_HALF, x + TM1_HALF, 12 * PITCH + TM1_HALF)
-        frame.box("TM1", x - TM1_HALF, 13 * PITCH - TM1_HALF, x + TM1_HALF, 16 * PITCH + TM1_HALF)
-        frame.wire("TM2", x, PITCH, x, INT1_OUTPUT_BUS, TM2_WIDTH)
-        frame.cuts("TM1", "TM2", x, PITCH)
-        frame.cuts("TM1", "TM2", x, INT1_OUTPUT_BUS)
-        frame.wire("TM2", x, 16 * PITCH, x, top_y + INT1_TOP_BUS["cmsp"], TM2_WIDTH)
-        frame.cuts("TM1", "TM2", x, 16 * PITCH)
-        frame.cuts("TM1", "TM2", x, top_y + INT1_TOP_BUS["cmsp"])
-        used.setdefault("cmsp", []).append(x)
-        used.setdefault("y1p", []).append(x)
+        # build the outer columns of loads and common-mode capacitors
+        for x, groups in INT1_MIXED.items():
+            mixed_column(frame, x, groups, top_y, used)
 
         # run the buses out to the spines
         buses = [(net, top_y + y, "TM1", TM1_WIDTH) for net, y in INT1_TOP_BUS.items()]
@@ -932,14 +952,16 @@ def int1_output(layout, name, channel_height):
 
 
 def int1_cmfb(layout, name, channel_height):
-    """Switches of the switched-capacitor common-mode feedback and its start-up."""
+    """Switches of the switched-capacitor common-mode feedback and its warm-up initialisation."""
     pmos = [pmos_switch(0.3, ("vcm", "integrate2_b", "cmsp")), pmos_switch(0.3, ("y1p", "az1_b", "cmsp")),
             pmos_switch(0.3, ("vbcm", "integrate2_b", "cmfbp")), pmos_switch(0.3, ("cmfb", "az1_b", "cmfbp"))]
     nmos = [nmos_switch(0.3, ("vcm", "integrate2", "cmsp")), nmos_switch(0.3, ("y1p", "az1", "cmsp")),
             nmos_switch(0.3, ("vbcm", "integrate2", "cmfbp")), nmos_switch(0.3, ("cmfb", "az1", "cmfbp"))]
-    pmos = pmos + [pmos_switch(0.3, ("vbcm", "reset_b", "cmfb"))] + mirrored(pmos, INT1_PAIRS)
-    nmos = nmos + [nmos_switch(0.3, ("vbcm", "reset", "cmfb"))] + mirrored(nmos, INT1_PAIRS)
-    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "az1", "az1_b", "reset", "reset_b"]
+    pmos = [pmos_switch(0.5, ("vcm", "init_b", "y1p"))] + pmos
+    nmos = [nmos_switch(0.5, ("vcm", "init", "y1p"))] + nmos
+    pmos = pmos + [pmos_switch(0.3, ("vbcm", "init_b", "cmfb"))] + mirrored(pmos, INT1_PAIRS)
+    nmos = nmos + [nmos_switch(0.3, ("vbcm", "init", "cmfb"))] + mirrored(nmos, INT1_PAIRS)
+    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "az1", "az1_b", "init", "init_b"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
                        both + ["y1p", "cmsp", "cmfbp"], both + ["y1n", "cmsn", "cmfbn"])
 
@@ -1029,7 +1051,7 @@ def place_cell(draw, y_top, names=None):
 
 PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b share share_b "
          "purge purge_b transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b dacp dacp_b dacn "
-         "dacn_b span span_b").split()
+         "dacn_b span span_b init init_b").split()
 
 
 def label_ports(bottom):
