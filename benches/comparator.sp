@@ -32,6 +32,7 @@ xbias vdd 0 vcm ib1 ib2 eb_bias
 vhold1 hold1_l 0 pulse({vdd} 0 {first + 5.5*tclk} 1n 1n {58.5*tclk - 1n} {cycle})
 vaz1 az1_l 0 pulse({vdd} 0 {first + 5*tclk} 1n 1n {59.5*tclk - 1n} {cycle})
 vreset reset_l 0 pwl(0 {vdd} {first + 4*tclk} {vdd} {first + 4*tclk + 1n} 0)
+vinit init_l 0 pwl(0 {vdd} {first + 4*tclk} {vdd} {first + 4*tclk + 1n} 0)
 vtransfer1 transfer1_l 0 pulse(0 {vdd} {first + 8*tclk} 1n 1n {16*tclk - 1n} {cycle})
 vsample2 sample2_l 0 pulse(0 {vdd} {first + 25*tclk} 1n 1n {16*tclk - 1n} {cycle})
 vintegrate2 integrate2_l 0 pulse(0 {vdd} {first + 42*tclk} 1n 1n {16*tclk - 1n} {cycle})
@@ -41,6 +42,7 @@ vpurge purge_l 0 pulse(0 {vdd} {first + 64.5*tclk} 1n 1n {4*tclk - 1n} {cycle})
 rhold1 hold1_l hold1_i 200
 raz1 az1_l az1_i 200
 rreset reset_l reset_i 200
+rinit init_l init_i 200
 rtransfer1 transfer1_l transfer1_i 200
 rsample2 sample2_l sample2_i 200
 rintegrate2 integrate2_l integrate2_i 200
@@ -49,10 +51,10 @@ rshare share_l share_i 200
 rpurge purge_l purge_i 200
 
 * buffer the phases, excitation and reference selection held low
-xdrivers vdd 0 hold1_i az1_i reset_i share_i purge_i 0 transfer1_i sample2_i integrate2_i strobe_i 0 0 0
+xdrivers vdd 0 hold1_i az1_i reset_i share_i purge_i 0 transfer1_i sample2_i integrate2_i strobe_i 0 0 0 init_i
 + hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b excite excite_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b strobe strobe_b
-+ dacp dacp_b dacn dacn_b span span_b eb_drivers
++ dacp dacp_b dacn dacn_b span span_b init init_b eb_drivers
 
 * Integrator 1 takes its charge from two capacitors whose bottom plates a source
 * moves during transfer, in place of the sampler. From the summing nodes on, both
@@ -73,8 +75,9 @@ xshp topp share_b topn vdd sg13_lv_pmos w=1u l=0.13u  ; as in eb_sampler
 xpgp topp purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
 xpgn topn purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
 xint1 vdd 0 topp topn y1p y1n vcm ib1 hold1 hold1_b az1 az1_b reset reset_b
-+ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b eb_int1
-xint2 vdd 0 y1p y1n y2p y2n vcm ib2 reset reset_b sample2 sample2_b integrate2 integrate2_b eb_int2
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b init init_b eb_int1
+xint2 vdd 0 y1p y1n y2p y2n vcm ib2 reset reset_b sample2 sample2_b integrate2 integrate2_b init init_b
++ eb_int2
 
 * device under test
 xdut vdd_comparator 0 y1p y1n y2p y2n strobe strobe_b d eb_comparator

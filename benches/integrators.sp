@@ -55,6 +55,7 @@ rout level out 200
 xhold1 hold1_i phase on=0 off=5.5
 xaz1 az1_i phase on=0.5 off=5
 xreset reset_i phase on=1 off=4 period=6400
+xinit init_i phase on=1 off=4 period=6400
 xshare share_i phase on=0.5 off=7
 xpurge purge_i phase on=0.5 off=4.5
 xexcite excite_i phase on=6 off=7
@@ -70,7 +71,7 @@ rspan span_i 0 200
 * takes the bridge, eb_bias biases and eb_drivers switch both integrators, and
 * the comparator loads them.
 xdut vdd vss exp_pad exn_pad inp inn hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i
-+ sample2_i integrate2_i strobe_i dacp_i dacn_i span_i decision easbridge
++ sample2_i integrate2_i strobe_i dacp_i dacn_i span_i init_i decision easbridge
 cdecision decision 0 5f
 
 .control

@@ -11,10 +11,10 @@ cw2 out vss 2f                                        ; wire load estimate
 .ends eb_phase_driver
 
 .subckt eb_drivers vdd vss hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i sample2_i
-+ integrate2_i strobe_i dacp_i dacn_i span_i
++ integrate2_i strobe_i dacp_i dacn_i span_i init_i
 + hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b excite excite_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b strobe strobe_b
-+ dacp dacp_b dacn dacn_b span span_b
++ dacp dacp_b dacn dacn_b span span_b init init_b
 
 * buffer every phase
 xhold1 vdd vss hold1_i hold1 hold1_b eb_phase_driver
@@ -30,4 +30,5 @@ xstrobe vdd vss strobe_i strobe strobe_b eb_phase_driver
 xdacp vdd vss dacp_i dacp dacp_b eb_phase_driver
 xdacn vdd vss dacn_i dacn dacn_b eb_phase_driver
 xspan vdd vss span_i span span_b eb_phase_driver
+xinit vdd vss init_i init init_b eb_phase_driver
 .ends eb_drivers

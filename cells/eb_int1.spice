@@ -17,7 +17,7 @@ xq3 top bottom eb_int1_cap4
 .ends eb_int1_cap16
 
 .subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
-+ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b init init_b
 
 * OTA1, inn is inverting with respect to y1p. The core has no estimated wire
 * loads, because the front end's extracted layout carries the real ones.
@@ -25,14 +25,14 @@ xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias foldp foldn eb_ota_core branch=
 
 * capacitors and switches
 xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b eb_int1_network
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b eb_int1_network
 
 .ends eb_int1
 
 * Keep the network apart from the OTA so that a testbench can break the loop
 * at the OTA inputs and at its cmfb pin.
 .subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b
 
 * autozero capacitors, 64 units per side
 xcazp1 vg1p gaten eb_int1_cap16  ; 4 pF in all, VG1p drives inn

@@ -1,20 +1,21 @@
 * eb_int2 second integrator
 
 .subckt eb_int2 vdd vss y1p y1n y2p y2n vcm ibias reset reset_b sample2 sample2_b integrate2 integrate2_b
++ init init_b
 
 * OTA2, inn is inverting with respect to y2p
 xota vdd vss gatep gaten y2p y2n cmfb vbcm ibias eb_ota branch=1
 
 * capacitors and switches
 xnetwork vdd vss y1p y1n y2p y2n vcm gatep gaten cmfb vbcm reset reset_b sample2 sample2_b
-+ integrate2 integrate2_b eb_int2_network
++ integrate2 integrate2_b init init_b eb_int2_network
 
 .ends eb_int2
 
 * Keep the network apart from the OTA so that a testbench can break the loop
 * at the OTA inputs and at its cmfb pin.
 .subckt eb_int2_network vdd vss y1p y1n y2p y2n vcm gatep gaten cmfb vbcm reset reset_b sample2 sample2_b
-+ integrate2 integrate2_b
++ integrate2 integrate2_b init init_b
 
 * sampling and integrating capacitors, 4 units each
 xcs2p topp bottomp cap_cmim w=12.86u l=12.86u  ; 250 fF, a2 = Cs2/Cf2 = 1

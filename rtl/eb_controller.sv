@@ -14,6 +14,7 @@ module eb_controller #(
     output logic        hold1,
     output logic        az1,
     output logic        reset,
+    output logic        init,
     output logic        share,
     output logic        purge,
     output logic        excite,
@@ -220,7 +221,12 @@ module eb_controller #(
   // Register whole-period phases. Their clock runs only on the edges where one of
   // them changes, about a dozen edges a cycle.
   logic       hold1_rise, az1_window, share_rise;
-  logic [8:0] phase_next, phase_q;
+  logic       init_cycle;
+  logic [9:0] phase_next, phase_q;
+
+  // Tie the integrator outputs to VCM in every warm-up cycle but the last, so
+  // that the last one autozeroes with the common-mode loops free.
+  assign init_cycle = (state == WARMUP) && (warmup_count != 3'(WARMUP_CYCLES - 1));
   logic       phase_clk, phase_enable;
 
   assign phase_next = {
@@ -228,6 +234,7 @@ module eb_controller #(
     next_running && (next_period < 6'd5),
     next_running && (next_period < 6'd7),
     next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4),
+    next_running && init_cycle && (next_period >= 6'd1) && (next_period < 6'd4),
     next_running && (next_period == 6'd6),
     next_running && (next_period >= 6'd8) && (next_period < 6'd24),
     next_running && (next_period >= 6'd25) && (next_period < 6'd41),
@@ -243,11 +250,12 @@ module eb_controller #(
   );
 
   always_ff @(posedge phase_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) phase_q <= 9'd0;
+    if (!rst_sync_n) phase_q <= 10'd0;
     else phase_q <= phase_next;
   end
 
-  assign {hold1_rise, az1_window, share_rise, reset, excite, transfer1, sample2, integrate2, strobe} = phase_q;
+  assign {hold1_rise, az1_window, share_rise, reset, init, excite, transfer1, sample2, integrate2, strobe} =
+      phase_q;
 
   // register half-period phases on the falling edge
   logic hold1_fall, share_fall;

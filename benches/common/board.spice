@@ -55,18 +55,21 @@ ainputs [reset_n enable span short_mode comp] [reset_d enable_d span_d short_d c
 
 * controller in Icarus
 acontroller [clock_d reset_d enable_d span_d short_d comp_d]
-+ [hold1_d az1_d reset1_d share_d purge_d excite_d transfer1_d sample2_d integrate2_d strobe_d dacp_d dacn_d spanq_d valid_d]
-+ controller
++ [hold1_d az1_d reset1_d init_d share_d purge_d excite_d transfer1_d sample2_d integrate2_d strobe_d dacp_d dacn_d spanq_d
++ valid_d] controller
 .model controller d_cosim simulation = "ivlng" sim_args = ["eb_cosim.vvp"]
 
 * controller outputs with real edges
-aoutputs [hold1_d az1_d reset1_d share_d purge_d excite_d transfer1_d sample2_d integrate2_d strobe_d dacp_d dacn_d spanq_d valid_d]
-+ [hold1_l az1_l reset1_l share_l purge_l excite_l transfer1_l sample2_l integrate2_l strobe_l dacp_l dacn_l spanq_l valid]
+aoutputs [hold1_d az1_d reset1_d init_d share_d purge_d excite_d transfer1_d sample2_d integrate2_d strobe_d dacp_d dacn_d
++ spanq_d valid_d]
++ [hold1_l az1_l reset1_l init_l share_l purge_l excite_l transfer1_l sample2_l integrate2_l strobe_l dacp_l dacn_l spanq_l
++ valid]
 + to_analog
 .model to_analog dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)
 rhold1 hold1_l hold1_i 200
 raz1 az1_l az1_i 200
 rreset1 reset1_l reset_i 200
+rinit init_l init_i 200
 rshare share_l share_i 200
 rpurge purge_l purge_i 200
 rexcite excite_l excite_i 200
@@ -81,5 +84,5 @@ rvalid valid 0 1meg
 
 * converter under test
 xdut vdd vss exp_pad exn_pad inp inn hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i
-+ sample2_i integrate2_i strobe_i dacp_i dacn_i span_i decision easbridge
++ sample2_i integrate2_i strobe_i dacp_i dacn_i span_i init_i decision easbridge
 cdecision decision 0 5f

@@ -14,7 +14,7 @@ module eb_controller_tb;
   logic span = 1'b0;
   logic short_mode = 1'b1;
   logic comp;
-  logic hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe;
+  logic hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe;
   logic dac_p, dac_n, span_q, code_span, code_short, valid;
   logic [15:0] code;
 
@@ -48,7 +48,8 @@ module eb_controller_tb;
   endtask
 
   // phases in half periods from the start of a cycle
-  function automatic logic expected_phase(input int phase, input int half, input logic first);
+  function automatic logic expected_phase(input int phase, input int half, input logic first,
+                                          input logic initial_cycle);
     case (phase)
       0: expected_phase = half < 11;
       1: expected_phase = half >= 1 && half < 10;
@@ -59,12 +60,13 @@ module eb_controller_tb;
       6: expected_phase = half >= 16 && half < 48;
       7: expected_phase = half >= 50 && half < 82;
       8: expected_phase = half >= 84 && half < 116;
-      default: expected_phase = half >= 118 && half < 120;
+      9: expected_phase = half >= 118 && half < 120;
+      default: expected_phase = initial_cycle && half >= 2 && half < 8;
     endcase
   endfunction
 
-  logic [9:0] phases;
-  assign phases = {strobe, integrate2, sample2, transfer1, excite, purge, share, reset, az1, hold1};
+  logic [10:0] phases;
+  assign phases = {init, strobe, integrate2, sample2, transfer1, excite, purge, share, reset, az1, hold1};
 
   // check exclusive phases at every change
   always @(phases or dac_p or dac_n) begin
@@ -72,6 +74,7 @@ module eb_controller_tb;
     if (dac_p && dac_n) fail("dac_p and dac_n both high");
     if (share && transfer1) fail("share overlaps transfer1");
     if (purge && !share) fail("purge outside share");
+    if (init && !reset) fail("init outside reset");
     if (az1 && !hold1) fail("az1 outside hold1");
     if (excite && transfer1) fail("excite overlaps transfer1");
     if (excite && !share) fail("excite outside share");
@@ -87,11 +90,12 @@ module eb_controller_tb;
   logic reference_span, reference_short;
 
   // compare every output a quarter period into one half period
-  task automatic check_half(input int half, input logic first, input logic span_expected, input logic dac_used,
-                            input logic dac_value, input logic last, input string where);
+  task automatic check_half(input int half, input logic first, input logic initial_cycle,
+                            input logic span_expected, input logic dac_used, input logic dac_value,
+                            input logic last, input string where);
     int phase;
-    for (phase = 0; phase < 10; phase = phase + 1)
-      if (phases[phase] !== expected_phase(phase, half, first))
+    for (phase = 0; phase < 11; phase = phase + 1)
+      if (phases[phase] !== expected_phase(phase, half, first, initial_cycle))
         fail($sformatf("%s: phase %0d is %b in half period %0d", where, phase, phases[phase], half));
     if (span_q !== span_expected) fail($sformatf("%s: span_q is %b in half period %0d", where, span_q, half));
     if ({dac_p, dac_n} !== (dac_used ? {!dac_value, dac_value} : 2'b00))
@@ -100,8 +104,9 @@ module eb_controller_tb;
   endtask
 
   // follow one cycle from its first rising edge to the next cycle's; returns the decision
-  task automatic follow_cycle(input logic first, input logic span_expected, input logic dac_before,
-                              input logic dac_value_before, input logic dac_after, input logic last,
+  task automatic follow_cycle(input logic first, input logic initial_cycle, input logic span_expected,
+                              input logic dac_before, input logic dac_value_before, input logic dac_after,
+                              input logic last,
                               input string where, output logic decision);
     int period_index;
     logic dac_value;
@@ -110,8 +115,8 @@ module eb_controller_tb;
       #(PERIOD_NS / 4.0);
       if (period_index == 60) decision = comp;
       dac_value = (period_index >= 61) ? decision : dac_value_before;
-      check_half(2 * period_index, first, span_expected, (period_index >= 61) ? dac_after : dac_before,
-                 dac_value, last, where);
+      check_half(2 * period_index, first, initial_cycle, span_expected,
+                 (period_index >= 61) ? dac_after : dac_before, dac_value, last, where);
       if (last && period_index == 63) begin
         if (code !== reference_code[15:0])
           fail($sformatf("code %0d, the decisions give %0d", code, reference_code));
@@ -121,8 +126,8 @@ module eb_controller_tb;
       end
       @(negedge clk);
       #(PERIOD_NS / 4.0);
-      check_half(2 * period_index + 1, first, span_expected, (period_index >= 61) ? dac_after : dac_before,
-                 dac_value, last, where);
+      check_half(2 * period_index + 1, first, initial_cycle, span_expected,
+                 (period_index >= 61) ? dac_after : dac_before, dac_value, last, where);
       @(posedge clk);
     end
   endtask
@@ -135,7 +140,7 @@ module eb_controller_tb;
     repeat (3) @(posedge clk);
     warm_span = span;
     for (index = 0; index < WARMUP; index = index + 1)
-      follow_cycle(1'b1, warm_span, 1'b0, 1'b0, 1'b0, 1'b0, "warm-up", decision);
+      follow_cycle(1'b1, index < WARMUP - 1, warm_span, 1'b0, 1'b0, 1'b0, 1'b0, "warm-up", decision);
     forever begin
       reference_span  = span;
       reference_short = short_mode;
@@ -145,7 +150,7 @@ module eb_controller_tb;
       previous = 1'b0;
       for (index = 0; index < cycles; index = index + 1) begin
         reference_code = cycles / 2 + sum2;
-        follow_cycle(index == 0, reference_span, index > 0, previous, index < cycles - 1, index == cycles - 1,
+        follow_cycle(index == 0, 1'b0, reference_span, index > 0, previous, index < cycles - 1, index == cycles - 1,
                      $sformatf("cycle %0d of %0d", index, cycles), decision);
         if (index < cycles - 1) begin
           sum1 = sum1 + decision;
@@ -157,7 +162,7 @@ module eb_controller_tb;
     end
     // stay idle until the next enable
     #(PERIOD_NS / 4.0);
-    if (phases !== 10'd0 || dac_p || dac_n || valid) fail("outputs active after the last conversion");
+    if (phases !== 11'd0 || dac_p || dac_n || valid) fail("outputs active after the last conversion");
   endtask
 
   // restart the reference after every reset
@@ -176,7 +181,7 @@ module eb_controller_tb;
 
   // Every output must take its reset value while rst_n is low, with or without a clock.
   task automatic check_reset(input string when);
-    if ({hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe} !== 10'd0)
+    if ({hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe} !== 11'd0)
       fail($sformatf("phases %b %s", phases, when));
     if ({dac_p, dac_n, span_q, code_span, code_short, valid} !== 6'd0)
       fail($sformatf("dac_p, dac_n, span_q, code_span, code_short, valid are %b%b%b%b%b%b %s", dac_p, dac_n,

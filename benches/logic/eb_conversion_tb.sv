@@ -12,7 +12,7 @@ module eb_conversion_tb;
   logic span = 1'b0;
   logic short_mode = 1'b1;
   logic comp;
-  logic hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe;
+  logic hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe;
   logic dac_p, dac_n, span_q, code_span, code_short, valid;
   logic [15:0] code;
   integer conversions = 1;

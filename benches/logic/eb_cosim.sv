@@ -14,6 +14,7 @@ module eb_cosim #(
     output logic hold1,
     output logic az1,
     output logic reset,
+    output logic init,
     output logic share,
     output logic purge,
     output logic excite,

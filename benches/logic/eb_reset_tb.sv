@@ -12,7 +12,7 @@ module eb_reset_tb;
   logic span = 1'b0;
   logic short_mode = 1'b1;
   logic comp = 1'b0;
-  logic hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe;
+  logic hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe;
   logic dac_p, dac_n, span_q, code_span, code_short, valid;
   logic [15:0] code;
 
@@ -20,8 +20,8 @@ module eb_reset_tb;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
-  logic [34:0] outputs;
-  assign outputs = {hold1, az1, reset, share, purge, excite, transfer1, sample2, integrate2, strobe,
+  logic [35:0] outputs;
+  assign outputs = {hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe,
                     dac_p, dac_n, span_q, code, code_span, code_short, valid};
 
   integer unknown = 0;
@@ -30,7 +30,7 @@ module eb_reset_tb;
   task automatic count_unknown(input string when);
     integer bit_index, here;
     here = 0;
-    for (bit_index = 0; bit_index < 35; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 36; bit_index = bit_index + 1)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) here = here + 1;
     if (here > 0) $display("unknown outputs %s: %0d", when, here);
     unknown = unknown + here;
