@@ -49,7 +49,7 @@ vlevel level 0 pulse(0 {vdd} {tstart + on*tclk} 1n 1n {(off - on)*tclk - 1n} {pe
 rout level out 200
 .ends phase
 
-* Phases of the cycle table. Reset comes in the first cycle only, and both
+* Phases of the cycle table. Reset and init come in the first cycle only, and both
 * reference plates stay on the bridge return, so the integrators take the
 * bridge input alone.
 xhold1 hold1_i phase on=0 off=5.5

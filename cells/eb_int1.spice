@@ -86,23 +86,30 @@ xcloadp2 y1p vss eb_int1_cap4
 xcloadn1 y1n vss eb_int1_cap4  ; 0.5 pF in all
 xcloadn2 y1n vss eb_int1_cap4
 
-* Start every conversion with the common-mode control at its operating point.
-* The outputs stay free, so autozero settles C_AZ during reset too.
-xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+* Initialise the common-mode loop in warm-up: y1 sits on VCM and cmfb on vbcm,
+* so the sense and refresh capacitors take the charge they hold in operation.
+* cmfb is never forced while y1 is free, and a conversion start clears Cf1 only.
+xmn_ocmp y1p init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 2 uA
+xmp_ocmp y1p init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_ocmn y1n init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_ocmn y1n init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+xmn_cmini cmfb init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
 * Sense the output common mode. The two folding-sink gates put about 1.1 pF on
 * cmfb, so 4 units pass about 0.3 of the common mode. Eight units passed 0.5 and
 * added about 5 deg of differential margin at fast, but lost 1 deg of common-mode
 * margin and took a third instead of half of a common-mode error off each cycle.
-xccp y1p cmfb eb_int1_cap4  ; 250 fF, equal to the refresh capacitor so that each cycle halves a common-mode error
+xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
 * Refresh the common-mode capacitors during integrate2 and connect them during
 * autozero, when y1 carries no signal and any kick settles before transfer.
-xcsp cmsp cmfbp eb_int1_cap4  ; equal to the sense capacitor for a start-up within a few cycles
-xcsn cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, 250 fF only
+xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, so each cycle removes about two thirds of an error
+xcsp2 cmsp cmfbp eb_int1_cap4
+xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
+xcsn2 cmsn cmfbn eb_int1_cap4
+xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
 xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
 xmp_rfon cmsn integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side

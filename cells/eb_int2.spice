@@ -53,29 +53,30 @@ xmp_rsp gaten reset_b y2p vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NM
 xmn_rsn gatep reset y2n vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
 xmp_rsn gatep reset_b y2n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 
-* Start every conversion with the common-mode loop at its operating point:
-* during reset the outputs sit on VCM and cmfb on vbcm, so the sense
-* capacitors take the charge they hold in operation. Without this the loop
-* needs about eight cycles to recover from an arbitrary charge on cmfb.
-xmn_ocmp y2p reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
-xmp_ocmp y2p reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
-xmn_ocmn y2n reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
-xmp_ocmn y2n reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
-xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+* Initialise the common-mode loop in warm-up: the outputs sit on VCM and cmfb
+* on vbcm, so the sense capacitors take the charge they hold in operation.
+* cmfb is never forced while y2 is free, and a conversion start clears Cf2 only.
+xmn_ocmp y2p init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
+xmp_ocmp y2p init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_ocmn y2n init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_ocmn y2n init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+xmn_cmini cmfb init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
 * Sense the output common mode. The two folding-sink gates put about 0.55 pF on
 * cmfb, so 4 units pass about half of the common mode. Eight units passed 0.65 and
 * added about 10 deg of differential margin at fast, but lost 1 deg of common-mode
 * margin and took a third instead of half of a common-mode error off each cycle.
-xccp y2p cmfb cap_cmim w=12.86u l=12.86u  ; 250 fF, equal to the refresh capacitor so that each cycle halves a common-mode error
+xccp y2p cmfb cap_cmim w=12.86u l=12.86u  ; 250 fF, half the refresh capacitor
 xccn y2n cmfb cap_cmim w=12.86u l=12.86u  ; matched to xccp
 
 * Connect the common-mode capacitors during sample2, when the summing nodes
 * are idle, and refresh them during integrate2.
-xcsp cmsp cmfbp cap_cmim w=12.86u l=12.86u  ; 4 units, equal to the sense capacitor for a start-up within a few cycles
-xcsn cmsn cmfbn cap_cmim w=12.86u l=12.86u  ; 4 units
-xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, 250 fF only
+xcsp1 cmsp cmfbp cap_cmim w=12.86u l=12.86u  ; 500 fF with xcsp2, twice the sense capacitor, so each cycle removes about two thirds of an error
+xcsp2 cmsp cmfbp cap_cmim w=12.86u l=12.86u
+xcsn1 cmsn cmfbn cap_cmim w=12.86u l=12.86u  ; matched to xcsp1 and xcsp2
+xcsn2 cmsn cmfbn cap_cmim w=12.86u l=12.86u
+xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
 xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
 xmp_rfon cmsn integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
@@ -83,14 +84,14 @@ xmn_rfbp cmfbp integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_rfbp cmfbp integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_rfbn cmfbn integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
 xmp_rfbn cmfbn integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rsop cmsp reset vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; refresh during reset too, sample2 follows before integrate2
-xmp_rsop cmsp reset_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rson cmsn reset vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rson cmsn reset_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rsbp cmfbp reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; as xmn_rsop
-xmp_rsbp cmfbp reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rsbn cmfbn reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rsbn cmfbn reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rsop cmsp init vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; refresh during init too, sample2 follows before integrate2
+xmp_rsop cmsp init_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rson cmsn init vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rson cmsn init_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rsbp cmfbp init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; as xmn_rsop
+xmp_rsbp cmfbp init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rsbn cmfbn init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rsbn cmfbn init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 xmn_cnop cmsp sample2 y2p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cnop cmsp sample2_b y2p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_cnon cmsn sample2 y2n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
