@@ -103,28 +103,31 @@ xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the N
 xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
-* Refresh the common-mode capacitors during integrate2 and connect them during
-* autozero, when y1 carries no signal and any kick settles before transfer.
+* Refresh the common-mode capacitors during transfer1, when VCM is quiet, and
+* connect them during integrate2, in the configuration that the strobe sees.
+* Gate leakage of the folding sinks (about 110 pA at fast) drains cmfb, and the
+* loop answers by moving y1; connected in autozero, the capacitors left 54
+* periods of that drift, 7 mV at fast, between the correction and the strobe.
 xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, so each cycle removes about two thirds of an error
 xcsp2 cmsp cmfbp eb_int1_cap4
 xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
 xcsn2 cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
-xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfon cmsn integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rfbp cmfbp integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_rfbp cmfbp integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfbn cmfbn integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfbn cmfbn integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_cnop cmsp az1 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cnop cmsp az1_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_cnon cmsn az1 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_cnon cmsn az1_b y1n vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_cnbp cmfbp az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cnbp cmfbp az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_cnbn cmfbn az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_cnbn cmfbn az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfop cmsp transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
+xmp_rfop cmsp transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnop cmsp integrate2 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnop cmsp integrate2_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnon cmsn integrate2 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnon cmsn integrate2_b y1n vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnbp cmfbp integrate2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnbp cmfbp integrate2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnbn cmfbn integrate2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnbn cmfbn integrate2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 
 
 .ends eb_int1_network
