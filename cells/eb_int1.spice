@@ -17,7 +17,7 @@ xq3 top bottom eb_int1_cap4
 .ends eb_int1_cap16
 
 .subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
-+ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b init init_b
 
 * OTA1, inn is inverting with respect to y1p. The core has no estimated wire
 * loads, because the front end's extracted layout carries the real ones.
@@ -25,14 +25,14 @@ xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias foldp foldn eb_ota_core branch=
 
 * capacitors and switches
 xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b eb_int1_network
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b eb_int1_network
 
 .ends eb_int1
 
 * Keep the network apart from the OTA so that a testbench can break the loop
 * at the OTA inputs and at its cmfb pin.
 .subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b
 
 * autozero capacitors, 64 units per side
 xcazp1 vg1p gaten eb_int1_cap16  ; 4 pF in all, VG1p drives inn
@@ -86,38 +86,48 @@ xcloadp2 y1p vss eb_int1_cap4
 xcloadn1 y1n vss eb_int1_cap4  ; 0.5 pF in all
 xcloadn2 y1n vss eb_int1_cap4
 
-* Start every conversion with the common-mode control at its operating point.
-* The outputs stay free, so autozero settles C_AZ during reset too.
-xmn_cmini cmfb reset vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cmini cmfb reset_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+* Initialise the common-mode loop in warm-up: y1 sits on VCM and cmfb on vbcm,
+* so the sense and refresh capacitors take the charge they hold in operation.
+* cmfb is never forced while y1 is free, and a conversion start clears Cf1 only.
+xmn_ocmp y1p init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 2 uA
+xmp_ocmp y1p init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_ocmn y1n init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_ocmn y1n init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+xmn_cmini cmfb init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 
 * Sense the output common mode. The two folding-sink gates put about 1.1 pF on
 * cmfb, so 4 units pass about 0.3 of the common mode. Eight units passed 0.5 and
 * added about 5 deg of differential margin at fast, but lost 1 deg of common-mode
 * margin and took a third instead of half of a common-mode error off each cycle.
-xccp y1p cmfb eb_int1_cap4  ; 250 fF, equal to the refresh capacitor so that each cycle halves a common-mode error
+xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
-* Refresh the common-mode capacitors during integrate2 and connect them during
-* autozero, when y1 carries no signal and any kick settles before transfer.
-xcsp cmsp cmfbp eb_int1_cap4  ; equal to the sense capacitor for a start-up within a few cycles
-xcsn cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, 250 fF only
-xmp_rfop cmsp integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfon cmsn integrate2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfon cmsn integrate2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rfbp cmfbp integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_rfbp cmfbp integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfbn cmfbn integrate2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfbn cmfbn integrate2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_cnop cmsp az1 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cnop cmsp az1_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_cnon cmsn az1 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_cnon cmsn az1_b y1n vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_cnbp cmfbp az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_cnbp cmfbp az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_cnbn cmfbn az1 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_cnbn cmfbn az1_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+* Refresh the common-mode capacitors during transfer1, when VCM is quiet, and
+* connect them during integrate2, in the configuration that the strobe sees.
+* Gate leakage of the folding sinks (about 110 pA at fast) drains cmfb, and the
+* loop answers by moving y1; connected in autozero, the capacitors left 54
+* periods of that drift, 7 mV at fast, between the correction and the strobe.
+xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, so each cycle removes about two thirds of an error
+xcsp2 cmsp cmfbp eb_int1_cap4
+xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
+xcsn2 cmsn cmfbn eb_int1_cap4
+xmn_rfop cmsp transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
+xmp_rfop cmsp transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnop cmsp integrate2 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnop cmsp integrate2_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnon cmsn integrate2 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnon cmsn integrate2_b y1n vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_cnbp cmfbp integrate2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_cnbp cmfbp integrate2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_cnbn cmfbn integrate2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_cnbn cmfbn integrate2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 
 
 .ends eb_int1_network
