@@ -25,18 +25,16 @@ CONFIGS = [
     ("sample", ["sample2"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
     ("integrate", ["integrate2"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
     ("strobe", ["strobe"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
+    ("init", ["hold1", "az1", "reset", "init", "share", "purge"], ["int1_dm", "int1_cm", "int2_dm", "int2_cm"]),
 ]
 
-# Loops that a closed switch holds down in a configuration. Such a loop has no
-# gain at low frequency; where it reaches one at all, the margin is taken at
-# every crossing, and where it never does, it cannot ring whatever its phase
-# and counts as 180 degrees. An output common mode held this way is not the
-# loop's own and is not checked against VCM.
-HELD = {
-    ("reset", "int1_cm"),  # cmfb tied to vbcm
-    ("reset", "int2_dm"),  # outputs tied to VCM
-    ("reset", "int2_cm"),  # cmfb tied to vbcm, outputs tied to VCM
-}
+# A loop that a closed switch holds down in a configuration has no gain at low
+# frequency; where it reaches one at all, the margin is taken at every crossing,
+# and where it never does, it cannot ring whatever its phase and counts as 180
+# degrees. An output common mode held this way is not the loop's own and is not
+# checked against VCM. Which loops a phase holds is read from the netlist: a
+# switch of that phase from an output to VCM holds both loops of its
+# integrator, and one from cmfb to its reference holds the common-mode loop.
 
 # Nets of OTA1 in the extracted front end that the probes cut, with the model of
 # the OTA's devices whose gates sit on them: the input pair and the folding sinks.
@@ -190,6 +188,36 @@ def probed_copy(text, cell, name, probed, exposed=()):
     new_ports += list(exposed)
     copy = [f".subckt {name} " + " ".join(new_ports)] + lines + [f".ends {name}"]
     return "\n".join(copy) + "\n", new_ports, sides
+
+
+def tied(body, net, level, phase):
+    """Whether a switch of the phase (gate on it or on its complement) joins net to level."""
+    for line in body:
+        title, nodes = element_nodes(line)
+        words = line.split()
+        if title[0].lower() != "x" or len(nodes) != 4 or words[len(nodes) + 1].lower() not in MOS_MODELS:
+            continue
+        if nodes[1] in (phase, f"{phase}_b") and {nodes[0], nodes[2]} == {net, level}:
+            return True
+    return False
+
+
+def held_loops(configs, integrators):
+    """The loops that each configuration's phases hold, from each integrator's switches.
+
+    integrators maps a stage to its body and the names of its positive output,
+    VCM, cmfb and cmfb reference inside that body.
+    """
+    held = set()
+    for config, high, _ in configs:
+        for stage, (body, output, vcm, cmfb, reference) in integrators.items():
+            outputs = any(tied(body, output, vcm, phase) for phase in high)
+            common = outputs or any(tied(body, cmfb, reference, phase) for phase in high)
+            if outputs:
+                held.add((config, f"int{stage}_dm"))
+            if common:
+                held.add((config, f"int{stage}_cm"))
+    return held
 
 
 # deck writing
@@ -421,6 +449,7 @@ def write_deck(environment, netlist_text, int2_text):
         front.append("xota1 vdd 0 y1ip y1in y1p y1n y1c vbcm1 ibias1 eb_ota branch=2")
         floating = [(f"xnet1.{node}", level) for node, level in SCHEMATIC_FLOATING.items()]
         floating += [("topp", "vcm"), ("topn", "vcm")]
+        int1 = (network_body, "y1p", "vcm", "cmfb", "vbcm")
     elif "eb_frontend" in cells:
         source = "extracted eb_frontend (OTA1 and its network as drawn)"
         text, ports, sides = probed_copy(netlist_text, "eb_frontend", "eb_frontend_probed", PROBED_NETS,
@@ -440,12 +469,14 @@ def write_deck(environment, netlist_text, int2_text):
             connections[f"{net}_ota"] = ota_node
         front.append(instance("xfrontend", "eb_frontend_probed", ports, connections, known))
         floating = [(f"xfrontend.{node}", level) for node, level in EXTRACTED_FLOATING.items()]
+        int1 = (subcircuit(netlist_text, "eb_frontend")[1], "y1p", "vcm", "xint1_cmfb", EXTRACTED_VBCM)
     else:
         raise RunError("the netlist defines neither eb_frontend nor eb_int1_network")
 
     int2_ports, int2_body = subcircuit(int2_text, "eb_int2_network")
     require_nets("eb_int2_network", nets_of(int2_body), INT2_FLOATING)
     floating += [(f"xnet2.{node}", level) for node, level in INT2_FLOATING.items()]
+    held = held_loops(CONFIGS, {"1": int1, "2": (int2_body, "y2p", "vcm", "cmfb", "vbcm")})
 
     deck = [
         "* Loop stability of both integrators",
@@ -485,7 +516,8 @@ def write_deck(environment, netlist_text, int2_text):
     ]
     path = directory / "stability_bench.sp"
     path.write_text("\n".join(deck) + "\n")
-    return path, {"int1": source, "int2": "schematic eb_int2 with eb_ota and its estimated wire loads"}
+    sources = {"int1": source, "int2": "schematic eb_int2 with eb_ota and its estimated wire loads"}
+    return path, sources, held
 
 
 # results
@@ -575,12 +607,13 @@ def main():
     directory = environment["directory"]
     spice_run.prepare(directory)
     netlist_text = environment["netlist"].read_text()
-    path, sources = write_deck(environment, netlist_text, INT2_SCHEMATIC.read_text())
+    path, sources, held = write_deck(environment, netlist_text, INT2_SCHEMATIC.read_text())
     for stage, source in sources.items():
-        log(f"{stage} from the {source}")
         print(f"{stage} figures from the {source}")
+    for config, _, loops in CONFIGS:
+        log(f"{config}: held {', '.join(loop for loop in loops if (config, loop) in held) or 'nothing'}")
     output = spice_run.run_deck(directory, path, "stability", environment, {"vdd": environment["vdd"]})
-    values = margins(output, CONFIGS, HELD)
+    values = margins(output, CONFIGS, held)
     for (config, loop), value in values.items():
         print(f"{config}_{loop}_pm_deg = {value:.3f}")
     for name, kinds in FIGURES:

@@ -171,3 +171,31 @@ def test_an_output_common_mode_off_vcm_or_a_dead_bias_fails():
         stability.check_point("a", {"y1": 0.56, "y2": 0.6, "vcm": 0.6, "ib1": 5e-7, "ib2": 5e-7}, set())
     with pytest.raises(RunError, match="bias has not started"):
         stability.check_point("a", {"y1": 0.6, "y2": 0.6, "vcm": 0.6, "ib1": 5e-7, "ib2": 1e-9}, set())
+
+
+NETWORK = """.subckt net y2p y2n vcm cmfb vbcm reset reset_b init init_b
+X1 y2p reset vcm vss sg13_lv_nmos w=0.5u l=0.13u
+X2 y2p reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u
+X3 vbcm init_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u
+X4 cmfb reset cmsp vss sg13_lv_nmos w=0.3u l=0.13u
+X5 y2p vcm cap_cmim l=6.4u w=6.4u
+.ends net
+"""
+
+
+def test_tied_finds_a_switch_of_the_phase_in_either_orientation():
+    body = stability.subcircuits(NETWORK)["net"][1]
+    assert stability.tied(body, "y2p", "vcm", "reset")
+    assert stability.tied(body, "cmfb", "vbcm", "init")
+    assert not stability.tied(body, "cmfb", "vbcm", "reset")
+    assert not stability.tied(body, "y2p", "vcm", "init")
+    # a capacitor is no switch
+    assert not stability.tied(body, "y2p", "vcm", "vcm")
+
+
+def test_held_loops_follow_the_switches_of_the_high_phases():
+    body = stability.subcircuits(NETWORK)["net"][1]
+    configs = [("hold", [], ["int2_dm", "int2_cm"]), ("reset", ["reset"], ["int2_dm", "int2_cm"]),
+               ("init", ["init"], ["int2_dm", "int2_cm"])]
+    held = stability.held_loops(configs, {"2": (body, "y2p", "vcm", "cmfb", "vbcm")})
+    assert held == {("reset", "int2_dm"), ("reset", "int2_cm"), ("init", "int2_cm")}
