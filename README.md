@@ -149,6 +149,20 @@ corner this moved the OTA1 gain from 58.2 to 62.5 dB, the integrator 1 margin fr
 signoff/easbridge.toml ota` and `stability` at `--corner fast`, on the schematic, before and
 after the bench change).
 
+The stability bench (scripts/stability.py) probes integrator 1 inside the drawn front end. It
+copies the extracted eb_frontend and moves only the gates of OTA1's input pair and folding
+sinks onto nets of their own, so that the probes sit between those gates and everything else on
+the nets: the autozero capacitors and switches, the sense and refresh capacitors, the cmfb
+switches and the extracted wire capacitances. Integrator 2 stays on its schematic. With
+`--schematic` the bench probes the schematic eb_int1 between its network and OTA1, and it prints
+which netlist each integrator's figures come from. The bench reads from the netlist which loops
+each configuration's switches hold. Integrator 1's worst margin on the extraction of revision
+1b79057 was 76.5, 78.4 and 70.3 deg at tt, slow and fast, against 72.9, 77.5 and 63.4 deg on the
+schematic (`signoff sim signoff/easbridge.toml stability --corner tt,slow,fast`, with and without
+`--schematic`). The extracted 85 fF on y1p and 188 fF on each OTA1 input, which lowers the
+feedback factor, move the crossing down (2.1 against 3.1 MHz in hold at tt) more than the 30 fF
+on the fold nodes lowers the second pole.
+
 ### Model
 
 model/eb_model.sv runs the difference equations of the modulator. Every parameter comes from
