@@ -1,8 +1,6 @@
 * Integrator charge transfer and sign
 
-.include cells/eb_int1.spice
 .include cells/eb_int2.spice
-.include cells/eb_frontend.spice
 .include cells/easbridge.spice
 
 .option method=gear reltol=1e-4
@@ -100,13 +98,41 @@ let y1_step = y1_end - y1_before
 let y1_step_mv = 1e3*y1_step
 let vin_mv = 1e3*vin_sampled
 let y1_step_ratio = y1_step/(2*vin_sampled)
-let transfer_settle_pct = 100*abs(y1_end - y1_late)/abs(y1_step)
+let transfer_change_pct = 100*abs(y1_end - y1_late)/abs(y1_step)
+
+* Take the settling from four samples one period apart before transfer1 opens,
+* as the front end's settling bench does. A steady ramp, such as leakage into
+* the summing nodes, adds the same amount to each step, so the tail is found
+* from the changes of the steps. Steps that do not shrink geometrically bound
+* nothing and are reported whole.
+let y1_s0 = y1[floor((tstart + (128 + 20.95)*tclk)/grid)]
+let y1_s1 = y1[floor((tstart + (128 + 21.95)*tclk)/grid)]
+let y1_s2 = y1[floor((tstart + (128 + 22.95)*tclk)/grid)]
+let step_a = y1_s1 - y1_s0
+let step_b = y1_s2 - y1_s1
+let step_c = y1_end - y1_s2
+let change_a = step_b - step_a
+let change_b = step_c - step_b
+let tail = abs(step_c) + abs(step_b)
+if change_a = 0
+  let tail = abs(change_b)
+else
+  let shrink = change_b/change_a
+  if shrink >= 0 & shrink < 1
+    let tail = abs(change_b)*shrink*shrink/((1 - shrink)*(1 - shrink))
+  end
+end
+let transfer_settle_pct = 100*tail/abs(y1_step)
+* the slope of the last period, in V/s, which is uV/us
+let transfer_ramp_uv_per_us = step_c/tclk
 let y2_step_ratio = (y2_after - y2_before)/y1_end
 if abs(y1_step_ratio - 1) < 0.2 & abs(y2_step_ratio - 1) < 0.2
   echo "vin_mv = $&vin_mv"
   echo "y1_step_mv = $&y1_step_mv"
   echo "y1_step_ratio = $&y1_step_ratio"
   echo "transfer_settle_pct = $&transfer_settle_pct"
+  echo "transfer_change_pct = $&transfer_change_pct"
+  echo "transfer_ramp_uv_per_us = $&transfer_ramp_uv_per_us"
   echo "y2_step_ratio = $&y2_step_ratio"
 else
   echo "error: integrator steps off by more than 20% or of the wrong sign (y1 $&y1_step_ratio, y2 $&y2_step_ratio)"
