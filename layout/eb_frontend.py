@@ -953,15 +953,15 @@ def int1_output(layout, name, channel_height):
 
 def int1_cmfb(layout, name, channel_height):
     """Switches of the switched-capacitor common-mode feedback and its warm-up initialisation."""
-    pmos = [pmos_switch(0.3, ("vcm", "integrate2_b", "cmsp")), pmos_switch(0.3, ("y1p", "az1_b", "cmsp")),
-            pmos_switch(0.3, ("vbcm", "integrate2_b", "cmfbp")), pmos_switch(0.3, ("cmfb", "az1_b", "cmfbp"))]
-    nmos = [nmos_switch(0.3, ("vcm", "integrate2", "cmsp")), nmos_switch(0.3, ("y1p", "az1", "cmsp")),
-            nmos_switch(0.3, ("vbcm", "integrate2", "cmfbp")), nmos_switch(0.3, ("cmfb", "az1", "cmfbp"))]
+    pmos = [pmos_switch(0.3, ("vcm", "transfer1_b", "cmsp")), pmos_switch(0.3, ("y1p", "integrate2_b", "cmsp")),
+            pmos_switch(0.3, ("vbcm", "transfer1_b", "cmfbp")), pmos_switch(0.3, ("cmfb", "integrate2_b", "cmfbp"))]
+    nmos = [nmos_switch(0.3, ("vcm", "transfer1", "cmsp")), nmos_switch(0.3, ("y1p", "integrate2", "cmsp")),
+            nmos_switch(0.3, ("vbcm", "transfer1", "cmfbp")), nmos_switch(0.3, ("cmfb", "integrate2", "cmfbp"))]
     pmos = [pmos_switch(0.5, ("vcm", "init_b", "y1p"))] + pmos
     nmos = [nmos_switch(0.5, ("vcm", "init", "y1p"))] + nmos
     pmos = pmos + [pmos_switch(0.3, ("vbcm", "init_b", "cmfb"))] + mirrored(pmos, INT1_PAIRS)
     nmos = nmos + [nmos_switch(0.3, ("vbcm", "init", "cmfb"))] + mirrored(nmos, INT1_PAIRS)
-    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "az1", "az1_b", "init", "init_b"]
+    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "transfer1", "transfer1_b", "init", "init_b"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
                        both + ["y1p", "cmsp", "cmfbp"], both + ["y1n", "cmsn", "cmfbn"])
 
