@@ -4,9 +4,7 @@ easbridge 32-cycle conversion
 * xtrtol puts back the usual 7. rshunt gives capacitor-only nodes a DC path for the
 * operating point, 10 fA at 0.1 V.
 .option method=gear reltol=1e-3 rshunt=1e13 xtrtol=7
-.include cells/eb_int1.spice
 .include cells/eb_int2.spice
-.include cells/eb_frontend.spice
 .include cells/easbridge.spice
 .include benches/common/board.spice
 .include benches/common/bridge.spice
