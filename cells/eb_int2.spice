@@ -101,6 +101,11 @@ xmp_cnbp cmfbp sample2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as th
 xmn_cnbn cmfbn sample2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
 xmp_cnbn cmfbn sample2_b cmfb vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 
+* Load the outputs for phase margin. With Cf2 shorted in reset the loop runs at
+* unity feedback, and the comparator's 3 fF alone left 52.7 deg at fast.
+xcloadp y2p vss cap_cmim w=15.75u l=15.75u  ; 375 fF, 69 deg at fast in reset where 250 fF gave 65
+xcloadn y2n vss cap_cmim w=15.75u l=15.75u  ; matched to xcloadp
+
 * wire loads
 cw_topp topp vss 3f  ; wire load estimate
 cw_topn topn vss 3f  ; wire load estimate
