@@ -392,3 +392,42 @@ each span solves the transfer loss with the input terms and gives 0.48% at tt (+
 +0.22% wide), closer to the +0.6% that the +5 mV/V transistor conversion reads. Both spans
 now run side by side, so the planted span fault reruns the row in about two minutes a
 corner; it still fails the row (302% at tt).
+
+## Integrator common modes away from VCM
+
+Integrator 1's reset tied cmfb to vbcm with y1 free at every conversion start and in warm-up,
+so its sense and refresh capacitors stored whatever common mode the loop had drifted to. A
+new controller phase, init, now ties both integrators' outputs to VCM and their cmfb pins to
+vbcm in periods 1 to 4 of every warm-up cycle but the last; reset only clears Cf1 and Cf2,
+and no cmfb pin is forced while its outputs are free. Both refresh capacitors grew from 250
+to 500 fF a side, twice the sense capacitor.
+
+The common mode still drifted between refreshes. The folding sinks' gates leak about 57 pA
+each at fast (one OTA1 sink, ff, 85 C, 0.19 V on the gate, an operating-point run) and 1.6 pA
+at slow, and the loop answers the lost charge on cmfb by moving y1. Integrator 1 connected
+its refresh capacitors in autozero, 54 periods before the strobe, so at fast y1's common mode
+rose 7 mV from autozero to the strobe and sat 7.2 mV above VCM. It now refreshes them during
+transfer1, when VCM is quiet, and connects them during integrate2, in the configuration that
+the strobe sees. Refreshed during autozero instead, they took the purge's dip of VCM in
+warm-up and y1 started its first conversion 11 mV low at slow.
+
+The drawn front end of revision a96aaec, in the same scratch run at slow, lost 5.5 mV of sense-capacitor voltage a cycle at
+slow, and y1 sat 18.4 mV below VCM, which its schematic did not show (0.2 mV a cycle, +1.5
+mV). The cause lies in the drawn block's parasitics and was not isolated; the new schedule
+corrects the sense capacitor one period before the strobe and removes two thirds of an error
+a cycle, which bounds what such a loss leaves at the strobe.
+
+Scratch runs of the converter with the controller in co-simulation, 4 warm-up and 8
+conversion cycles at +5 mV/V in the narrow span from the operating point, schematic front
+end, gave these common-mode errors of y1 and y2 3 ns before the strobes of the conversion
+cycles (worst of each run, in mV). Revision 005922e is the design of a96aaec with the init
+ports in place and unused.
+
+| Netlist | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
+|---|---|---|---|---|---|---|
+| 005922e | +68.3 | -2.2 | +7.0 | +1.4 | +20.9 | -12.9 |
+| this change | +1.5 | +3.9 | +1.3 | +1.3 | +1.2 | -1.3 |
+
+The same run with a charge of 10 fC put on integrator 1's cmfb pin, and 5 fC on integrator
+2's, read the fraction of a common-mode error that one refresh removes: 50% for both
+integrators at 005922e and 66% to 67% (integrator 1) and 65% to 71% (integrator 2) now.
