@@ -415,7 +415,8 @@ The drawn front end of revision a96aaec, in the same scratch run at slow, lost 5
 slow, and y1 sat 18.4 mV below VCM, which its schematic did not show (0.2 mV a cycle, +1.5
 mV). The cause lies in the drawn block's parasitics and was not isolated; the new schedule
 corrects the sense capacitor one period before the strobe and removes two thirds of an error
-a cycle, which bounds what such a loss leaves at the strobe.
+a cycle. That extraction with the new devices and gates edited into it, a stand-in until the
+front end is redrawn, read y1 at most 4.7 mV above VCM at slow.
 
 Scratch runs of the converter with the controller in co-simulation, 4 warm-up and 8
 conversion cycles at +5 mV/V in the narrow span from the operating point, schematic front
