@@ -103,8 +103,9 @@ xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the N
 xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
-* Refresh the common-mode capacitors during transfer1, when VCM is quiet, and
-* connect them during integrate2, in the configuration that the strobe sees.
+* Refresh the common-mode capacitors during sample2, away from the transfer and
+* from the purge's dip of VCM, and connect them during integrate2, in the
+* configuration that the strobe sees.
 * Gate leakage of the folding sinks (about 110 pA at fast) drains cmfb, and the
 * loop answers by moving y1; connected in autozero, the capacitors left 54
 * periods of that drift, 7 mV at fast, between the correction and the strobe.
@@ -112,14 +113,14 @@ xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, s
 xcsp2 cmsp cmfbp eb_int1_cap4
 xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
 xcsn2 cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
-xmp_rfop cmsp transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfon cmsn transfer1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfon cmsn transfer1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rfbp cmfbp transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_rfbp cmfbp transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfbn cmfbn transfer1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfbn cmfbn transfer1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfop cmsp sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
+xmp_rfop cmsp sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 xmn_cnop cmsp integrate2 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cnop cmsp integrate2_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_cnon cmsn integrate2 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
