@@ -103,9 +103,8 @@ xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the N
 xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
-* Refresh the common-mode capacitors during sample2, away from the transfer and
-* from the purge's dip of VCM, and connect them during integrate2, in the
-* configuration that the strobe sees.
+* Refresh the common-mode capacitors during autozero and connect them during
+* integrate2, in the configuration that the strobe sees.
 * Gate leakage of the folding sinks (about 110 pA at fast) drains cmfb, and the
 * loop answers by moving y1; connected in autozero, the capacitors left 54
 * periods of that drift, 7 mV at fast, between the correction and the strobe.
@@ -113,14 +112,14 @@ xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, s
 xcsp2 cmsp cmfbp eb_int1_cap4
 xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
 xcsn2 cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
-xmp_rfop cmsp sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfon cmsn sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfon cmsn sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rfbp cmfbp sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_rfbp cmfbp sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfbn cmfbn sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfbn cmfbn sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfop cmsp az1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
+xmp_rfop cmsp az1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn az1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn az1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp az1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp az1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn az1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn az1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 xmn_cnop cmsp integrate2 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cnop cmsp integrate2_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_cnon cmsn integrate2 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side

@@ -398,8 +398,10 @@ corner; it still fails the row (302% at tt).
 Integrator 1's reset tied cmfb to vbcm with y1 free at every conversion start and in warm-up,
 so its sense and refresh capacitors stored whatever common mode the loop had drifted to. A
 new controller phase, init, now ties both integrators' outputs to VCM and their cmfb pins to
-vbcm in periods 1 to 4 of every warm-up cycle but the last; reset only clears Cf1 and Cf2,
-and no cmfb pin is forced while its outputs are free. Both refresh capacitors grew from 250
+vbcm in periods 1 to 4 of every warm-up cycle but the last. Reset only clears Cf1, and no
+cmfb pin is forced while its outputs are free. Integrator 2 still holds y2 on VCM through
+every reset: with y2 free, OTA2 in unity gain had 52.7 deg of margin at fast (scratch copy of
+the stability bench), and its sense capacitors keep their charge while cmfb floats. Both refresh capacitors grew from 250
 to 500 fF a side, twice the sense capacitor.
 
 The common mode still drifted between refreshes. The folding sinks' gates leak about 57 pA
@@ -407,15 +409,18 @@ each at fast (one OTA1 sink, ff, 85 C, 0.19 V on the gate, an operating-point ru
 at slow, and the loop answers the lost charge on cmfb by moving y1. Integrator 1 connected
 its refresh capacitors in autozero, 54 periods before the strobe, so at fast y1's common mode
 rose 7 mV from autozero to the strobe and sat 7.2 mV above VCM. It now refreshes them during
-transfer1, when VCM is quiet, and connects them during integrate2, in the configuration that
-the strobe sees. Refreshed during autozero instead, they took the purge's dip of VCM in
-warm-up and y1 started its first conversion 11 mV low at slow.
+autozero and connects them during integrate2, in the configuration that the strobe sees.
+Refreshed during autozero, they take the purge's dip of VCM in warm-up, so y1 starts its first
+conversion up to 38 mV off VCM and is within 5 mV from the third. Refreshed during transfer1
+instead, they kept y1 within 1.5 mV from the first conversion but moved the sampling row at
+slow from 0.0083% to 0.0137% (schematic); during autozero the row reads 0.00014%. sample2
+would avoid both, but eb_int1_network has no sample2 port.
 
 The drawn front end of revision a96aaec, in the same scratch run at slow, lost 5.5 mV of sense-capacitor voltage a cycle at
 slow, and y1 sat 18.4 mV below VCM, which its schematic did not show (0.2 mV a cycle, +1.5
 mV). The cause lies in the drawn block's parasitics and was not isolated; the new schedule
 corrects the sense capacitor one period before the strobe and removes two thirds of an error
-a cycle. That extraction with the new devices and gates edited into it, a stand-in until the
+a cycle. That extraction with the devices and gates of revision ddd5226 edited into it, a stand-in until the
 front end is redrawn, read y1 at most 4.7 mV above VCM at slow.
 
 Scratch runs of the converter with the controller in co-simulation, 4 warm-up and 8
@@ -427,8 +432,12 @@ ports in place and unused.
 | Netlist | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
 |---|---|---|---|---|---|---|
 | 005922e | +68.3 | -2.2 | +7.0 | +1.4 | +20.9 | -12.9 |
-| this change | +1.5 | +3.9 | +1.3 | +1.3 | +1.2 | -1.3 |
+| refresh in autozero | +37.5 | +8.5 | -11.1 | -2.1 | +12.4 | +5.0 |
+| same, third conversion on | +4.0 | +1.0 | +2.4 | +1.4 | +0.9 | -1.3 |
+| refresh in transfer1 (ddd5226) | +1.5 | +3.9 | +1.3 | +1.3 | +1.2 | -1.3 |
 
 The same run with a charge of 10 fC put on integrator 1's cmfb pin, and 5 fC on integrator
 2's, read the fraction of a common-mode error that one refresh removes: 50% for both
-integrators at 005922e and 66% to 67% (integrator 1) and 65% to 71% (integrator 2) now.
+integrators at 005922e and 66% to 67% (integrator 1) and 65% to 71% (integrator 2) at
+ddd5226, whose capacitors and connecting phases are those of this revision. The slow runs of
+two mismatch samples (seeds 2 and 3, ddd5226) kept y1 within 2.8 mV and y2 within 3.3 mV.
