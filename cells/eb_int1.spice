@@ -25,14 +25,14 @@ xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias foldp foldn eb_ota_core branch=
 
 * capacitors and switches
 xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b eb_int1_network
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b sample2 sample2_b eb_int1_network
 
 .ends eb_int1
 
 * Keep the network apart from the OTA so that a testbench can break the loop
 * at the OTA inputs and at its cmfb pin.
 .subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
-+ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b
++ reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b sample2 sample2_b
 
 * autozero capacitors, 64 units per side
 xcazp1 vg1p gaten eb_int1_cap16  ; 4 pF in all, VG1p drives inn
@@ -103,23 +103,25 @@ xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the N
 xccp y1p cmfb eb_int1_cap4  ; 250 fF, half the refresh capacitor
 xccn y1n cmfb eb_int1_cap4  ; matched to xccp
 
-* Refresh the common-mode capacitors during autozero and connect them during
-* integrate2, in the configuration that the strobe sees.
-* Gate leakage of the folding sinks (about 110 pA at fast) drains cmfb, and the
-* loop answers by moving y1; connected in autozero, the capacitors left 54
-* periods of that drift, 7 mV at fast, between the correction and the strobe.
+* Refresh the common-mode capacitors during sample2 and connect them during
+* integrate2, in the configuration that the strobe sees. Gate leakage of the
+* folding sinks (about 110 pA at fast) drains cmfb, and the loop answers by moving
+* y1; connected in autozero, the capacitors left 54 periods of that drift, 7 mV
+* at fast, before the strobe. Refreshed in autozero, they took VCM while purge
+* pulled it down, and refreshed in transfer1 they kicked OTA1's vbcm while the
+* transfer settled.
 xcsp1 cmsp cmfbp eb_int1_cap4  ; 500 fF with xcsp2, twice the sense capacitor, so each cycle removes about two thirds of an error
 xcsp2 cmsp cmfbp eb_int1_cap4
 xcsn1 cmsn cmfbn eb_int1_cap4  ; matched to xcsp1 and xcsp2
 xcsn2 cmsn cmfbn eb_int1_cap4
-xmn_rfop cmsp az1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
-xmp_rfop cmsp az1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfon cmsn az1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfon cmsn az1_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
-xmn_rfbp cmfbp az1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmp_rfbp cmfbp az1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
-xmn_rfbn cmfbn az1 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
-xmp_rfbn cmfbn az1_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfop cmsp sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch, settles 500 fF within a period
+xmp_rfop cmsp sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfon cmsn sample2 vcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfon cmsn sample2_b vcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
+xmn_rfbp cmfbp sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
+xmp_rfbp cmfbp sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
+xmn_rfbn cmfbn sample2 vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side
+xmp_rfbn cmfbn sample2_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; mirror of the p side
 xmn_cnop cmsp integrate2 y1p vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cnop cmsp integrate2_b y1p vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 xmn_cnon cmsn integrate2 y1n vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of the p side

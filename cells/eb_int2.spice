@@ -55,13 +55,11 @@ xmp_rsn gatep reset_b y2n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p sid
 
 * Initialise the common-mode loop in warm-up: the outputs sit on VCM and cmfb
 * on vbcm, so the sense capacitors take the charge they hold in operation.
-* cmfb is never forced while y2 is free. The outputs stay on VCM through every
-* reset, which init lies within, because OTA2 in unity gain with y2 free had
-* 52.7 deg of margin at fast; the sense capacitors keep their charge meanwhile.
-xmn_ocmp y2p reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
-xmp_ocmp y2p reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
-xmn_ocmn y2n reset vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
-xmp_ocmn y2n reset_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
+* cmfb is never forced while y2 is free, and a conversion start clears Cf2 only.
+xmn_ocmp y2p init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; overrides the OTA output current of under 1 uA
+xmp_ocmp y2p init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
+xmn_ocmn y2n init vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
+xmp_ocmn y2n init_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 xmn_cmini cmfb init vbcm vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
 xmp_cmini cmfb init_b vbcm vdd sg13_lv_pmos w=0.3u l=0.13u  ; same area as the NMOS
 

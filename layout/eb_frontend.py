@@ -111,7 +111,7 @@ def side_net(net, side):
 SPINES = ["topp", "topp_b", "vg1p", "gaten", "vss", "cmsp", "inp", "inp_b", "refp", "platep", "y1p", "cmfbp",
           "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b"]
 INNER_SPINES = ["transfer1", "transfer1_b", "share", "share_b", "purge", "span", "span_b", "dacp", "dacp_b",
-                "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias", "init", "init_b"]
+                "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias", "init", "init_b", "sample2", "sample2_b"]
 SPINE_START = 86.0
 INNER_START = 44.0
 SPINE_PITCH = 1.2
@@ -953,15 +953,15 @@ def int1_output(layout, name, channel_height):
 
 def int1_cmfb(layout, name, channel_height):
     """Switches of the switched-capacitor common-mode feedback and its warm-up initialisation."""
-    pmos = [pmos_switch(0.3, ("vcm", "transfer1_b", "cmsp")), pmos_switch(0.3, ("y1p", "integrate2_b", "cmsp")),
-            pmos_switch(0.3, ("vbcm", "transfer1_b", "cmfbp")), pmos_switch(0.3, ("cmfb", "integrate2_b", "cmfbp"))]
-    nmos = [nmos_switch(0.3, ("vcm", "transfer1", "cmsp")), nmos_switch(0.3, ("y1p", "integrate2", "cmsp")),
-            nmos_switch(0.3, ("vbcm", "transfer1", "cmfbp")), nmos_switch(0.3, ("cmfb", "integrate2", "cmfbp"))]
+    pmos = [pmos_switch(0.3, ("vcm", "sample2_b", "cmsp")), pmos_switch(0.3, ("y1p", "integrate2_b", "cmsp")),
+            pmos_switch(0.3, ("vbcm", "sample2_b", "cmfbp")), pmos_switch(0.3, ("cmfb", "integrate2_b", "cmfbp"))]
+    nmos = [nmos_switch(0.3, ("vcm", "sample2", "cmsp")), nmos_switch(0.3, ("y1p", "integrate2", "cmsp")),
+            nmos_switch(0.3, ("vbcm", "sample2", "cmfbp")), nmos_switch(0.3, ("cmfb", "integrate2", "cmfbp"))]
     pmos = [pmos_switch(0.5, ("vcm", "init_b", "y1p"))] + pmos
     nmos = [nmos_switch(0.5, ("vcm", "init", "y1p"))] + nmos
     pmos = pmos + [pmos_switch(0.3, ("vbcm", "init_b", "cmfb"))] + mirrored(pmos, INT1_PAIRS)
     nmos = nmos + [nmos_switch(0.3, ("vbcm", "init", "cmfb"))] + mirrored(nmos, INT1_PAIRS)
-    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "transfer1", "transfer1_b", "init", "init_b"]
+    both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "sample2", "sample2_b", "init", "init_b"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
                        both + ["y1p", "cmsp", "cmfbp"], both + ["y1n", "cmsn", "cmfbn"])
 
