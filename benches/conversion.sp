@@ -18,9 +18,9 @@ rcomp decision comp 100
 .include forced_points.inc
 
 .control
-save xdut.y1p xdut.y1n xdut.y2p xdut.y2n exp_pad exn_pad transfer1_i valid strobe_i decision
+save xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.vcm exp_pad exn_pad transfer1_i valid strobe_i decision
 tran 200n {stop_time} {tran_options}
-wrdata conversion.txt v(xdut.y1p)-v(xdut.y1n) v(xdut.y2p)-v(xdut.y2n) v(exp_pad)-v(exn_pad) v(transfer1_i) v(valid)
-+ v(strobe_i) v(decision)
+wrdata conversion.txt v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(exp_pad)-v(exn_pad) v(transfer1_i)
++ v(valid) v(strobe_i) v(decision) v(xdut.vcm)
 .endc
 .end

@@ -26,7 +26,13 @@ STARTS = {
     "operating": ({"supply_start": "{vdd}"}, {"tran_options": "0 200n"}),
     "discharged": ({"supply_start": 0}, {"tran_options": "0 200n uic"}),
 }
-CONVERSION_COLUMNS = ["y1", "y2", "vex", "transfer1", "valid", "strobe", "decision"]
+CONVERSION_COLUMNS = ["y1p", "y1n", "y2p", "y2n", "vex", "transfer1", "valid", "strobe", "decision", "vcm"]
+# The board releases the controller's reset_n at 2 us (benches/common/board.spice).
+RESET_END = 2.002e-6
+# VCM's settled value is its mean over periods 45 to 58 of the last whole cycle, while
+# integrator 2 integrates and no switch that loads VCM changes state, so the dips of
+# reset, purge and sharing do not pull it.
+SETTLED_PERIODS = (45.0, 58.0)
 
 
 def ota_gains(environment):
@@ -126,6 +132,43 @@ def model_code(environment, ratio_mvv, plusargs, short=1):
     return figures
 
 
+def read_conversion_table(path):
+    """The conversion's wrdata file, with y1 and y2 as differences of their outputs."""
+    table = measure.read_table(path, CONVERSION_COLUMNS)
+    table["y1"] = table["y1p"] - table["y1n"]
+    table["y2"] = table["y2p"] - table["y2n"]
+    return table
+
+
+def cycle_origin(cycle):
+    return (spice_run.FIRST_CYCLE_EDGE + 64 * cycle) * measure.PERIOD + spice_run.PHASE_DELAY
+
+
+def cycle_index(when):
+    return int(np.floor((when - spice_run.PHASE_DELAY) / measure.PERIOD - spice_run.FIRST_CYCLE_EDGE) // 64)
+
+
+def common_mode_figures(table, strobes):
+    """Output common modes against VCM at the strobes after warm-up, and VCM's largest dip."""
+    converting = [when for when in strobes if cycle_index(when) >= WARMUP_CYCLES]
+    errors = {name: measure.common_mode_error(table["time"], table[f"{name}p"], table[f"{name}n"], table["vcm"],
+                                              converting)
+              for name in ("y1", "y2")}
+    last = cycle_index(table["time"][-1]) - 1
+    if last < WARMUP_CYCLES:
+        raise measure.MeasurementError("the run ends before the conversion's first cycle")
+    window = [(cycle_origin(last) + SETTLED_PERIODS[0] * measure.PERIOD,
+               cycle_origin(last) + SETTLED_PERIODS[1] * measure.PERIOD)]
+    settled = measure.settled_level(table["time"], table["vcm"], window)
+    dip, when = measure.largest_excursion(table["time"], table["vcm"], settled, RESET_END)
+    log(f"VCM settled at {settled:.4f} V over cycle {last}, largest distance {dip * 1e3:.2f} mV "
+        f"at {when * 1e6:.3f} us (cycle {cycle_index(when)}, period "
+        f"{(when - cycle_origin(cycle_index(when))) / measure.PERIOD:.1f})")
+    log(f"common mode against VCM at {len(converting)} strobes: y1 {errors['y1'] * 1e3:.2f} mV, "
+        f"y2 {errors['y2'] * 1e3:.2f} mV")
+    return {"cm_error_y1": errors["y1"], "cm_error_y2": errors["y2"], "vcm_settled": settled, "vcm_dip": dip}
+
+
 def transistor_code(environment, ratio_mvv, span_bit, start):
     """Code of the whole circuit with the controller in co-simulation."""
     directory = environment["directory"]
@@ -147,11 +190,12 @@ def transistor_code(environment, ratio_mvv, span_bit, start):
     codes = measure.parse_codes(output)
     if len(codes) != 1:
         raise measure.MeasurementError(f"transistor run gave {len(codes)} codes")
-    table = measure.read_table(directory / "conversion.txt", CONVERSION_COLUMNS)
+    table = read_conversion_table(directory / "conversion.txt")
     strobes = measure.rising_edges(table["time"], table["strobe"], environment["vdd"] / 2)
     spice_run.check_schedule(strobes, STROBE_PERIOD)
     errors = measure.decision_errors(table["time"], table["y1"] + table["y2"], table["decision"], strobes,
                                      environment["vdd"])
+    common_mode = common_mode_figures(table, strobes)
     for when, value in errors:
         log(f"decision against the input: strobe at {when * 1e6:.3f} us, y1 + y2 = {value * 1e3:+.2f} mV")
     return {
@@ -160,6 +204,7 @@ def transistor_code(environment, ratio_mvv, span_bit, start):
         "code": codes[0],
         "peak_y1": float(np.max(np.abs(table["y1"]))),
         "peak_y2": float(np.max(np.abs(table["y2"]))),
+        **common_mode,
         "seconds": time.time() - wall,
     }
 
@@ -209,6 +254,11 @@ def main():
     print(f"frontend_gain = {slope:.5f}")
     print(f"characterisation_seconds = {terms['seconds']:.1f}")
     print(f"decision_errors = {transistor['decision_errors']}")
+    print(f"cm_error_mv = {max(transistor['cm_error_y1'], transistor['cm_error_y2']) * 1e3:.3f}")
+    print(f"cm_error_y1_mv = {transistor['cm_error_y1'] * 1e3:.3f}")
+    print(f"cm_error_y2_mv = {transistor['cm_error_y2'] * 1e3:.3f}")
+    print(f"vcm_dip_mv = {transistor['vcm_dip'] * 1e3:.3f}")
+    print(f"vcm_settled_v = {transistor['vcm_settled']:.5f}")
     print(f"strobes = {transistor['strobes']}")
     print(f"transistor_seconds = {transistor['seconds']:.1f}")
     return 0

@@ -10,7 +10,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 import measure
-from conversion import CONVERSION_COLUMNS
+from conversion import read_conversion_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_RUN = "build/signoff/easbridge"
@@ -52,7 +52,7 @@ def read_conversion(run_folder):
     if not path.exists():
         raise PlotError(f"{path} is missing")
     try:
-        table = measure.read_table(path, CONVERSION_COLUMNS)
+        table = read_conversion_table(path)
     except measure.MeasurementError as error:
         raise PlotError(str(error)) from error
     # forced time points can repeat a time, never go back

@@ -252,3 +252,37 @@ def settling_error(samples):
         # not settling geometrically: the last steps bound nothing, report them whole
         return abs(steps[-1]) + abs(steps[-2])
     return abs(changes[1]) * ratio * ratio / (1.0 - ratio) ** 2
+
+
+def common_mode_error(time, positive, negative, vcm, strobes, before=1e-9):
+    """Largest distance of an output's common mode from VCM just before each strobe."""
+    strobes = np.asarray(strobes, dtype=float)
+    if len(strobes) == 0:
+        raise MeasurementError("no strobe to read the common mode at")
+    when = strobes - before
+    common = (sample(time, positive, when) + sample(time, negative, when)) / 2.0
+    return float(np.max(np.abs(common - sample(time, vcm, when))))
+
+
+def settled_level(time, signal, windows):
+    """Mean of a signal over time windows, weighted by time."""
+    if not windows:
+        raise MeasurementError("no window to take the settled level from")
+    total, length = 0.0, 0.0
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if not end > start or start < time[0] or end > time[-1] or np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"settling window {start:.4e} to {end:.4e} s is not in the waveform")
+        total += np.trapezoid(signal[inside], time[inside])
+        length += time[inside][-1] - time[inside][0]
+    return total / length
+
+
+def largest_excursion(time, signal, level, start):
+    """Largest distance of a signal from a level from a start time on, and when it occurs."""
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:.4e} s is outside the waveform")
+    after = time >= start
+    distance = np.abs(signal[after] - level)
+    worst = int(np.argmax(distance))
+    return float(distance[worst]), float(time[after][worst])

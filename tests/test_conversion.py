@@ -121,3 +121,60 @@ def test_check_schedule_passes_phase_windows_and_rejects_edges_off_the_clock():
         spice_run.check_schedule(edges[:1] - measure.PERIOD, 59)
     with pytest.raises(measure.MeasurementError):
         spice_run.check_schedule(edges, 24)
+
+
+def conversion_waveform(y1_offset, y2_offset, dip, dip_cycle):
+    """Cycles of the run with the outputs' common modes off VCM and one VCM dip."""
+    cycles = conversion.WARMUP_CYCLES + 3
+    stop = conversion.cycle_origin(cycles) + 2e-6
+    time = np.arange(0.0, stop, 5e-9)
+    vcm = np.full_like(time, 0.40)
+    dip_start = conversion.cycle_origin(dip_cycle) + 1.0 * measure.PERIOD
+    vcm -= dip * np.exp(-(time - dip_start) / 1e-6) * (time >= dip_start)
+    table = {"time": time, "vcm": vcm}
+    for name, offset in (("y1", y1_offset), ("y2", y2_offset)):
+        # the warm-up cycles are far off and must not count
+        warm = np.where(time < conversion.cycle_origin(conversion.WARMUP_CYCLES), 0.1, 0.0)
+        table[f"{name}p"] = vcm + offset + warm + 0.05
+        table[f"{name}n"] = vcm + offset + warm - 0.05
+    strobes = [conversion.cycle_origin(cycle) + 59 * measure.PERIOD for cycle in range(cycles)]
+    return table, strobes
+
+
+def test_common_mode_figures_known_answer():
+    table, strobes = conversion_waveform(0.004, -0.002, 0.030, 1)
+    figures = conversion.common_mode_figures(table, strobes)
+    assert figures["cm_error_y1"] == pytest.approx(0.004, rel=1e-3)
+    assert figures["cm_error_y2"] == pytest.approx(0.002, rel=1e-3)
+    assert figures["vcm_settled"] == pytest.approx(0.40, abs=1e-6)
+    assert figures["vcm_dip"] == pytest.approx(0.030, rel=1e-2)
+
+
+def test_common_mode_figures_keep_y1_and_y2_apart():
+    table, strobes = conversion_waveform(-0.001, 0.006, 0.002, 1)
+    figures = conversion.common_mode_figures(table, strobes)
+    assert figures["cm_error_y1"] == pytest.approx(0.001, rel=1e-3)
+    assert figures["cm_error_y2"] == pytest.approx(0.006, rel=1e-3)
+
+
+def test_vcm_dip_counts_warm_up_but_not_the_reset_of_the_controller():
+    table, strobes = conversion_waveform(0.0, 0.0, 0.150, 0)
+    assert conversion.common_mode_figures(table, strobes)["vcm_dip"] == pytest.approx(0.150, rel=1e-2)
+    early = table["time"] < conversion.RESET_END
+    table["vcm"] = np.where(early, 0.0, table["vcm"])
+    assert conversion.common_mode_figures(table, strobes)["vcm_dip"] == pytest.approx(0.150, rel=1e-2)
+
+
+def test_conversion_table_columns(tmp_path):
+    time = np.array([0.0, 1e-6, 2e-6])
+    values = {"y1p": 0.5, "y1n": 0.3, "y2p": 0.35, "y2n": 0.45, "vcm": 0.4}
+    columns = [np.full_like(time, values.get(name, 0.0)) for name in conversion.CONVERSION_COLUMNS]
+    path = tmp_path / "conversion.txt"
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+    table = conversion.read_conversion_table(path)
+    assert table["y1"] == pytest.approx([0.2] * 3)
+    assert table["y2"] == pytest.approx([-0.1] * 3)
+    assert table["vcm"] == pytest.approx([0.4] * 3)
+    np.savetxt(path, np.column_stack([part for column in columns[:-1] for part in (time, column)]))
+    with pytest.raises(measure.MeasurementError, match="columns"):
+        conversion.read_conversion_table(path)

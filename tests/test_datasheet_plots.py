@@ -19,10 +19,10 @@ def write_conversion(folder, rows):
 
 
 def conversion_rows(times):
-    """wrdata rows: the time before every vector, y1 = time, y2 = -time, the rest zero."""
+    """wrdata rows: the time before every vector, y1p = time, y2p = -time, the rest zero."""
     rows = []
     for time in times:
-        values = [time, -time] + [0.0] * (len(CONVERSION_COLUMNS) - 2)
+        values = [time, 0.0, -time] + [0.0] * (len(CONVERSION_COLUMNS) - 3)
         rows.append([number for value in values for number in (time, value)])
     return rows
 

@@ -497,3 +497,64 @@ def test_arm_terms_reject_swapped_signs_and_missing_cycles():
     garbled[2] = float("nan")
     with pytest.raises(measure.MeasurementError):
         measure.arm_terms(ARM_VALUES, ARM_SIGNS, garbled, ARM_STATES)
+
+
+def test_common_mode_error_reads_just_before_each_strobe():
+    time = np.linspace(0.0, 10e-6, 10001)
+    vcm = np.full_like(time, 0.45)
+    # the common mode is 3 mV off at the first strobe, 7 mV off at the second, and
+    # jumps by 50 mV only after each strobe, which the reading must not see
+    offset = np.where(time < 5e-6, 0.003, -0.007) + np.where((time > 2e-6) & (time < 2.5e-6), 0.05, 0.0)
+    offset = offset + np.where((time > 7e-6) & (time < 7.5e-6), 0.05, 0.0)
+    positive = vcm + offset + 0.1
+    negative = vcm + offset - 0.1
+    assert measure.common_mode_error(time, positive, negative, vcm, [2e-6, 7e-6]) == pytest.approx(0.007)
+    # a doubled or swapped output is caught, not halved or cancelled
+    assert measure.common_mode_error(time, positive, negative + 0.01, vcm, [2e-6]) == pytest.approx(0.008)
+    assert measure.common_mode_error(time, -negative + 2 * vcm, -positive + 2 * vcm, vcm, [2e-6]) == pytest.approx(0.003)
+
+
+def test_common_mode_error_against_a_moving_vcm():
+    time = np.linspace(0.0, 4e-6, 4001)
+    vcm = 0.45 - 0.01 * time / 4e-6
+    positive, negative = np.full_like(time, 0.55), np.full_like(time, 0.35)
+    assert measure.common_mode_error(time, positive, negative, vcm, [3e-6]) == pytest.approx(0.0075, rel=1e-3)
+
+
+def test_common_mode_error_needs_strobes_inside_the_waveform():
+    time = np.linspace(0.0, 1e-6, 11)
+    level = np.full_like(time, 0.45)
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_error(time, level, level, level, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_error(time, level, level, level, [2e-6])
+
+
+def test_settled_level_is_the_time_weighted_mean():
+    time = np.concatenate([np.linspace(0.0, 1.0, 11), np.linspace(1.05, 2.0, 20)])
+    signal = np.where(time < 1.0, 0.40, 0.42)
+    assert measure.settled_level(time, signal, [(1.2, 1.9)]) == pytest.approx(0.42)
+    assert measure.settled_level(time, signal, [(0.2, 0.8), (1.2, 1.8)]) == pytest.approx(0.41)
+
+
+def test_settled_level_rejects_windows_outside_the_waveform():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_level(time, time, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_level(time, time, [(0.5, 1.5)])
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_level(time, time, [(0.8, 0.2)])
+
+
+def test_largest_excursion_both_signs_and_after_the_start():
+    time = np.linspace(0.0, 10.0, 1001)
+    signal = np.full_like(time, 0.40)
+    signal[100] = 0.10
+    signal[500] = 0.385
+    signal[800] = 0.41
+    assert measure.largest_excursion(time, signal, 0.40, 2.0) == pytest.approx((0.015, 5.0))
+    assert measure.largest_excursion(time, 0.8 - signal, 0.40, 2.0) == pytest.approx((0.015, 5.0))
+    assert measure.largest_excursion(time, signal, 0.40, 0.0)[0] == pytest.approx(0.30)
+    with pytest.raises(measure.MeasurementError):
+        measure.largest_excursion(time, signal, 0.40, 11.0)
