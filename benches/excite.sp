@@ -3,17 +3,26 @@
 .option method=gear reltol=1e-4
 
 .param period=488.28n ton=1u
-.param tedge=1n rdrive=1k
+.param tedge=1n rdrive=200
 
 * supply
 vsupply vdd 0 {vdd}
 
-* excite_b from a small logic driver, low for one period
-vexcite drive 0 pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {ton+period} 0 {ton+period+tedge} {vdd})
-rdrive drive excite_b {rdrive}
+* Drive excite for one period and transfer1 over periods 8 to 24, two periods after
+* the pulse starts, as the controller does, through the 200 Ohm of a controller output
+* and the phase buffers of eb_drivers.
+vexcite excite_level 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {ton+period} {vdd} {ton+period+tedge} 0)
+rexcite excite_level excite_i {rdrive}
+vtransfer transfer_level 0 pwl(0 0 {ton+2*period} 0 {ton+2*period+tedge} {vdd} {ton+18*period} {vdd}
++ {ton+18*period+tedge} 0)
+rtransfer transfer_level transfer1_i {rdrive}
+xdrivers vdd 0 0 0 0 0 0 excite_i transfer1_i 0 0 0 0 0 0
++ hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b excite excite_b
++ transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b strobe strobe_b
++ dacp dacp_b dacn dacn_b span span_b eb_drivers
 
 * device under test
-xdut vdd 0 excite_b exp_die eb_excite
+xdut vdd 0 excite_b exp_die exn_pad transfer1 eb_excite
 
 * measure the switch current
 vsense exp_die exp_pad 0
@@ -49,13 +58,17 @@ cpad_inn inn_pad 0 2p
 
 .control
 set noaskquit
-save v(vdd) v(exp_die) v(excite_b) v(xdut.gate) i(vsupply) i(vsense)
+save v(vdd) v(exp_die) v(exn_pad) v(excite_b) v(transfer1) v(xdut.gate) i(vsupply) i(vsense)
 tran 0.05n 31.25u 0 0.1n
 
 * find the pulse edges
 let input_level = v(excite_b) / v(vdd)
 meas tran t_on when input_level=0.5 fall=1
 meas tran t_off when input_level=0.5 rise=1
+let tie_level = v(transfer1) / v(vdd)
+meas tran t_tie_on when tie_level=0.5 rise=1
+meas tran t_tie_off when tie_level=0.5 fall=1
+let t_transfer_end = t_tie_off - 2n
 let t_end = t_off - 2n
 let t_cycle = 31.25u
 
@@ -77,6 +90,14 @@ let deviation = abs(v(exp_die) - v_exp) / v_exp
 meas tran t_last when deviation=1e-4 cross=last from=$&t_on to=$&t_end
 let settle = (t_last - t_on) * 1e9
 
+* exp across the bridge at the end of the transfer, tie on
+let across = v(exp_die) - v(exn_pad)
+meas tran v_transfer find across at=$&t_transfer_end
+let exp_transfer_uv = v_transfer * 1e6
+
+* break before make: the tie closes after the switch gate is back at the rail
+let tie_gap_ns = (t_tie_on - t_gate_off) * 1e9
+
 * average supply current over one cycle
 meas tran q_cycle integ i(vsupply) from=0 to=$&t_cycle
 let i_avg = -q_cycle / t_cycle * 1e6
@@ -89,6 +110,10 @@ if (i_sw < 200u) or (i_sw > 300u)
   echo "excite bench: switch current out of range, no figures"
   quit 1
 end
+if tie_gap_ns < 100
+  echo "excite bench: the tie closes $&tie_gap_ns ns after the switch opens, no figures"
+  quit 1
+end
 echo "r_on_ohm = $&r_on"
 echo "exp_settle_ns = $&settle"
 echo "excite_avg_ua = $&i_avg"
@@ -96,6 +121,8 @@ echo "excite_leak_na = $&leak_na"
 echo "gate_on_ns = $&gate_on_ns"
 echo "gate_off_ns = $&gate_off_ns"
 echo "exp_final_v = $&v_exp"
+echo "exp_transfer_uv = $&exp_transfer_uv"
+echo "tie_gap_ns = $&tie_gap_ns"
 quit 0
 .endc
 

@@ -14,7 +14,7 @@ xdrivers vdd vss hold1_i az1_i reset_i share_i purge_i excite_i transfer1_i samp
 + dacp dacp_b dacn dacn_b span span_b eb_drivers
 
 * bridge excitation
-xexcite vdd vss excite_b exp eb_excite
+xexcite vdd vss excite_b exp exn transfer1 eb_excite
 
 * sampling network and first integrator
 xfrontend vdd vss inp inn exp exn y1p y1n vcm ib1

@@ -1,6 +1,6 @@
 * Bridge excitation switch
 
-.subckt eb_excite vdd vss excite_b exp
+.subckt eb_excite vdd vss excite_b exp exn tie
 
 * input buffer
 xn1 early excite_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; small input load, about 2 fF on excite_b
@@ -24,5 +24,12 @@ cw2 gate vss 20f                                              ; wire load estima
 * Use L = 0.2 um, not minimum, because it cuts the off leakage at ff 85 C by about three for the same R_on.
 xsw exp gate vdd vdd sg13_lv_pmos w=256u l=0.2u ng=64         ; 3.9 kOhm um at ss 0 C and 1.08 V gives 15 Ohm, margin for metal
 cw3 exp vss 30f                                               ; wire load estimate, route to the pad
+
+* bridge tie
+* Short exp to exn from one period after the pulse through the transfer. Left floating,
+* exp sits at the switch's off leakage (190 nA at ff 85 C) times the bridge's 5 kOhm,
+* about 1 mV, which the input capacitors' bottom plates see in the transfer.
+xtie exp tie exn vss sg13_lv_nmos w=20u l=0.13u ng=4          ; about 100 Ohm at ss 0 C and 1.08 V, 20 uV of the leakage left, 30 fF on transfer1
+cw4 exn vss 30f                                               ; wire load estimate, route to the pad
 
 .ends eb_excite

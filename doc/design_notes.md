@@ -392,3 +392,48 @@ each span solves the transfer loss with the input terms and gives 0.48% at tt (+
 +0.22% wide), closer to the +0.6% that the +5 mV/V transistor conversion reads. Both spans
 now run side by side, so the planted span fault reruns the row in about two minutes a
 corner; it still fails the row (302% at tt).
+
+## VCM at the first resets of warm-up
+
+The common-mode rows read VCM through a 32-cycle +5 mV/V conversion in the +/-10 mV/V span
+from the operating point (`signoff sim signoff/easbridge.toml conversion --corner tt,slow,fast
+--at ratio_mvv=5 --at span_mvv=10`, front end extracted, revision 3fff81a). VCM's largest
+distance from its settled value was 158, 165 and 194 mV at tt, slow and fast, and it falls at
+the reset edge of the first warm-up cycle within one time step, far faster than any buffer
+current could take it. The charge comes from the integrators' reset ties to VCM, whose nodes
+start far from VCM, and it shrinks in each later reset cycle (tt: 158, 61, 26, 13 and 8 mV).
+Between resets VCM stays within 1.1 to 1.9 mV. After the end of purge VCM took 11.4, 12.4 and
+12.4 us to come back within 2 mV in the first warm-up cycle, and 1.7, 1.5 and 2.0 us in the
+conversion's first cycle, so a common-mode tie that ends in period 4 takes a VCM that has not
+recovered.
+
+A 4 uA tail raised during purge (sixteen more units of the beta multiplier's PMOS behind a
+switch on purge_b) was tried in the same conversion run. It cut the first dip only to 138,
+141 and 166 mV, since the buffer cannot act within the switch's edge, and its switching
+kicked VCM by 10 to 24 mV in every cycle through the tail edge and the pair's offset at the
+raised current. The buffer was left as it was. The dip has to be cut where the charge comes
+from, by ties that start their nodes near VCM or charge them from a source of their own.
+
+## Excitation pin tied through the transfer
+
+exp floated after the excitation pulse, and the switch's off leakage (about 190 nA at ff and
+85 C) held it at about 1 mV across the bridge's 5 kOhm through the transfer, twice as much
+with 10 kOhm arms, which the sampling row reads as a ratio difference. An NMOS in eb_excite
+(W/L 20/0.13 um, four fingers) now shorts exp to exn while transfer1 is high, from one period
+after the pulse ends to the end of the transfer, so it never conducts together with the
+excitation switch.
+
+The tie does not close the sampling row. The leakage had moved the input and the reference
+terms together, so the ratio hardly saw it (`signoff sim signoff/easbridge.toml sampling`,
+front end extracted, fast).
+
+| Run at fast | Input difference | Reference difference | Ratio difference |
+|---|---|---|---|
+| no tie (revision 3fff81a) | -0.0242% | -0.0448% | 0.0206% |
+| tie W/L 20/0.13 um | +0.0600% | +0.0338% | 0.0262% |
+| tie W/L 5/0.13 um | +0.0597% | +0.0339% | 0.0258% |
+
+With the tie, tt reads 0.0069% and slow 0.0059%. The input term still moves by 0.06% between
+5 and 10 kOhm arms at fast, against 0.034% for the reference term, so what is left is the
+input capacitors' settling through the bridge's output resistance, which doubles with the
+longer arms, and not the off state of the bridge.
