@@ -166,7 +166,22 @@ def common_mode_figures(table, strobes):
         f"{(when - cycle_origin(cycle_index(when))) / measure.PERIOD:.1f})")
     log(f"common mode against VCM at {len(converting)} strobes: y1 {errors['y1'] * 1e3:.2f} mV, "
         f"y2 {errors['y2'] * 1e3:.2f} mV")
-    return {"cm_error_y1": errors["y1"], "cm_error_y2": errors["y2"], "vcm_settled": settled, "vcm_dip": dip}
+
+    # print each loop's error at every strobe, warm-up included
+    for when in strobes:
+        before = when - 1e-9
+        vcm = measure.sample(table["time"], table["vcm"], before)[0]
+        y1 = (measure.sample(table["time"], table["y1p"], before)[0]
+              + measure.sample(table["time"], table["y1n"], before)[0]) / 2.0 - vcm
+        y2 = (measure.sample(table["time"], table["y2p"], before)[0]
+              + measure.sample(table["time"], table["y2n"], before)[0]) / 2.0 - vcm
+        log(f"strobe of cycle {cycle_index(when) - WARMUP_CYCLES:+d}: y1 common mode {y1 * 1e3:+.2f} mV, "
+            f"y2 common mode {y2 * 1e3:+.2f} mV, VCM {(vcm - settled) * 1e3:+.2f} mV from settled")
+
+    # the same dip over the conversion's own cycles, warm-up left out
+    converting_dip, _ = measure.largest_excursion(table["time"], table["vcm"], settled, cycle_origin(WARMUP_CYCLES))
+    return {"cm_error_y1": errors["y1"], "cm_error_y2": errors["y2"], "vcm_settled": settled, "vcm_dip": dip,
+            "vcm_dip_converting": converting_dip}
 
 
 def transistor_code(environment, ratio_mvv, span_bit, start):
@@ -258,6 +273,7 @@ def main():
     print(f"cm_error_y1_mv = {transistor['cm_error_y1'] * 1e3:.3f}")
     print(f"cm_error_y2_mv = {transistor['cm_error_y2'] * 1e3:.3f}")
     print(f"vcm_dip_mv = {transistor['vcm_dip'] * 1e3:.3f}")
+    print(f"vcm_dip_converting_mv = {transistor['vcm_dip_converting'] * 1e3:.3f}")
     print(f"vcm_settled_v = {transistor['vcm_settled']:.5f}")
     print(f"strobes = {transistor['strobes']}")
     print(f"transistor_seconds = {transistor['seconds']:.1f}")

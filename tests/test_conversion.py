@@ -165,6 +165,15 @@ def test_vcm_dip_counts_warm_up_but_not_the_reset_of_the_controller():
     assert conversion.common_mode_figures(table, strobes)["vcm_dip"] == pytest.approx(0.150, rel=1e-2)
 
 
+def test_vcm_dip_of_the_converting_cycles_leaves_warm_up_out():
+    table, strobes = conversion_waveform(0.0, 0.0, 0.150, 0)
+    figures = conversion.common_mode_figures(table, strobes)
+    assert figures["vcm_dip"] == pytest.approx(0.150, rel=1e-2)
+    assert figures["vcm_dip_converting"] < 1e-6
+    table, strobes = conversion_waveform(0.0, 0.0, 0.012, conversion.WARMUP_CYCLES + 1)
+    assert conversion.common_mode_figures(table, strobes)["vcm_dip_converting"] == pytest.approx(0.012, rel=1e-2)
+
+
 def test_conversion_table_columns(tmp_path):
     time = np.array([0.0, 1e-6, 2e-6])
     values = {"y1p": 0.5, "y1n": 0.3, "y2p": 0.35, "y2n": 0.45, "vcm": 0.4}
