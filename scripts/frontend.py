@@ -338,8 +338,8 @@ def settling(environment):
     terms = characterise_frontend(environment, 10.0, 0, "settling", extra={"arm": "10k"})
     table, end = terms["table"], terms["transfer_ends"][2]
     start = end - 16 * measure.PERIOD
-    # four samples one period apart, the last just before the switches open
-    times = end - 5e-9 - measure.PERIOD * np.array([3.0, 2.0, 1.0, 0.0])
+    # five samples one period apart, the last just before the switches open
+    times = end - 5e-9 - measure.PERIOD * np.array([4.0, 3.0, 2.0, 1.0, 0.0])
     samples = measure.sample(table["time"], table["y1"], times)
     step = samples[-1] - measure.sample(table["time"], table["y1"], start)[0]
     error = measure.settling_error(samples)

@@ -235,23 +235,28 @@ def gain_table(vout, gain_db, points):
     return 10.0 ** (np.interp(points, vout, gain_db) / 20.0)
 
 
-def settling_error(samples):
-    """Remaining error of a geometric settling tail from four equally spaced samples.
+def settling_error(samples, agreement=0.2):
+    """Remaining error of a geometric settling tail from five equally spaced samples.
 
     A steady drift, such as junction leakage on the summing node, adds the same
-    amount to every step, so the tail is found from the changes of the steps.
+    amount to every step, so the tail is found from the changes of the steps. A
+    geometric tail shrinks its changes by one ratio, so the two ratios of the three
+    changes must agree within agreement. A drift with the simulator's jitter on it
+    gives ratios that disagree, and one near 1 would otherwise extrapolate the jitter
+    into a slow tail.
     """
-    if len(samples) != 4:
-        raise MeasurementError("settling needs four equally spaced samples")
+    if len(samples) != 5:
+        raise MeasurementError("settling needs five equally spaced samples")
     steps = np.diff(np.asarray(samples, dtype=float))
     changes = np.diff(steps)
-    if changes[0] == 0.0:
-        return abs(changes[1])
-    ratio = changes[1] / changes[0]
-    if not 0.0 <= ratio < 1.0:
+    if changes[1] == 0.0:
+        return abs(changes[2])
+    ratios = changes[1:] / changes[:-1] if changes[0] != 0.0 else np.array([np.inf, changes[2] / changes[1]])
+    ratio = ratios[1]
+    if not (0.0 <= ratio < 1.0 and abs(ratios[0] - ratio) <= agreement):
         # not settling geometrically: the last steps bound nothing, report them whole
         return abs(steps[-1]) + abs(steps[-2])
-    return abs(changes[1]) * ratio * ratio / (1.0 - ratio) ** 2
+    return abs(changes[2]) * ratio * ratio / (1.0 - ratio) ** 2
 
 
 def common_mode_error(time, positive, negative, vcm, strobes, before=1e-9):

@@ -495,7 +495,7 @@ def write_deck(environment, netlist_text, int2_text):
         "* phase buffers",
         instance("xdrivers", "eb_drivers", driver_ports, {"vss": "0"}, known),
         "",
-        "xexcite vdd 0 excite_b exp eb_excite",
+        "xexcite vdd 0 excite_b exp exn transfer1 eb_excite",
         "",
         BRIDGE,
         "\n".join(front),

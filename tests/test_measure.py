@@ -94,7 +94,7 @@ def test_gain_table_rejects_bad_sweeps():
 
 def test_settling_error_of_an_exponential():
     tau, step = 1.0, 0.075
-    times = np.array([4.0, 5.0, 6.0, 7.0])
+    times = np.array([3.0, 4.0, 5.0, 6.0, 7.0])
     samples = step * (1.0 - np.exp(-times / tau))
     expected = step * np.exp(-7.0 / tau)
     assert measure.settling_error(samples) == pytest.approx(expected, rel=1e-9)
@@ -102,21 +102,36 @@ def test_settling_error_of_an_exponential():
     assert measure.settling_error(-samples) == pytest.approx(expected, rel=1e-9)
 
 
+def test_settling_error_of_a_slow_tail_is_extrapolated():
+    tau, step = 10.0, 0.06
+    times = np.array([12.0, 13.0, 14.0, 15.0, 16.0])
+    samples = step * (1.0 - np.exp(-times / tau))
+    assert measure.settling_error(samples) == pytest.approx(step * np.exp(-16.0 / tau), rel=1e-6)
+
+
 def test_settling_error_ignores_a_steady_drift():
     tau, step, drift = 2.0, 0.06, -2.5e-7
-    times = np.array([12.0, 13.0, 14.0, 15.0])
+    times = np.array([11.0, 12.0, 13.0, 14.0, 15.0])
     samples = step * (1.0 - np.exp(-times / tau)) + drift * times
     assert measure.settling_error(samples) == pytest.approx(step * np.exp(-15.0 / tau), rel=1e-6)
 
 
+def test_settling_error_of_a_drift_with_jitter_is_its_last_two_steps():
+    # steps of a leakage ramp read from the fast corner, in uV: their changes are jitter
+    steps = np.array([-0.176, -0.175, -0.188, -0.200]) * 1e-6
+    samples = 0.0779 + np.concatenate(([0.0], np.cumsum(steps)))
+    assert measure.settling_error(samples) == pytest.approx(0.388e-6, rel=1e-6)
+    assert measure.settling_error(samples[::-1]) >= 0.35e-6
+
+
 def test_settling_error_of_a_ringing_tail_is_not_small():
-    samples = [1.0, 1.002, 0.999, 1.0015]
+    samples = [1.0, 0.997, 1.002, 0.999, 1.0015]
     assert measure.settling_error(samples) >= 0.0015
 
 
-def test_settling_error_needs_four_samples():
+def test_settling_error_needs_five_samples():
     with pytest.raises(measure.MeasurementError):
-        measure.settling_error([1.0, 1.0, 1.0])
+        measure.settling_error([1.0, 1.0, 1.0, 1.0])
 
 
 def test_read_table_rejects_wrong_columns(tmp_path):
