@@ -67,7 +67,7 @@ cycle. eb_sampler and eb_int1 together form eb_frontend, the drawn block.
 | valid | out | high for one clock when code is new |
 
 The phase outputs of the controller (hold1, az1, reset, share, purge, excite, transfer1,
-sample2, integrate2, strobe, dac_p, dac_n, span_q) and the comparator input comp connect
+sample2, integrate2, strobe, dac_p, dac_n, span_q, init) and the comparator input comp connect
 the controller to the analog top cell easbridge inside the IP. They are not pins of the IP.
 
 ## Timing
@@ -79,11 +79,12 @@ A cycle is 64 clock periods. Edges are counted in periods from the start of the 
 |---|---|---|---|
 | hold1 | 0 | 5.5 | Cf1 output plates open |
 | az1 | 0.5 | 5 | OTA1 autozero |
-| reset | 1 | 4 | first cycle of a conversion and warm-up only: both integrators cleared |
+| reset | 1 | 4 | first cycle of a conversion and warm-up only: Cf1 and Cf2 cleared |
+| init | 1 | 4 | every warm-up cycle but the last: both integrators' outputs tied to VCM and their common-mode feedback set to its operating point |
 | share | 0.5 | 7 | sampling top plates shorted together |
 | purge | 0.5 | 4.5 | shorted top plates tied to VCM |
 | excite | 6 | 7 | bridge powered, input and reference capacitors sample |
-| transfer1 | 8 | 24 | charge into integrator 1 |
+| transfer1 | 8 | 24 | charge into integrator 1, exp tied to exn |
 | sample2 | 25 | 41 | integrator 2 samples y1 |
 | integrate2 | 42 | 58 | integrator 2 integrates |
 | strobe | 59 | 60 | comparator decides sign(y1 + y2) |
@@ -97,7 +98,9 @@ the conversion after the next one. Read code_span and code_short with each code 
 assuming the pins. When enable falls the running conversion completes and gives its code.
 After reset, and whenever enable rises from idle, the converter runs four warm-up cycles
 before cycle 0, with every phase, integrator reset and no reference charge, so that
-autozero and common-mode feedback have recovered from idle. The first code therefore comes
+autozero and common-mode feedback have recovered from idle. The common modes of both
+integrators are initialised only in warm-up, so the feedback loops are never opened between
+back-to-back conversions, and a conversion start clears the integrating capacitors alone. The first code therefore comes
 36 cycles (1.125 ms) or 260 cycles (8.125 ms) after enable.
 
 ## Code to ratio

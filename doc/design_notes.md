@@ -397,31 +397,21 @@ corner; it still fails the row (302% at tt).
 
 Integrator 1's reset tied cmfb to vbcm with y1 free at every conversion start and in warm-up,
 so its sense and refresh capacitors stored whatever common mode the loop had drifted to. A
-new controller phase, init, now ties both integrators' outputs to VCM and their cmfb pins to
-vbcm in periods 1 to 4 of every warm-up cycle but the last. Reset only clears Cf1, and no
-cmfb pin is forced while its outputs are free. Integrator 2 still holds y2 on VCM through
-every reset: with y2 free, OTA2 in unity gain had 52.7 deg of margin at fast (scratch copy of
-the stability bench), and its sense capacitors keep their charge while cmfb floats. Both refresh capacitors grew from 250
-to 500 fF a side, twice the sense capacitor.
+controller phase, init, now ties both integrators' outputs to VCM and their cmfb pins to vbcm
+in periods 1 to 4 of every warm-up cycle but the last. Reset only clears Cf1 and Cf2, and no
+cmfb pin is forced while its outputs are free. Both refresh capacitors grew from 250 to 500 fF
+a side, twice the sense capacitor.
 
 The common mode still drifted between refreshes. The folding sinks' gates leak about 57 pA
 each at fast (one OTA1 sink, ff, 85 C, 0.19 V on the gate, an operating-point run) and 1.6 pA
 at slow, and the loop answers the lost charge on cmfb by moving y1. Integrator 1 connected
 its refresh capacitors in autozero, 54 periods before the strobe, so at fast y1's common mode
-rose 7 mV from autozero to the strobe and sat 7.2 mV above VCM. It now refreshes them during
-autozero and connects them during integrate2, in the configuration that the strobe sees.
-Refreshed during autozero, they take the purge's dip of VCM in warm-up, so y1 starts its first
-conversion up to 38 mV off VCM and is within 5 mV from the third. Refreshed during transfer1
-instead, they kept y1 within 1.5 mV from the first conversion but moved the sampling row at
-slow from 0.0083% to 0.0137% (schematic); during autozero the row reads 0.00014%. sample2
-would avoid both, but eb_int1_network has no sample2 port.
-
-The drawn front end of revision a96aaec, in the same scratch run at slow, lost 5.5 mV of sense-capacitor voltage a cycle at
-slow, and y1 sat 18.4 mV below VCM, which its schematic did not show (0.2 mV a cycle, +1.5
-mV). The cause lies in the drawn block's parasitics and was not isolated; the new schedule
-corrects the sense capacitor one period before the strobe and removes two thirds of an error
-a cycle. That extraction with the devices and gates of revision ddd5226 edited into it, a stand-in until the
-front end is redrawn, read y1 at most 4.7 mV above VCM at slow.
+rose 7 mV from autozero to the strobe. Its refresh capacitors are now connected during
+integrate2, in the configuration that the strobe sees. Where they are refreshed mattered as
+well. Refreshed during autozero, they took the purge's dip of VCM in warm-up, and y1 started
+its first conversion up to 38 mV off VCM. Refreshed during transfer1, they kicked OTA1's vbcm
+while the transfer settled and moved the sampling row at slow from 0.0083% to 0.0137%
+(schematic). They are refreshed during sample2.
 
 Scratch runs of the converter with the controller in co-simulation, 4 warm-up and 8
 conversion cycles at +5 mV/V in the narrow span from the operating point, schematic front
@@ -438,9 +428,24 @@ ports in place and unused.
 
 The same run with a charge of 10 fC put on integrator 1's cmfb pin, and 5 fC on integrator
 2's, read the fraction of a common-mode error that one refresh removes: 50% for both
-integrators at 005922e and 66% to 67% (integrator 1) and 65% to 71% (integrator 2) at
-ddd5226, whose capacitors and connecting phases are those of this revision. The slow runs of
-two mismatch samples (seeds 2 and 3, ddd5226) kept y1 within 2.8 mV and y2 within 3.3 mV.
+integrators at 005922e and 66% to 67% (integrator 1) and 65% to 71% (integrator 2) with the
+500 fF refresh capacitors.
+
+On the drawn front end the repair is only partial. The conversion bench (`signoff sim
+signoff/easbridge.toml conversion --corner tt,slow,fast --at ratio_mvv=5 --at span_mvv=10`,
+front end extracted) read these common-mode errors at the strobes after warm-up.
+
+| Revision | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
+|---|---|---|---|---|---|---|
+| 3fff81a, before | 30.1 | 6.2 | 18.5 | 2.4 | 20.1 | 14.9 |
+| 5bca881 | 9.7 | 1.4 | 6.3 | 1.4 | 12.2 | 1.0 |
+
+On 5bca881 y2 settles within two conversion cycles, and y1 sits a steady 9.4, 6.3 and 12.2 mV
+below VCM from the fourth conversion cycle to the last, the same at every strobe. A loop that
+drifted would not hold one value, so what is left is the offset between the gate voltage that
+the drawn OTA1's folding sinks need and vbcm, which a passive switched-capacitor loop passes
+to the output unreduced. The schematic does not show it. The row common_mode_error stays open
+with these figures, and none of the conversions made a decision against y1 + y2.
 
 ## VCM at the first resets of warm-up
 
@@ -460,8 +465,13 @@ A 4 uA tail raised during purge (sixteen more units of the beta multiplier's PMO
 switch on purge_b) was tried in the same conversion run. It cut the first dip only to 138,
 141 and 166 mV, since the buffer cannot act within the switch's edge, and its switching
 kicked VCM by 10 to 24 mV in every cycle through the tail edge and the pair's offset at the
-raised current. The buffer was left as it was. The dip has to be cut where the charge comes
-from, by ties that start their nodes near VCM or charge them from a source of their own.
+raised current. The buffer was left as it was. With the ties moved into init, the same
+conversion on revision 5bca881 read 154, 162 and 230 mV, all in the first warm-up cycle, as
+the summing nodes and outputs are tied to VCM from their power-up voltages. The charge is
+shared within a switch's edge, so the dip has to be cut where the charge comes from, by ties
+that start their nodes near VCM or charge them from a source of their own. The row vcm_dip
+stays open, and the conversion bench prints the dip over the conversion's own cycles beside
+it (vcm_dip_converting_mv).
 
 ## Excitation pin tied through the transfer
 
@@ -482,7 +492,54 @@ front end extracted, fast).
 | tie W/L 20/0.13 um | +0.0600% | +0.0338% | 0.0262% |
 | tie W/L 5/0.13 um | +0.0597% | +0.0339% | 0.0258% |
 
-With the tie, tt reads 0.0069% and slow 0.0059%. The input term still moves by 0.06% between
-5 and 10 kOhm arms at fast, against 0.034% for the reference term, so what is left is the
-input capacitors' settling through the bridge's output resistance, which doubles with the
-longer arms, and not the off state of the bridge.
+With the tie, tt reads 0.0069% and slow 0.0059%. With the repaired common-mode loops
+(revision 5bca881) the row reads 0.0050%, 0.0004% and 0.0159% at tt, slow and fast, with the
+input term 0.031% and the reference term 0.015% higher with 10 kOhm arms at fast. The input
+capacitors see about 5 kOhm of source and 5 pF a pin, 25 ns against about 480 ns of sampling,
+so plain exponential settling leaves nothing, and the cause of the rest is not found.
+
+## Integrator 2 margin in reset
+
+With the common-mode ties gone from reset, integrator 2 runs its reset in unity feedback
+with Cf2 shorted and only the comparator and wire load on y2, and the stability bench read
+52.7 deg at fast in that configuration against the limit of 60. Each output now carries a
+375 fF cap_cmim to vss. 250 fF gave 65.3 deg, and 375 fF gives 68.9 deg at fast in reset and
+80 deg or more at tt and slow (`signoff sim signoff/easbridge.toml stability --corner
+tt,slow,fast`, revision 0ca9e30). The common-mode margin rose from 57.2 to 71.5 deg with it.
+
+## Settling estimator reading jitter as a tail
+
+The settling row took the tail left at the end of transfer from four samples one period
+apart, from the changes of the steps, so that a steady leakage ramp drops out. On the drawn
+front end at fast, after the repair of the common-mode loops, the steps of the last periods
+were a ramp of about -0.2 uV a period with changes of 0.01 uV, the simulator's jitter, and
+their ratio near 1 was extrapolated into a slow tail of 13 uV, 0.0197% of the step. The steps
+over the whole transfer show no such tail: they hold near -0.17 uV a period from the sixth
+period on, and the same ramp continues after the transfer. The estimator now takes five
+samples and requires the two ratios of the three changes to agree within 0.2, as they do for
+a geometric tail with or without a ramp, and otherwise reports the last two steps whole. The
+same waveforms then read 0.0014% at fast and 0.0021% at slow (`signoff sim
+signoff/eb_frontend.toml settling --corner slow,fast`, revision 0ca9e30). The tests keep a
+slow tail (ten periods of time constant) that is still extrapolated.
+
+## Front-end schematic included after its extraction
+
+The converter benches included cells/eb_int1.spice and cells/eb_frontend.spice after the
+netlist that signoff hands them, which brings the drawn eb_frontend. ngspice warned of the
+redefinition and kept the extraction only because it came first. The netlist brings the
+front end in both cases, drawn or with `--schematic`, so the benches no longer include it.
+
+## Integrators bench at the fast, hot, low-supply crossing
+
+At fast_hot_low the integrators bench read a transfer settling of 0.026% and the drawn
+block's settling bench 0.0013%. Neither was a settling tail. Both read a steady ramp of y1 at
+the end of transfer (0.67 uV a period in the integrators bench, 0.34 uV in the settling bench),
+and the integrators bench took four periods of its ramp against a 10.3 mV step, where the
+settling bench took two periods of its ramp against 54 mV. The integrators bench starts cold
+with phases of its own and no warm-up, and its third cycle still carries y1's common mode
+recovering (-45 to -20 mV from VCM in cycles 1 to 4), which steepens the ramp. The bench now
+reads transfer_settle_pct with the four-sample estimator that the settling bench used then, and prints the raw change and the
+ramp beside it (0.0129%, 0.0256% and 1.354 uV/us at fast_hot_low on revision c6aa60f). Its y1
+step, 4.6% short of twice the sampled input, is judged against an absolute input where the
+converter works on the ratio, and is not explained further.
+
