@@ -242,3 +242,76 @@ run of CI. The cases are numbered as in that review. Runs named here are rows of
        sign of y1 + y2, and the comparator bench driven by the real integrators at the
        conversion bench's tolerances.
      - ``decision_errors_typical``, ``decision_errors_corners``; comparator bench.
+
+Review of the drawn front end, the model and the flow
+=====================================================
+
+The drawn front end, the model and the stock flow were reviewed with one clean-clone CI run
+and transistor runs of the offset deck at slow with mismatch, a reading of the layout, its
+extraction and the kit's antenna deck, and runs of the model and the tests. Cases 25 to 29,
+38 and 39 are answered here; cases 30 to 37 (antennas, fill, floor plan, OTA1 matching,
+noise, the model off its table, tests) are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Integrator 1's reset tied cmfb to vbcm with y1 free at every conversion start, and the
+       refresh removed about a fifth of a common-mode error a cycle. One mismatch sample at
+       slow read -0.62 and -0.73 mV/V of offset.
+     - serious
+     - A warm-up-only phase, init, ties both integrators' outputs to VCM and cmfb to vbcm;
+       reset clears Cf1 and Cf2 alone. Refresh capacitors of twice the sense capacitor remove
+       two thirds of an error a cycle (a charge put on cmfb in a scratch run). Partly met: on
+       the extraction y1 sits a steady 6 to 12 mV below VCM.
+     - ``common_mode_error`` (open, in signoff/pending); the offset rows; the 30-sample
+       offset sweep is not rerun yet and stands in signoff/pending.
+   * - 26
+     - y1's common mode sat 19 mV below VCM at slow, and the comparator's shared tail turned
+       it into a weight between y1 and y2.
+     - serious
+     - The folding sinks' gate leakage drained cmfb for 54 periods before the strobe; the
+       refresh capacitors now connect in integrate2 and are refreshed in sample2. Each
+       loop's error is printed at every strobe of the conversion.
+     - ``common_mode_error``, ``decision_errors_typical``, ``decision_errors_corners``.
+   * - 27
+     - VCM fell by up to 165 mV in reset cycles, and integrator 2 was tied to the dipped VCM.
+     - serious
+     - The ties moved into init, in warm-up only. A purge-time boost of the buffer was tried
+       and left out. Not met: the first warm-up cycle still pulls VCM 154 to 230 mV.
+     - ``vcm_dip`` (open, in signoff/pending); the conversion bench also prints
+       ``vcm_dip_converting_mv``.
+   * - 28
+     - exp floated on the excitation switch's leakage through the transfer.
+     - serious
+     - An NMOS in eb_excite ties exp to exn while transfer1 is high, one period after the
+       pulse. The sampling row at fast moved from 0.021% to 0.016%; the rest is not traced.
+     - ``sampling_settling`` (open, in signoff/pending); the excite bench prints exp during
+       the transfer at every corner.
+   * - 29
+     - The stability rows were judged on the schematic with wire loads far below the
+       extraction's.
+     - serious
+     - The stability bench probes integrator 1's loops inside the extracted eb_frontend;
+       integrator 2 stays schematic and gained 375 fF loads for its reset configuration.
+     - ``stability_int1``, ``stability_int2``, ``stability_cm``.
+   * - 38
+     - At fast, 85 C and 1.08 V the integrators bench read 0.026% of transfer settling where
+       the drawn block's bench read 0.0013%.
+     - minor
+     - Both read a leakage ramp, not a tail, over different spans and steps. The integrators
+       bench reads the tail as the settling bench does and prints the ramp beside it.
+     - Design notes, Integrators bench at the fast, hot, low-supply crossing; the crossings
+       are not rerun yet (signoff/pending).
+   * - 39
+     - The converter benches included the front end's schematic after its extraction and
+       relied on ngspice keeping the first definition.
+     - minor
+     - The benches include no schematic that the netlist brings.
+     - Reading of benches/*.sp.
