@@ -159,7 +159,10 @@ which netlist each integrator's figures come from. The bench reads from the netl
 each configuration's switches hold. Integrator 1's worst margin on the extraction of revision
 1b79057 was 76.5, 78.4 and 70.3 deg at tt, slow and fast, against 72.9, 77.5 and 63.4 deg on the
 schematic (`signoff sim signoff/easbridge.toml stability --corner tt,slow,fast`, with and without
-`--schematic`). The extracted 85 fF on y1p and 188 fF on each OTA1 input, which lowers the
+`--schematic`). With the common-mode loops repaired and integrator 2's outputs loaded with
+375 fF each, the same bench on revision 0ca9e30 read worst margins of 76.7, 79.4 and 70.6 deg
+for integrator 1 (extracted), 76.7, 80.2 and 68.9 deg for integrator 2 (schematic) and 75.3,
+77.5 and 71.5 deg for the common-mode loops at tt, slow and fast. The extracted 85 fF on y1p and 188 fF on each OTA1 input, which lowers the
 feedback factor, move the crossing down (2.1 against 3.1 MHz in hold at tt) more than the 30 fF
 on the fold nodes lowers the second pole.
 
@@ -208,8 +211,10 @@ longer uses.
 ![Layout of eb_frontend](doc/eb_frontend_layout.png)
 
 `make layout` draws eb_frontend with layout/eb_frontend.py, and `make picture` writes the
-picture above. The block is 199.7 um by 595.5 um, 118,900 um2 by the sign-off's count, with zero
-DRC errors in the kit's deck and an LVS match. The input and reference capacitors form one
+picture above. The block is 215.7 um by 595.5 um, 128,440 um2 by the sign-off's count, with zero
+DRC errors in the kit's deck and an LVS match. The second outer column of the integrator array,
+for the doubled refresh capacitors, made it 16 um wider than the 118,900 um2 of revision
+a96aaec. The input and reference capacitors form one
 common-centroid array of 62.5 fF units with a dummy ring, the reference units at the centre,
 and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
 top-plate buses are mirror images: in the CI run on revision 3be45b1 the offset bench read 205.822 fF and 205.817 fF
@@ -257,7 +262,9 @@ change made in response to valid applies to the conversion after the next one. R
 code_span and code_short with each code rather than assuming the pins. When enable falls
 the running conversion completes and gives its code. After reset, and whenever enable
 rises from idle, the converter runs four warm-up cycles before cycle 0 so that autozero and
-common-mode feedback have recovered.
+common-mode feedback have recovered. Both integrators' common modes are initialised in warm-up
+only, with their outputs tied to VCM, so a conversion start clears the integrating capacitors
+and opens no feedback loop.
 
 ### Code to ratio
 

@@ -225,14 +225,14 @@ Footprints in um2 from the subcircuits in cells/: each MOS finger's gate plus 0.
 
 | Block | MOS | Capacitors | Resistors | Estimate with wiring | Drawn |
 |---|---|---|---|---|---|
-| eb_int2 | 542 | 1,449 | 143 | 4,268 | not drawn |
+| eb_int2 | 542 | 2,346 | 143 | 6,062 | not drawn |
 | eb_comparator | 30 | 0 | 0 | 60 | not drawn |
 | eb_bias | 333 | 6,783 | 292 | 14,817 | not drawn |
-| eb_excite | 257 | 49 | 0 | 612 | not drawn |
-| eb_drivers | 57 | 0 | 0 | 114 | not drawn |
-| eb_frontend | 930 | 17,346 | 143 | 36,839 | 118,900 |
-| blocks not drawn | | | | 19,871 | |
-| blocks not drawn, times the front end's drawn to estimated ratio of 3.23 | | | | 64,135 | |
+| eb_excite | 273 | 49 | 0 | 645 | not drawn |
+| eb_drivers | 61 | 0 | 0 | 123 | not drawn |
+| eb_frontend | 933 | 17,738 | 143 | 37,629 | 128,440 |
+| blocks not drawn | | | | 21,706 | |
+| blocks not drawn, times the front end's drawn to estimated ratio of 3.41 | | | | 74,090 | |
 <!-- end of area -->
 
 ![Layout of eb_frontend](eb_frontend_layout.png)
