@@ -228,7 +228,9 @@ common-centroid array of 62.5 fF units with a dummy ring, the reference units at
 and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
 top-plate buses are mirror images: in the CI run on revision 3be45b1 the offset bench read 205.822 fF and 205.817 fF
 of extracted wiring capacitance on the p and n top plates (a difference of 0.0049 fF), and no
-coupling from exp.
+coupling from exp. On the present layout the offset bench read 210.178 fF and 210.173 fF (a
+difference of 0.0050 fF) and no coupling from exp, in a CI run on revision be665b9 that was
+stopped before its end because a sweep beside it pushed three benches past their time-outs.
 
 Corner crossings (fast process at 85 C and 1.08 V, and slow MOS against fast passives and
 the reverse at both temperature ends) are run outside CI with `make crossings`; the results
