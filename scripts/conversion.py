@@ -168,15 +168,14 @@ def common_mode_figures(table, strobes):
         f"y2 {errors['y2'] * 1e3:.2f} mV")
 
     # print each loop's error at every strobe, warm-up included
-    for when in strobes:
-        before = when - 1e-9
-        vcm = measure.sample(table["time"], table["vcm"], before)[0]
-        y1 = (measure.sample(table["time"], table["y1p"], before)[0]
-              + measure.sample(table["time"], table["y1n"], before)[0]) / 2.0 - vcm
-        y2 = (measure.sample(table["time"], table["y2p"], before)[0]
-              + measure.sample(table["time"], table["y2n"], before)[0]) / 2.0 - vcm
-        log(f"strobe of cycle {cycle_index(when) - WARMUP_CYCLES:+d}: y1 common mode {y1 * 1e3:+.2f} mV, "
-            f"y2 common mode {y2 * 1e3:+.2f} mV, VCM {(vcm - settled) * 1e3:+.2f} mV from settled")
+    offsets = {name: measure.common_mode_offsets(table["time"], table[f"{name}p"], table[f"{name}n"], table["vcm"],
+                                                 strobes)
+               for name in ("y1", "y2")}
+    vcm = measure.sample(table["time"], table["vcm"], np.asarray(strobes) - 1e-9)
+    for index, when in enumerate(strobes):
+        log(f"strobe of cycle {cycle_index(when) - WARMUP_CYCLES:+d}: y1 common mode {offsets['y1'][index] * 1e3:+.2f} mV, "
+            f"y2 common mode {offsets['y2'][index] * 1e3:+.2f} mV, VCM {(vcm[index] - settled) * 1e3:+.2f} mV "
+            f"from settled")
 
     # the same dip over the conversion's own cycles, warm-up left out
     converting_dip, _ = measure.largest_excursion(table["time"], table["vcm"], settled, cycle_origin(WARMUP_CYCLES))

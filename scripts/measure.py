@@ -259,14 +259,19 @@ def settling_error(samples, agreement=0.2):
     return abs(changes[2]) * ratio * ratio / (1.0 - ratio) ** 2
 
 
-def common_mode_error(time, positive, negative, vcm, strobes, before=1e-9):
-    """Largest distance of an output's common mode from VCM just before each strobe."""
+def common_mode_offsets(time, positive, negative, vcm, strobes, before=1e-9):
+    """Signed distance of an output's common mode from VCM just before each strobe."""
     strobes = np.asarray(strobes, dtype=float)
     if len(strobes) == 0:
         raise MeasurementError("no strobe to read the common mode at")
     when = strobes - before
     common = (sample(time, positive, when) + sample(time, negative, when)) / 2.0
-    return float(np.max(np.abs(common - sample(time, vcm, when))))
+    return common - sample(time, vcm, when)
+
+
+def common_mode_error(time, positive, negative, vcm, strobes, before=1e-9):
+    """Largest distance of an output's common mode from VCM just before each strobe."""
+    return float(np.max(np.abs(common_mode_offsets(time, positive, negative, vcm, strobes, before))))
 
 
 def settled_level(time, signal, windows):
