@@ -224,6 +224,18 @@ def characterise_table(environment, span_mvv, name):
     return terms
 
 
+def shared_table(environment, span_mvv, name):
+    """characterise_table, run once in a signoff run for every bench that needs it."""
+    what = f"stepped front-end table, span {span_mvv} mV/V, vdd {environment['vdd']} V"
+    return spice_run.shared(environment, what, lambda corner: characterise_table(corner, span_mvv, name))
+
+
+def shared_alone(environment, ratio_mvv, span_bit, name):
+    """characterise_frontend at one ratio held through warm-up, run once in a signoff run."""
+    what = f"front end alone at {ratio_mvv} mV/V, span bit {span_bit}, vdd {environment['vdd']} V"
+    return spice_run.shared(environment, what, lambda corner: characterise_frontend(corner, ratio_mvv, span_bit, name))
+
+
 def separate_terms(separate, transfer_loss):
     """Input and reference terms of a run at one ratio, with the transfer loss of the table run.
 
@@ -252,8 +264,8 @@ def characterise_span(environment, span_mvv, name):
     ratios = sorted(fraction * limit for fraction in set(fraction for fraction, _ in TABLE_SCHEDULE))
     wall = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(ratios)) as pool:
-        stepped_run = pool.submit(characterise_table, environment, span_mvv, name)
-        alone_runs = {ratio: pool.submit(characterise_frontend, in_subfolder(environment, f"{name}_{ratio:+g}"),
+        stepped_run = pool.submit(shared_table, environment, span_mvv, name)
+        alone_runs = {ratio: pool.submit(shared_alone, in_subfolder(environment, f"{name}_{ratio:+g}"),
                                          ratio, span_bit, f"{name}_{ratio:+g}")
                       for ratio in ratios if ratio != 0.0}
         terms = stepped_run.result()
@@ -378,7 +390,7 @@ def in_subfolder(environment, name):
 def gain(environment):
     """Front-end gain before trim in both spans, from one table run a span side by side."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(SPANS)) as pool:
-        runs = {span: pool.submit(characterise_table, in_subfolder(environment, f"gain_{span}"), span, f"gain_{span}")
+        runs = {span: pool.submit(shared_table, in_subfolder(environment, f"gain_{span}"), span, f"gain_{span}")
                 for span in SPANS}
         tables = {span: run.result() for span, run in runs.items()}
     gains = {}

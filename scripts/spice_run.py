@@ -1,10 +1,15 @@
 """ngspice and Icarus runs inside a signoff run folder"""
 
+import fcntl
+import hashlib
 import os
 import pathlib
+import pickle
 import re
 import subprocess
 import sys
+import tempfile
+import time
 
 import measure
 
@@ -116,7 +121,8 @@ def run_deck(directory, deck, name, environment, parameters, control=None):
         deck_path = directory / f"{name}.sp"
         deck_path.write_text("\n".join(text) + "\n")
         log(f"running {name} ({deck}){note}")
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
+        with simulator_core():
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (directory / f"{name}.log").write_text(output)
         stopped = "simulation(s) aborted" in output or "Timestep too small" in output
@@ -128,6 +134,87 @@ def run_deck(directory, deck, name, environment, parameters, control=None):
         note += ", " + label
         text = [change(line) for line in text]
     raise RunError(f"ngspice failed on {name}, see {directory / (name + '.log')}")
+
+
+def simulator_core():
+    """Hold one of the machine's cores for an ngspice run, waiting while all are held.
+
+    signoff hands each command bench one core, but a bench may start several runs side
+    by side; the cores are counted across every bench on the machine, so the runs of all
+    benches together never ask for more cores than there are.
+    """
+    folder = pathlib.Path(tempfile.gettempdir()) / "easbridge-ngspice-cores"
+    folder.mkdir(exist_ok=True)
+    count = len(os.sched_getaffinity(0))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(0.2)
+
+
+def run_folder(directory):
+    """The folder of the whole signoff run around one bench's run folder."""
+    for parent in directory.parents:
+        if parent.name == "spec":
+            return parent.parent
+    raise RunError(f"{directory} is not inside the spec folder of a signoff run")
+
+
+def corner_header(environment):
+    """The run's header without the parameters of its bench point.
+
+    signoff's header names the corner and then the point's own variables, such as
+    ratio_mvv=5 span_mvv=10, on its first line and sets each with a .param line. A run
+    shared between benches takes its ratio and span from its own arguments, so those
+    lines are left out and the header holds only the corner's models and conditions.
+    """
+    lines = environment["header"].read_text().splitlines()
+    if not lines or not lines[0].startswith("* "):
+        raise RunError(f"{environment['header']} has no title line naming its corner")
+    names = [word.split("=")[0].lower() for word in lines[0][2:].split() if "=" in word]
+    kept = [line for line in lines
+            if not any(re.match(rf"\.param\s+{name}\s*=", line.strip(), re.I) for name in names)]
+    path = environment["directory"] / "corner.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def without_comments(text):
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def shared(environment, what, compute):
+    """compute(environment), or its result from another bench of the same signoff run.
+
+    The conversions, the linearity bench and the gain bench each need the front-end
+    runs of their corner and span. Each such run is simulated once in a signoff run:
+    its result is kept in the run's folder under a key made of what it runs, the
+    corner's header and the netlist, and a lock makes a second bench wait for the
+    first. Nothing is kept from one signoff run to the next.
+    """
+    environment = dict(environment, header=corner_header(environment))
+    key_text = "\n".join([what, without_comments(environment["header"].read_text()),
+                          without_comments(environment["netlist"].read_text())])
+    key = hashlib.sha256(key_text.encode()).hexdigest()[:24]
+    folder = run_folder(environment["directory"]) / "shared_runs"
+    folder.mkdir(exist_ok=True)
+    result_path = folder / f"{key}.pickle"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result_path.exists():
+            log(f"{what}: result of the run in {(folder / (key + '.txt')).read_text().strip()}")
+            return pickle.loads(result_path.read_bytes())
+        result = compute(environment)
+        partial = result_path.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(result))
+        partial.rename(result_path)
+        (folder / f"{key}.txt").write_text(f"{environment['directory']}\n")
+        return result
 
 
 def tighter_tolerance(line):

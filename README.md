@@ -205,8 +205,18 @@ model turned into 0.052% of INL (Design notes, Stepped front-end table bent at t
 corner). A conversion holds one ratio, so each input term comes from a run of its ratio alone,
 read with the stepped run's transfer loss; the stepped run's first three cycles are that run at
 zero. The four other runs go beside the stepped run, so a span's table takes the stepped run's
-wall time at twice its processor time. The conversion bench characterises its own span and the
-inl bench both.
+wall time at twice its processor time.
+
+The conversions, the inl bench and the gain bench need the same tables at a corner. Each of
+these runs is simulated once in a sign-off run: the first bench to ask for it runs it and keeps
+the result in the sign-off run's folder (shared_runs), under a key made of what it runs, the
+corner's models and conditions and the netlist, and a bench that asks for it meanwhile waits for
+it. The bench point's own variables (the conversion's ratio and span) are left out of the header
+of such a run, since the run takes its ratio and span from its own arguments. signoff empties its
+folder at each run, so nothing is kept from one sign-off run to the next. Every ngspice run of the
+command benches also holds one of the machine's cores while it runs (a lock file a core under
+the system's temporary folder), so the benches together never start more simulators than there
+are cores, however many runs each starts side by side.
 
 `make model-sweeps` runs the long sweeps of the model at tt and the table check outside CI
 and writes them into Model sweeps (doc/model_sweeps.md). On the present table the dense grid of

@@ -543,3 +543,18 @@ ramp beside it (0.0129%, 0.0256% and 1.354 uV/us at fast_hot_low on revision c6a
 step, 4.6% short of twice the sampled input, is judged against an absolute input where the
 converter works on the ratio, and is not explained further.
 
+
+## Benches past their time-outs in CI
+
+The CI run on revision e43993b stopped the supply bench at slow after 30 minutes, the inl bench
+at all three corners after 20 and the flow after 15, and failed. None of them hung. signoff
+hands each command bench one core and runs eight at once, but a conversion starts six ngspice
+runs side by side (its transistor run and five front-end runs), so the machine carried three to
+four simulators a core, and the benches with one run at a time fell behind. Of the sixteen
+front-end tables that a sign-off run characterised, ten repeated a table of another bench at
+the same corner and span. Two changes: the front-end runs of a table are simulated once in a
+sign-off run and shared between the conversions, the inl bench and the gain bench (the README's
+Front-end table), and every ngspice run of the command benches holds one of the machine's cores
+while it runs, so the benches together never start more simulators than there are cores. On a
+quiet machine one 32-cycle transistor conversion at tt takes 948 s and one span's table 264 s
+of wall time (`signoff sim signoff/easbridge.toml conversion --corner tt`, revision e43993b).
