@@ -545,9 +545,10 @@ class Router:
 
     Stubs from below the channel run on Metal2, those from above it on Metal4."""
 
-    def __init__(self, cell, left, right, pairs):
+    def __init__(self, cell, left, right, pairs, quiet=(), loud=()):
         self.cell = cell
         self.mirror = {**{a: b for a, b in pairs}, **{b: a for a, b in pairs}}
+        self.quiet, self.loud = set(quiet), set(loud)
         self.left, self.right = left, right
         self.metal2 = []  # (Box, net) of the stubs below the channel and the pins
         self.metal3 = []
@@ -561,6 +562,17 @@ class Router:
         grown = box.enlarged(pya.Vector(SPACE, SPACE))
         return not any(grown.overlaps(other) and not (net and other_net == net and box.overlaps(other))
                        for other, other_net in shapes)
+
+    def apart(self, box, net):
+        """Whether a quiet net's track keeps one empty track from every loud net's, or the reverse."""
+        if net in self.quiet:
+            others = self.loud
+        elif net in self.loud:
+            others = self.quiet
+        else:
+            return True
+        grown = box.enlarged(pya.Vector(SPACE, TRACK_PITCH + SPACE))
+        return not any(grown.overlaps(other) for other, other_net in self.metal3 if other_net in others)
 
     def assign_tracks(self, terminals, bottom, pins_left=(), pins_right=()):
         """Give each net the lowest track of the channel that its span leaves free; mirror pairs share one."""
@@ -590,7 +602,7 @@ class Router:
                          for each in pair]
                 if len(boxes) == 2 and boxes[0].overlaps(boxes[1].enlarged(pya.Vector(SPACE, 0))):
                     pair, boxes = pair[:1], boxes[:1]
-                if all(self.free(self.metal3, box) for box in boxes):
+                if all(self.free(self.metal3, box) and self.apart(box, each) for box, each in zip(boxes, pair)):
                     break
                 y += TRACK_PITCH
             for each, box in zip(pair, boxes):
@@ -846,8 +858,10 @@ def mirrored(devices, pairs):
             for kind, width, length, fingers, nets in reversed(devices)]
 
 
-def switch_cell(layout, name, channel_height, pmos, nmos, pairs, pins_left, pins_right):
-    """One row of PMOS over one row of NMOS, a routing channel between them, wells tied at both ends."""
+def switch_cell(layout, name, channel_height, pmos, nmos, pairs, pins_left, pins_right, quiet=(), loud=()):
+    """One row of PMOS over one row of NMOS, a routing channel between them, wells tied at both ends.
+
+    Tracks of quiet nets keep one empty track, or a track of a net that is neither, from those of loud nets."""
     cell = layout.create_cell(name)
     place = Placement(cell)
     half = max(row_extent(pmos, SWITCH_GAP), row_extent(nmos, SWITCH_GAP)) + REACH + 400
@@ -865,7 +879,7 @@ def switch_cell(layout, name, channel_height, pmos, nmos, pairs, pins_left, pins
 
     # Route and pin
     edge = half + 1200
-    router = Router(cell, -edge, edge, pairs)
+    router = Router(cell, -edge, edge, pairs, quiet, loud)
     top = router.assign_tracks(place.terminals, channel + 300,
                                pins_left=pins_left, pins_right=pins_right)
     if top > channel + channel_height:
@@ -962,8 +976,14 @@ def int1_cmfb(layout, name, channel_height):
     pmos = pmos + [pmos_switch(0.3, ("vbcm", "init_b", "cmfb"))] + mirrored(pmos, INT1_PAIRS)
     nmos = nmos + [nmos_switch(0.3, ("vbcm", "init", "cmfb"))] + mirrored(nmos, INT1_PAIRS)
     both = SHARED + ["vcm", "vbcm", "cmfb", "integrate2", "integrate2_b", "sample2", "sample2_b", "init", "init_b"]
+
+    # Keep the phase tracks off the plates of the common-mode capacitors. Next to the
+    # track of cmfbp, sample2_b coupled 4.8 fF into each refresh capacitor as it
+    # opened, and the loop held y1 about 9 mV below VCM to return that charge.
+    quiet = ["cmsp", "cmsn", "cmfbp", "cmfbn", "cmfb"]
+    loud = ["integrate2", "integrate2_b", "sample2", "sample2_b", "init", "init_b"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
-                       both + ["y1p", "cmsp", "cmfbp"], both + ["y1n", "cmsn", "cmfbn"])
+                       both + ["y1p", "cmsp", "cmfbp"], both + ["y1n", "cmsn", "cmfbn"], quiet, loud)
 
 
 def draw_sampler_top(layout, name="eb_sampler_top"):
