@@ -49,10 +49,11 @@ The circuit has changed since the CI run that this section reports. The init pha
 repaired common-mode loops, the tie of exp to exn through the transfer and integrator 2's
 output loads came with revision 5bca881 and after, and the stability bench now judges
 integrator 1 on the extraction. Single-bench runs of the new circuit are given with their
-revisions in the design notes (Integrator common modes away from VCM, VCM at the first resets
-of warm-up, Excitation pin tied through the transfer, Integrator 2 margin in reset) and in
-the stability paragraph below, and signoff/pending lists the rows that they miss. The table
-below has not been regenerated from a CI run of the new circuit.
+revisions in the design notes (Integrator common modes away from VCM, Refresh capacitors
+kicked by the sample2_b track, VCM at the first resets of warm-up, Excitation pin tied
+through the transfer, Integrator 2 margin in reset) and in the stability paragraph below,
+and signoff/pending lists the rows that they miss. The table below has not been regenerated
+from a CI run of the new circuit.
 
 Every figure in the rest of this section comes from one run of .ci/run on a clean clone of revision 3be45b1
 with ../shared beside it, eight cores and an empty HOME (the CI run on revision 3be45b1). It ran

@@ -442,10 +442,10 @@ front end extracted) read these common-mode errors at the strobes after warm-up.
 
 On 5bca881 y2 settles within two conversion cycles, and y1 sits a steady 9.4, 6.3 and 12.2 mV
 below VCM from the fourth conversion cycle to the last, the same at every strobe. A loop that
-drifted would not hold one value, so what is left is the offset between the gate voltage that
-the drawn OTA1's folding sinks need and vbcm, which a passive switched-capacitor loop passes
-to the output unreduced. The schematic does not show it. The row common_mode_error stays open
-with these figures, and none of the conversions made a decision against y1 + y2.
+drifted would not hold one value. It was read then as the offset between the gate voltage
+that the drawn OTA1's folding sinks need and vbcm, but the schematic does not show it, and
+its cause was a wire of the drawn switch cell (Refresh capacitors kicked by the sample2_b
+track). None of the conversions made a decision against y1 + y2.
 
 ## VCM at the first resets of warm-up
 
@@ -543,3 +543,48 @@ ramp beside it (0.0129%, 0.0256% and 1.354 uV/us at fast_hot_low on revision c6a
 step, 4.6% short of twice the sampled input, is judged against an absolute input where the
 converter works on the ratio, and is not explained further.
 
+## Refresh capacitors kicked by the sample2_b track
+
+The steady offset of y1's common mode on the drawn front end did not come from vbcm. An
+operating-point run of the front end held in autozero, with cmfb servoed until y1's common
+mode sat on VCM, needed cmfb 0.26 mV below vbcm at tt and 3.3 mV below it at fast, the same
+on the schematic and on the extraction of revision e43993b. The folding sinks' gates drew
+18 pA at tt and 108 pA at fast from cmfb (extraction). Neither explains 9 mV at tt, nor why
+the schematic did not show it.
+
+The extraction did. In the switch cell of the common-mode loop the Metal3 track of
+sample2_b ran beside the track of cmfbp, and on the other side of cmfbn, for 13.5 um. That
+gave 4.8 fF from sample2_b to each refresh capacitor's cmfb plate, against 0.43 fF from
+sample2. When sample2 opens, sample2_b rises and puts charge on each of those plates,
+integrate2 hands it to cmfb, and the loop returns it by holding y1 below VCM. The 9.4 mV at
+tt is about 4.7 fC a side over the 500 fF refresh capacitor.
+
+Seven-cycle transient runs of the converter without its controller (the integrators
+bench's phases at +5 mV/V with the DACs idle, started from 0 V) read y1's common mode
+against VCM half a period before the seventh strobe, within about 0.2 mV of its settled
+value by then.
+
+| Extracted front end | tt | slow | fast |
+|---|---|---|---|
+| e43993b, 4.8 fF from sample2_b to each cmfb plate | -9.48 mV | not run | not run |
+| e43993b with that coupling set to 0.43 fF in the netlist | -0.51 mV | not run | -1.42 mV |
+| 59803ca, phase tracks kept one track away | -0.76 mV | +1.28 mV | -1.62 mV |
+
+The router of the drawn switch cells now keeps the tracks of quiet nets (cmsp, cmsn, cmfbp,
+cmfbn and cmfb) one track away from those of the phases that switch them (sample2,
+integrate2, init and their complements), and vdd takes the free track between cmfbp and
+sample2_b. The cell keeps its size, and the extraction gives 0.70 fF from sample2_b to each
+cmfb plate. No device changed, so the OTA bench, power and the schematic runs stand.
+
+The conversion bench's transistor run alone (its deck and measurement, a 32-cycle
++5 mV/V conversion in the +/-10 mV/V span from the operating point, front end extracted at
+revision 59803ca, run at each corner by a scratch driver instead of `signoff sim`) read
+these errors at the strobes after warm-up. The worst is the first strobe of the conversion
+at every corner, and y1 settles to -0.22, +1.72 and -1.23 mV (tt, slow, fast).
+
+| Revision | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
+|---|---|---|---|---|---|---|
+| 5bca881, before | 9.7 | 1.4 | 6.3 | 1.4 | 12.2 | 1.0 |
+| 59803ca | 0.74 | 1.22 | 1.73 | 1.46 | 1.30 | 1.15 |
+
+Each conversion gave code 349 with no decision against y1 + y2.
