@@ -575,6 +575,12 @@ cmfbn and cmfb) one track away from those of the phases that switch them (sample
 integrate2, init and their complements), and vdd takes the free track between cmfbp and
 sample2_b. The cell keeps its size, and the extraction gives 0.70 fF from sample2_b to each
 cmfb plate. No device changed, so the OTA bench, power and the schematic runs stand.
+`signoff run signoff/eb_frontend.toml` on revision 59803ca passed DRC, LVS, extraction, the
+settling rows (worst 0.0016%) and the planted fault, with the area unchanged at 128,440 um2.
+The stability bench on that extraction (`signoff sim signoff/easbridge.toml stability
+--corner tt,slow,fast`) read worst margins of 76.7, 79.4 and 70.6 deg for integrator 1,
+76.7, 80.2 and 68.9 deg for integrator 2 and 75.3, 77.5 and 71.5 deg for the common-mode
+loops at tt, slow and fast, as before.
 
 The conversion bench's transistor run alone (its deck and measurement, a 32-cycle
 +5 mV/V conversion in the +/-10 mV/V span from the operating point, front end extracted at
