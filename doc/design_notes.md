@@ -585,8 +585,9 @@ loops at tt, slow and fast, as before.
 The conversion bench's transistor run alone (its deck and measurement, a 32-cycle
 +5 mV/V conversion in the +/-10 mV/V span from the operating point, front end extracted at
 revision 59803ca, run at each corner by a scratch driver instead of `signoff sim`) read
-these errors at the strobes after warm-up. The worst is the first strobe of the conversion
-at every corner, and y1 settles to -0.22, +1.72 and -1.23 mV (tt, slow, fast).
+these errors at the strobes after warm-up. At the last strobes y1 holds -0.22, +1.72 and
+-1.23 mV against VCM (tt, slow, fast), and at tt the worst is the conversion's first strobe,
+still settling from warm-up.
 
 | Revision | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
 |---|---|---|---|---|---|---|
