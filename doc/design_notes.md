@@ -594,4 +594,7 @@ still settling from warm-up.
 | 5bca881, before | 9.7 | 1.4 | 6.3 | 1.4 | 12.2 | 1.0 |
 | 59803ca | 0.74 | 1.22 | 1.73 | 1.46 | 1.30 | 1.15 |
 
-Each conversion gave code 349 with no decision against y1 + y2.
+Each conversion gave code 349 with no decision against y1 + y2. The whole bench at tt
+(`signoff sim signoff/easbridge.toml conversion --corner tt --at ratio_mvv=5 --at
+span_mvv=10`, revision 0a7bf3d, the same circuit and layout) read the same 0.739 and
+1.222 mV, code 349 against the model's 349, and a VCM dip of 154 mV, which stays open.
