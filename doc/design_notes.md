@@ -442,10 +442,10 @@ front end extracted) read these common-mode errors at the strobes after warm-up.
 
 On 5bca881 y2 settles within two conversion cycles, and y1 sits a steady 9.4, 6.3 and 12.2 mV
 below VCM from the fourth conversion cycle to the last, the same at every strobe. A loop that
-drifted would not hold one value, so what is left is the offset between the gate voltage that
-the drawn OTA1's folding sinks need and vbcm, which a passive switched-capacitor loop passes
-to the output unreduced. The schematic does not show it. The row common_mode_error stays open
-with these figures, and none of the conversions made a decision against y1 + y2.
+drifted would not hold one value. It was read then as the offset between the gate voltage
+that the drawn OTA1's folding sinks need and vbcm, but the schematic does not show it, and
+its cause was a wire of the drawn switch cell (Refresh capacitors kicked by the sample2_b
+track). None of the conversions made a decision against y1 + y2.
 
 ## VCM at the first resets of warm-up
 
@@ -558,3 +558,59 @@ Front-end table), and every ngspice run of the command benches holds one of the 
 while it runs, so the benches together never start more simulators than there are cores. On a
 quiet machine one 32-cycle transistor conversion at tt takes 948 s and one span's table 264 s
 of wall time (`signoff sim signoff/easbridge.toml conversion --corner tt`, revision e43993b).
+
+## Refresh capacitors kicked by the sample2_b track
+
+The steady offset of y1's common mode on the drawn front end did not come from vbcm. An
+operating-point run of the front end held in autozero, with cmfb servoed until y1's common
+mode sat on VCM, needed cmfb 0.26 mV below vbcm at tt and 3.3 mV below it at fast, the same
+on the schematic and on the extraction of revision e43993b. The folding sinks' gates drew
+18 pA at tt and 108 pA at fast from cmfb (extraction). Neither explains 9 mV at tt, nor why
+the schematic did not show it.
+
+The extraction did. In the switch cell of the common-mode loop the Metal3 track of
+sample2_b ran beside the track of cmfbp, and on the other side of cmfbn, for 13.5 um. That
+gave 4.8 fF from sample2_b to each refresh capacitor's cmfb plate, against 0.43 fF from
+sample2. When sample2 opens, sample2_b rises and puts charge on each of those plates,
+integrate2 hands it to cmfb, and the loop returns it by holding y1 below VCM. The 9.4 mV at
+tt is about 4.7 fC a side over the 500 fF refresh capacitor.
+
+Seven-cycle transient runs of the converter without its controller (the integrators
+bench's phases at +5 mV/V with the DACs idle, started from 0 V) read y1's common mode
+against VCM half a period before the seventh strobe, within about 0.2 mV of its settled
+value by then.
+
+| Extracted front end | tt | slow | fast |
+|---|---|---|---|
+| e43993b, 4.8 fF from sample2_b to each cmfb plate | -9.48 mV | not run | not run |
+| e43993b with that coupling set to 0.43 fF in the netlist | -0.51 mV | not run | -1.42 mV |
+| 59803ca, phase tracks kept one track away | -0.76 mV | +1.28 mV | -1.62 mV |
+
+The router of the drawn switch cells now keeps the tracks of quiet nets (cmsp, cmsn, cmfbp,
+cmfbn and cmfb) one track away from those of the phases that switch them (sample2,
+integrate2, init and their complements), and vdd takes the free track between cmfbp and
+sample2_b. The cell keeps its size, and the extraction gives 0.70 fF from sample2_b to each
+cmfb plate. No device changed, so the OTA bench, power and the schematic runs stand.
+`signoff run signoff/eb_frontend.toml` on revision 59803ca passed DRC, LVS, extraction, the
+settling rows (worst 0.0016%) and the planted fault, with the area unchanged at 128,440 um2.
+The stability bench on that extraction (`signoff sim signoff/easbridge.toml stability
+--corner tt,slow,fast`) read worst margins of 76.7, 79.4 and 70.6 deg for integrator 1,
+76.7, 80.2 and 68.9 deg for integrator 2 and 75.3, 77.5 and 71.5 deg for the common-mode
+loops at tt, slow and fast, as before.
+
+The conversion bench's transistor run alone (its deck and measurement, a 32-cycle
++5 mV/V conversion in the +/-10 mV/V span from the operating point, front end extracted at
+revision 59803ca, run at each corner by a scratch driver instead of `signoff sim`) read
+these errors at the strobes after warm-up. At the last strobes y1 holds -0.22, +1.72 and
+-1.23 mV against VCM (tt, slow, fast), and at tt the worst is the conversion's first strobe,
+still settling from warm-up.
+
+| Revision | tt y1 | tt y2 | slow y1 | slow y2 | fast y1 | fast y2 |
+|---|---|---|---|---|---|---|
+| 5bca881, before | 9.7 | 1.4 | 6.3 | 1.4 | 12.2 | 1.0 |
+| 59803ca | 0.74 | 1.22 | 1.73 | 1.46 | 1.30 | 1.15 |
+
+Each conversion gave code 349 with no decision against y1 + y2. The whole bench at tt
+(`signoff sim signoff/easbridge.toml conversion --corner tt --at ratio_mvv=5 --at
+span_mvv=10`, revision 0a7bf3d, the same circuit and layout) read the same 0.739 and
+1.222 mV, code 349 against the model's 349, and a VCM dip of 154 mV, which stays open.
