@@ -229,17 +229,28 @@ module eb_controller #(
   assign init_cycle = (state == WARMUP) && (warmup_count != 3'(WARMUP_CYCLES - 1));
   logic       phase_clk, phase_enable;
 
-  assign phase_next = {
-    next_running && (next_period < 6'd5),
-    next_running && (next_period < 6'd5),
-    next_running && (next_period < 6'd7),
-    next_running && next_first && (next_period >= 6'd1) && (next_period < 6'd4),
-    next_running && init_cycle && (next_period >= 6'd1) && (next_period < 6'd4),
-    next_running && (next_period == 6'd6),
-    next_running && (next_period >= 6'd8) && (next_period < 6'd24),
-    next_running && (next_period >= 6'd25) && (next_period < 6'd41),
-    next_running && (next_period >= 6'd42) && (next_period < 6'd58),
-    next_running && (next_period == 6'd59)
+  // Hold every large node on VCM while idle and in reset: hold1, autozero, reset,
+  // init, share and sample2, with purge on the falling edge. Left floating, the
+  // sampling top plates drifted to their bottom plates' 0 V, and the first purge
+  // took 3.3 pC from VCM's 10 pF in one edge.
+  localparam logic [9:0] IDLE_PHASES = 10'b1111100100;
+
+  // Keep reset and init closed through period 0 of a cycle that starts from idle.
+  logic from_idle;
+
+  assign from_idle = (state == IDLE);
+
+  assign phase_next = !next_running ? IDLE_PHASES : {
+    next_period < 6'd5,
+    next_period < 6'd5,
+    next_period < 6'd7,
+    next_first && ((next_period >= 6'd1) || from_idle) && (next_period < 6'd4),
+    (init_cycle || (from_idle && (WARMUP_CYCLES > 1))) && ((next_period >= 6'd1) || from_idle) && (next_period < 6'd4),
+    next_period == 6'd6,
+    (next_period >= 6'd8) && (next_period < 6'd24),
+    (next_period >= 6'd25) && (next_period < 6'd41),
+    (next_period >= 6'd42) && (next_period < 6'd58),
+    next_period == 6'd59
   };
   assign phase_enable = (phase_next != phase_q);
 
@@ -250,25 +261,25 @@ module eb_controller #(
   );
 
   always_ff @(posedge phase_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) phase_q <= 10'd0;
+    if (!rst_sync_n) phase_q <= IDLE_PHASES;
     else phase_q <= phase_next;
   end
 
   assign {hold1_rise, az1_window, share_rise, reset, init, excite, transfer1, sample2, integrate2, strobe} =
       phase_q;
 
-  // register half-period phases on the falling edge
+  // register half-period phases on the falling edge, closed while idle
   logic hold1_fall, share_fall;
 
   always_ff @(negedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      hold1_fall <= 1'b0;
-      share_fall <= 1'b0;
-      purge      <= 1'b0;
+      hold1_fall <= 1'b1;
+      share_fall <= 1'b1;
+      purge      <= 1'b1;
     end else begin
-      hold1_fall <= running && (period < 6'd5);
-      share_fall <= running && (period < 6'd7);
-      purge      <= running && (period < 6'd4);
+      hold1_fall <= !running || (period < 6'd5);
+      share_fall <= !running || (period < 6'd7);
+      purge      <= !running || (period < 6'd4);
     end
   end
 

@@ -47,26 +47,30 @@ module eb_controller_tb;
     if (failures == SHOWN_FAILURES) $display("further failures are counted, not shown");
   endtask
 
-  // phases in half periods from the start of a cycle
+  // Phases in half periods from the start of a cycle. A cycle that starts from
+  // idle keeps the ties of idle closed from its first half period.
   function automatic logic expected_phase(input int phase, input int half, input logic first,
-                                          input logic initial_cycle);
+                                          input logic initial_cycle, input logic after_idle);
     case (phase)
       0: expected_phase = half < 11;
-      1: expected_phase = half >= 1 && half < 10;
-      2: expected_phase = first && half >= 2 && half < 8;
-      3: expected_phase = half >= 1 && half < 14;
-      4: expected_phase = half >= 1 && half < 9;
+      1: expected_phase = (half >= 1 || after_idle) && half < 10;
+      2: expected_phase = first && (half >= 2 || after_idle) && half < 8;
+      3: expected_phase = (half >= 1 || after_idle) && half < 14;
+      4: expected_phase = (half >= 1 || after_idle) && half < 9;
       5: expected_phase = half >= 12 && half < 14;
       6: expected_phase = half >= 16 && half < 48;
       7: expected_phase = half >= 50 && half < 82;
       8: expected_phase = half >= 84 && half < 116;
       9: expected_phase = half >= 118 && half < 120;
-      default: expected_phase = initial_cycle && half >= 2 && half < 8;
+      default: expected_phase = initial_cycle && (half >= 2 || after_idle) && half < 8;
     endcase
   endfunction
 
   logic [10:0] phases;
   assign phases = {init, strobe, integrate2, sample2, transfer1, excite, purge, share, reset, az1, hold1};
+
+  // idle and reset: hold1, az1, reset, share, purge, sample2 and init
+  localparam logic [10:0] IDLE_PHASES = 11'b10010011111;
 
   // check exclusive phases at every change
   always @(phases or dac_p or dac_n) begin
@@ -91,11 +95,11 @@ module eb_controller_tb;
 
   // compare every output a quarter period into one half period
   task automatic check_half(input int half, input logic first, input logic initial_cycle,
-                            input logic span_expected, input logic dac_used, input logic dac_value,
-                            input logic last, input string where);
+                            input logic after_idle, input logic span_expected, input logic dac_used,
+                            input logic dac_value, input logic last, input string where);
     int phase;
     for (phase = 0; phase < 11; phase = phase + 1)
-      if (phases[phase] !== expected_phase(phase, half, first, initial_cycle))
+      if (phases[phase] !== expected_phase(phase, half, first, initial_cycle, after_idle))
         fail($sformatf("%s: phase %0d is %b in half period %0d", where, phase, phases[phase], half));
     if (span_q !== span_expected) fail($sformatf("%s: span_q is %b in half period %0d", where, span_q, half));
     if ({dac_p, dac_n} !== (dac_used ? {!dac_value, dac_value} : 2'b00))
@@ -104,9 +108,9 @@ module eb_controller_tb;
   endtask
 
   // follow one cycle from its first rising edge to the next cycle's; returns the decision
-  task automatic follow_cycle(input logic first, input logic initial_cycle, input logic span_expected,
-                              input logic dac_before, input logic dac_value_before, input logic dac_after,
-                              input logic last,
+  task automatic follow_cycle(input logic first, input logic initial_cycle, input logic after_idle,
+                              input logic span_expected, input logic dac_before, input logic dac_value_before,
+                              input logic dac_after, input logic last,
                               input string where, output logic decision);
     int period_index;
     logic dac_value;
@@ -115,7 +119,7 @@ module eb_controller_tb;
       #(PERIOD_NS / 4.0);
       if (period_index == 60) decision = comp;
       dac_value = (period_index >= 61) ? decision : dac_value_before;
-      check_half(2 * period_index, first, initial_cycle, span_expected,
+      check_half(2 * period_index, first, initial_cycle, after_idle, span_expected,
                  (period_index >= 61) ? dac_after : dac_before, dac_value, last, where);
       if (last && period_index == 63) begin
         if (code !== reference_code[15:0])
@@ -126,7 +130,7 @@ module eb_controller_tb;
       end
       @(negedge clk);
       #(PERIOD_NS / 4.0);
-      check_half(2 * period_index + 1, first, initial_cycle, span_expected,
+      check_half(2 * period_index + 1, first, initial_cycle, after_idle, span_expected,
                  (period_index >= 61) ? dac_after : dac_before, dac_value, last, where);
       @(posedge clk);
     end
@@ -140,7 +144,7 @@ module eb_controller_tb;
     repeat (3) @(posedge clk);
     warm_span = span;
     for (index = 0; index < WARMUP; index = index + 1)
-      follow_cycle(1'b1, index < WARMUP - 1, warm_span, 1'b0, 1'b0, 1'b0, 1'b0, "warm-up", decision);
+      follow_cycle(1'b1, index < WARMUP - 1, index == 0, warm_span, 1'b0, 1'b0, 1'b0, 1'b0, "warm-up", decision);
     forever begin
       reference_span  = span;
       reference_short = short_mode;
@@ -150,7 +154,8 @@ module eb_controller_tb;
       previous = 1'b0;
       for (index = 0; index < cycles; index = index + 1) begin
         reference_code = cycles / 2 + sum2;
-        follow_cycle(index == 0, 1'b0, reference_span, index > 0, previous, index < cycles - 1, index == cycles - 1,
+        follow_cycle(index == 0, 1'b0, 1'b0, reference_span, index > 0, previous, index < cycles - 1,
+                     index == cycles - 1,
                      $sformatf("cycle %0d of %0d", index, cycles), decision);
         if (index < cycles - 1) begin
           sum1 = sum1 + decision;
@@ -160,9 +165,10 @@ module eb_controller_tb;
       end
       if (!enable) break;
     end
-    // stay idle until the next enable
+    // idle after the falling edge that closes purge
+    @(negedge clk);
     #(PERIOD_NS / 4.0);
-    if (phases !== 11'd0 || dac_p || dac_n || valid) fail("outputs active after the last conversion");
+    if (phases !== IDLE_PHASES || dac_p || dac_n || valid) fail("outputs not idle after the last conversion");
   endtask
 
   // restart the reference after every reset
@@ -181,8 +187,7 @@ module eb_controller_tb;
 
   // Every output must take its reset value while rst_n is low, with or without a clock.
   task automatic check_reset(input string when);
-    if ({hold1, az1, reset, init, share, purge, excite, transfer1, sample2, integrate2, strobe} !== 11'd0)
-      fail($sformatf("phases %b %s", phases, when));
+    if (phases !== IDLE_PHASES) fail($sformatf("phases %b %s", phases, when));
     if ({dac_p, dac_n, span_q, code_span, code_short, valid} !== 6'd0)
       fail($sformatf("dac_p, dac_n, span_q, code_span, code_short, valid are %b%b%b%b%b%b %s", dac_p, dac_n,
                      span_q, code_span, code_short, valid, when));
@@ -288,7 +293,7 @@ module eb_controller_tb;
     enable = 1'b0;
     wait_code();
     repeat (70) @(negedge clk);
-    if (phases !== 10'd0) fail("phases active while disabled");
+    if (phases !== IDLE_PHASES) fail("phases not idle while disabled");
     enable = 1'b1;
     repeat (64 * 2 + 20) @(negedge clk);
     span = 1'b1;

@@ -90,6 +90,11 @@ A cycle is 64 clock periods. Edges are counted in periods from the start of the 
 | strobe | 59 | 60 | comparator decides sign(y1 + y2) |
 | dac_p, dac_n | 61 | | reference polarity of the next cycle |
 
+While rst_n is low and while the converter is idle, hold1, az1, reset, init, share, purge and
+sample2 are high and the other phases low. Every large node of the integrators and the sampling
+top plates then sits on VCM, so a conversion start takes no charge from it. A cycle that starts
+from idle keeps those ties closed through period 0, and opens sample2 at its start.
+
 A conversion is 32 or 256 cycles. Valid is high for the whole of period 63 of the last
 cycle, and code, code_span and code_short change at its start and hold until the next
 valid. The enable, span and short_mode pins pass a two-stage synchroniser and are taken on
