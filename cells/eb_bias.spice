@@ -35,12 +35,17 @@ xr7 vref d6 vss rhigh w=0.5u l=25u b=9            ; equal unit
 xr8 d6 d7 vss rhigh w=0.5u l=25u b=9              ; equal unit
 xr9 d7 vss vss rhigh w=0.5u l=25u b=9             ; equal unit
 
+* Tail reference of the common-mode buffer. The tail's own diode keeps the kicks
+* that VCM's loads put on the tail drain off vbp, where they moved ib1 and ib2 by 1.8%.
+xm17 vtail vbn vss vss sg13_lv_nmos w=4u l=2u      ; one unit of xm1, 0.25 uA
+xm18 vtail vtail vdd vdd sg13_lv_pmos w=2u l=4u    ; unit PMOS diode
+
 * Common-mode buffer
-xm9 ntail vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ; two units, 0.5 uA tail sets the sink slew rate
-xm10 nmir vref ntail vdd sg13_lv_pmos w=4u l=2u   ; input pair, weak inversion for gm
-xm11 vcm vcm ntail vdd sg13_lv_pmos w=4u l=2u     ; matches xm10, output tied back for unity gain
-xm12 nmir nmir vss vss sg13_lv_nmos w=2u l=4u     ; mirror diode, long L for low offset
-xm16 vcm nmir vss vss sg13_lv_nmos w=2u l=4u      ; mirror output, sinks up to the whole tail current
+xm9 ntail vtail vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ; sixteen units, 4 uA refills the nodes that reset ties to VCM
+xm10 nmir vref ntail vdd sg13_lv_pmos w=16u l=2u ng=4 ; input pair, weak inversion at 2 uA for gm
+xm11 vcm vcm ntail vdd sg13_lv_pmos w=16u l=2u ng=4 ; matches xm10, output tied back for unity gain
+xm12 nmir nmir vss vss sg13_lv_nmos w=4u l=4u ng=2 ; mirror diode, long L for low offset
+xm16 vcm nmir vss vss sg13_lv_nmos w=4u l=4u ng=2 ; mirror output, sinks up to the whole tail current
 xc1 vcm vss cap_cmim w=57.5u l=57.5u              ; 5 pF, half of the decoupling
 xc3 vcm vss cap_cmim w=57.5u l=57.5u              ; 5 pF, second half
 
@@ -49,6 +54,7 @@ cw1 vbp vss 5f   ; wire load estimate
 cw2 vbn vss 5f   ; wire load estimate
 cw3 vcn vss 5f   ; wire load estimate
 cw4 vref vss 3f  ; wire load estimate
+cw7 vtail vss 5f ; wire load estimate
 cw5 ib1 vss 10f  ; wire load estimate
 cw6 ib2 vss 10f  ; wire load estimate
 

@@ -543,3 +543,71 @@ ramp beside it (0.0129%, 0.0256% and 1.354 uV/us at fast_hot_low on revision c6a
 step, 4.6% short of twice the sampled input, is judged against an absolute input where the
 converter works on the ratio, and is not explained further.
 
+
+## VCM dip from the floating top plates
+
+The conversion bench read a VCM dip of 154.09 mV at tt (`signoff sim signoff/easbridge.toml
+conversion --corner tt --at ratio_mvv=5 --at span_mvv=10`, front end extracted, revision
+e43993b), with vcm_dip_converting 3.66 mV, y2's common-mode error 1.37 mV, no decision error
+and transistor and model codes of 349. A copy of its transistor deck that records the nodes of
+both integrators and the sampling network over the first 72 us found the cause. In reset and
+idle every phase was low, so the sampling top plates floated. Their bottom plates sit on the
+unpowered bridge, and the top plates had drifted to 0.057 V, against VCM at 0.4435 V. The first
+purge, at period 0.5 of the first warm-up cycle, tied them to VCM: about 4.3 pF a side from
+0.39 V below it, 3.3 pC in one edge into VCM's 10 pF. Every other large node sat within 15 mV
+of VCM at that edge (summing nodes 0.453 V, y1 0.48 V). A second dip of 40 to 45 mV came in
+each later init, since a tied OTA output draws a steady current from VCM (0.26 uA from
+integrator 2 with VCM at 0.31 V), which the 0.5 uA follower answered with a time constant of
+about 1.4 us.
+
+The controller now holds hold1, az1, reset, init, share, purge and sample2 high while rst_n is
+low and while it is idle, and a cycle that starts from idle keeps reset and init closed through
+period 0. The top plates, summing nodes, integrator outputs and both integrators' common-mode
+capacitors then sit on VCM whenever no conversion runs, so a start draws no charge from it.
+The operating-point bench cannot show all of this, because the co-simulated controller reports
+its reset values only after the operating point. The ties close about 1 ns into the run, VCM
+falls by about 145 mV, and it has until the release of reset at 2 us to recover.
+
+The VCM follower in eb_bias therefore runs at 4 uA instead of 0.5 uA (tail of sixteen units,
+input pair 16/2 um in four fingers, mirror 4/4 um in two fingers), fed from a PMOS diode of
+its own. With the tail on vbp, VCM's kicks reached the core through the tail's gate, and the
+start-up bench read ib1 and ib2 moving by 1.8% in the last cycle. A faster follower also moves
+them by itself: VCM recovering from the bench's 8 pF dump pulls a displacement current through
+the OTAs' bias pins, 1.6% of ib1 with an 8 uA tail and 0.81% at tt and 0.87% at fast with
+4 uA, against the row's 1% band. The start-up row thus bounds the follower near 4 uA.
+
+Scratch runs of the bench's transistor deck, 72 us at tt from the operating point, front end
+extracted, read these largest distances of VCM from its settled value after the release of
+reset:
+
+| Netlist | Largest distance | When |
+|---|---|---|
+| e43993b | 153.7 mV | first purge, 4.76 us |
+| ties in idle and reset, 0.5 uA follower | 127.7 mV | release of reset, 2.0 us |
+| same, 4 uA tail | 73.3 mV | 2.0 us |
+| same, 4 uA tail, pair 16/2 um | 53.1 mV | 2.0 us |
+| same, 8 uA tail, pair 16/2 um | 32.0 mV | 2.0 us |
+| same, 8 uA tail, pair 32/2 um, mirror 8/4 um | 22.6 mV | 2.0 us |
+| same, decoupling 5 pF instead of 10 pF | 16.3 mV | 2.0 us |
+
+The 8 uA follower failed the start-up row as above, and the 5 pF decoupling was tried at tt
+only. With the 4 uA follower on its own diode the start-up bench settled within 0.43, 0.79 and 0.39 us at tt, slow and fast (`signoff sim signoff/easbridge.toml startup --corner tt,slow,fast`, schematic), and eb_bias drew 6.75, 3.94 and 13.55 uA. The follower adds about 4 uA, about 4.8 uW at tt, which the power bench has not measured yet.
+
+Full 32-cycle runs of the bench's transistor deck at +5 mV/V in the +/-10 mV/V span from the
+operating point, front end extracted, read with the bench's own measurement functions, gave
+these figures. The netlist is revision e43993b with the idle ties and the follower named in
+each row. The model was not rerun for them, and its code was 349 at tt on revision e43993b.
+
+| Follower | Corner | vcm_dip | vcm_dip_converting | y2 common-mode error | Decision errors | Code |
+|---|---|---|---|---|---|---|
+| 0.5 uA, e43993b without the ties | tt | 154.09 mV | 3.66 mV | 1.37 mV | 0 | 349 |
+| 8 uA, tail on vbp | tt | 22.09 mV | 1.49 mV | 0.20 mV | 0 | 349 |
+| 8 uA, tail on vbp | slow | 18.30 mV | 1.05 mV | 1.50 mV | 0 | 349 |
+| 8 uA, tail on vbp | fast | 12.29 mV | 1.49 mV | 1.48 mV | 0 | 349 |
+| 4 uA, own diode | tt | 38.45 mV | 1.56 mV | 0.19 mV | 0 | 349 |
+| 4 uA, own diode | slow | 34.58 mV | 1.14 mV | 1.48 mV | 0 | 349 |
+| 4 uA, own diode | fast | 16.88 mV | 1.55 mV | 1.60 mV | 0 | 349 |
+
+At tt and slow the largest distance lies at the release of reset, the tail of the recovery from
+the ties' first closure. At fast it lies at the start of the first warm-up cycle. The row
+vcm_dip stays open at tt and slow.
