@@ -268,10 +268,12 @@ noise, the model off its table, tests) are not built yet and stand in signoff/pe
      - serious
      - A warm-up-only phase, init, ties both integrators' outputs to VCM and cmfb to vbcm;
        reset clears Cf1 and Cf2 alone. Refresh capacitors of twice the sense capacitor remove
-       two thirds of an error a cycle (a charge put on cmfb in a scratch run). Partly met: on
-       the extraction y1 sits a steady 6 to 12 mV below VCM.
-     - ``common_mode_error`` (open, in signoff/pending); the offset rows; the 30-sample
-       offset sweep is not rerun yet and stands in signoff/pending.
+       two thirds of an error a cycle (a charge put on cmfb in a scratch run). The steady 6 to
+       12 mV that y1 then kept below VCM on the extraction came from the sample2_b track beside
+       the refresh capacitors' cmfb plates, now one track away (0.74, 1.73 and 1.30 mV at tt,
+       slow and fast).
+     - ``common_mode_error``; the offset rows; the 30-sample offset sweep (Long sweeps,
+       Offset over 30 mismatch samples).
    * - 26
      - y1's common mode sat 19 mV below VCM at slow, and the comparator's shared tail turned
        it into a weight between y1 and y2.
@@ -283,8 +285,11 @@ noise, the model off its table, tests) are not built yet and stand in signoff/pe
    * - 27
      - VCM fell by up to 165 mV in reset cycles, and integrator 2 was tied to the dipped VCM.
      - serious
-     - The ties moved into init, in warm-up only. A purge-time boost of the buffer was tried
-       and left out. Not met: the first warm-up cycle still pulls VCM 154 to 230 mV.
+     - The ties moved into init, in warm-up only, and the controller holds every large node
+       on VCM while idle and in reset; the VCM follower runs at 4 uA. A purge-time boost of
+       the buffer was tried and left out. Not met at tt and slow: 38.5, 34.6 and 16.9 mV
+       (tt, slow, fast), the recovery from the bench's first closure of the ties, 1 ns into
+       the run, at the release of reset.
      - ``vcm_dip`` (open, in signoff/pending); the conversion bench also prints
        ``vcm_dip_converting_mv``.
    * - 28
