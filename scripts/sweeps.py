@@ -18,6 +18,7 @@ LOGS = ROOT / "build" / "sweeps"
 DOCUMENT = ROOT / "doc" / "sweeps.md"
 GDS = ROOT / "build" / "gds" / "eb_frontend.gds"
 OFFSET_LIMIT_MVV = 0.25
+OFFSET_STRETCH_MVV = 0.1
 CODE_LIMIT = 2
 PROGRESS_SECONDS = 300
 
@@ -179,6 +180,7 @@ def statistics_of(values):
         "three_sigma": 3.0 * sigma,
         "reach": abs(mean) + 3.0 * sigma,
         "worst": max(abs(value) for value in values),
+        "within_stretch": sum(1 for value in values if abs(value) <= OFFSET_STRETCH_MVV),
     }
 
 
@@ -289,7 +291,9 @@ def offset_section():
     lines.append(f"Sample k ran with mismatch seed k in {read} of {len(results)} run headers"
                  if seeds_match else "The run headers do not give sample k the seed k.")
     lines[-1] += (". signoff draws the sign-off's samples 1 to 8 with the same seeds 1 to 8 "
-                  "(it takes seed k for sample k when no --seed is given).")
+                  "(it takes seed k for sample k when no --seed is given). The kit's mismatch draw follows "
+                  "the order of the devices in the deck, so a seed gives another sample on another revision, "
+                  "and sample numbers are not comparable across revisions.")
     reference = read_reference()
     if reference:
         lines += ["", reference_comparison(results, *reference)]
@@ -298,15 +302,15 @@ def offset_section():
     # summarise each corner
     lines += ["Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. "
               "The worst magnitude is that of offset_mvv, the worse span of each sample.", "",
-              "| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within 0.25 |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              f"| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within {OFFSET_LIMIT_MVV} | Samples within {OFFSET_STRETCH_MVV} |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         good = [results[corner, sample]["figures"] for sample in range(1, OFFSET_SAMPLES + 1)
                 if results[corner, sample]["figures"]]
         failed = OFFSET_SAMPLES - len(good)
         for name in ("offset_10_mvv", "offset_40_mvv", "offset_mvv"):
             if len(good) < 2:
-                lines.append(f"| {corner} | {name} | {len(good)} | {failed} | | | | | | no figures |")
+                lines.append(f"| {corner} | {name} | {len(good)} | {failed} | | | | | | no figures | |")
                 continue
             values = statistics_of([figures[name] for figures in good])
             # offset_mvv is already a magnitude, so only its worst is shown
@@ -315,7 +319,7 @@ def offset_section():
             within = ("yes" if reached <= OFFSET_LIMIT_MVV else "no") + (f", {failed} failed" if failed else "")
             spread = [number(values[key]) if signed else "" for key in ("mean", "sigma", "three_sigma", "reach")]
             lines.append(f"| {corner} | {name} | {len(good)} | {failed} | " + " | ".join(spread) +
-                         f" | {number(values['worst'])} | {within} |")
+                         f" | {number(values['worst'])} | {within} | {values['within_stretch']} of {len(good)} |")
     lines.append("")
 
     # list the samples beyond the limit

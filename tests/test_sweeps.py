@@ -64,6 +64,12 @@ def test_statistics_known_answer():
     assert sweeps.statistics_of([-0.2, -0.4])["reach"] == pytest.approx(0.3 + 3 * 0.141421, rel=1e-5)
 
 
+def test_statistics_count_the_samples_within_the_stretch_bound():
+    # 0.1 itself counts, and so does -0.1; 0.1001 and -0.2 do not
+    assert sweeps.statistics_of([-0.1, 0.0, 0.1, 0.2])["within_stretch"] == 3
+    assert sweeps.statistics_of([0.1001, -0.2])["within_stretch"] == 0
+
+
 def test_statistics_of_one_value_fails():
     with pytest.raises(sweeps.SweepError):
         sweeps.statistics_of([0.1])
