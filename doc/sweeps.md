@@ -7,42 +7,40 @@ stays as it was last written from them. These sweeps lie outside CI, so no row g
 
 ## Offset over 30 mismatch samples
 
-Run on revision 775067d (at the end 23ff949, no file that the runs read changed) with `signoff sim signoff/easbridge.toml offset --corner tt,slow,fast --samples 30 -j 3 --out build/sweeps/offset`. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend (build/gds/eb_frontend.gds, sha256 0cf88d3d9037). signoff exited with 1.
+Run on revision 78d79d7 (at the end a7de459, no file that the runs read changed) with `signoff sim signoff/easbridge.toml offset --corner tt,slow,fast --samples 30 -j 8 --out build/sweeps/offset`. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend (build/gds/eb_frontend.gds, sha256 1e67fa29045d). signoff exited with 0.
 
-Sample k ran with mismatch seed k in 90 of 90 run headers. signoff draws the sign-off's samples 1 to 8 with the same seeds 1 to 8 (it takes seed k for sample k when no --seed is given).
-
-Samples 1 to 8 against the sign-off's 8 in the run in /work/ci/main/build/signoff/easbridge: offset_mvv equal to 1e-5 mV/V in 24 of 24 samples compared, so they are the same draws.
+Sample k ran with mismatch seed k in 90 of 90 run headers. signoff draws the sign-off's samples 1 to 8 with the same seeds 1 to 8 (it takes seed k for sample k when no --seed is given). The kit's mismatch draw follows the order of the devices in the deck, so a seed gives another sample on another revision, and sample numbers are not comparable across revisions.
 
 Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. The worst magnitude is that of offset_mvv, the worse span of each sample.
 
-| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within 0.25 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | offset_10_mvv | 30 | 0 | 0.0208 | 0.0209 | 0.0628 | 0.0835 | 0.0651 | yes |
-| tt | offset_40_mvv | 30 | 0 | 0.0069 | 0.0383 | 0.1149 | 0.1219 | 0.0630 | yes |
-| tt | offset_mvv | 30 | 0 |  |  |  |  | 0.0651 | yes |
-| slow | offset_10_mvv | 30 | 0 | 0.0225 | 0.1258 | 0.3775 | 0.4000 | 0.6191 | no |
-| slow | offset_40_mvv | 30 | 0 | 0.0162 | 0.1476 | 0.4429 | 0.4592 | 0.7329 | no |
-| slow | offset_mvv | 30 | 0 |  |  |  |  | 0.7329 | no |
-| fast | offset_10_mvv | 30 | 0 | 0.0161 | 0.0176 | 0.0528 | 0.0689 | 0.0593 | yes |
-| fast | offset_40_mvv | 30 | 0 | -0.0080 | 0.0415 | 0.1245 | 0.1325 | 0.0995 | yes |
-| fast | offset_mvv | 30 | 0 |  |  |  |  | 0.0995 | yes |
+| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within 0.25 | Samples within 0.1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | offset_10_mvv | 30 | 0 | 0.0110 | 0.0171 | 0.0514 | 0.0624 | 0.0400 | yes | 30 of 30 |
+| tt | offset_40_mvv | 30 | 0 | -0.0250 | 0.0259 | 0.0778 | 0.1028 | 0.0869 | yes | 30 of 30 |
+| tt | offset_mvv | 30 | 0 |  |  |  |  | 0.0869 | yes | 30 of 30 |
+| slow | offset_10_mvv | 30 | 0 | 0.0370 | 0.0265 | 0.0795 | 0.1166 | 0.0895 | yes | 30 of 30 |
+| slow | offset_40_mvv | 30 | 0 | 0.0077 | 0.0329 | 0.0987 | 0.1064 | 0.0783 | yes | 30 of 30 |
+| slow | offset_mvv | 30 | 0 |  |  |  |  | 0.0895 | yes | 30 of 30 |
+| fast | offset_10_mvv | 30 | 0 | 0.0135 | 0.0199 | 0.0597 | 0.0732 | 0.0565 | yes | 30 of 30 |
+| fast | offset_40_mvv | 30 | 0 | -0.0286 | 0.0308 | 0.0925 | 0.1211 | 0.0864 | yes | 30 of 30 |
+| fast | offset_mvv | 30 | 0 |  |  |  |  | 0.0864 | yes | 30 of 30 |
 
 Samples beyond the specification's 0.25 mV/V:
 
-- slow sample 11: offset_10_mvv -0.61909, offset_40_mvv -0.73292
+- none
 
 signoff judged these rows over the runs. Its words on the schematic refer to the cells that have no layout, which the netlist line above lists.
 
-- row offset, missed on the schematic: 0.73292 mV/V (at most 0.25) at slow sample 11; 90 values from 0.00595 to 0.73292, 1 outside
-- row offset_stretch, missed on the schematic: 0.73292 mV/V (at most 0.1) at slow sample 11; 90 values from 0.00595 to 0.73292, 2 outside
+- row offset, met on the schematic: 0.08953 mV/V (at most 0.25) at slow sample 2; 90 values from 0.00194 to 0.08953
+- row offset_stretch, met on the schematic: 0.08953 mV/V (at most 0.1) at slow sample 2; 90 values from 0.00194 to 0.08953
 
 Extracted top-plate capacitances that the bench printed, in fF.
 
 | Corner | p | n | p - n | p to exp | n to exp | Same in every sample |
 |---|---|---|---|---|---|---|
-| tt | 205.822 | 205.817 | 0.0049 | 0.0000 | 0.0000 | yes (30 samples) |
-| slow | 205.822 | 205.817 | 0.0049 | 0.0000 | 0.0000 | yes (30 samples) |
-| fast | 205.822 | 205.817 | 0.0049 | 0.0000 | 0.0000 | yes (30 samples) |
+| tt | 210.178 | 210.173 | 0.0050 | 0.0000 | 0.0000 | yes (30 samples) |
+| slow | 210.178 | 210.173 | 0.0050 | 0.0000 | 0.0000 | yes (30 samples) |
+| fast | 210.178 | 210.173 | 0.0050 | 0.0000 | 0.0000 | yes (30 samples) |
 
 Failed samples:
 
@@ -52,36 +50,36 @@ Offset of every sample, in mV/V.
 
 | Sample | tt 10 | tt 40 | slow 10 | slow 40 | fast 10 | fast 40 |
 |---|---|---|---|---|---|---|
-| 1 | 0.01982 | -0.01645 | 0.07442 | 0.04862 | 0.02050 | -0.00983 |
-| 2 | 0.00809 | -0.03613 | 0.05889 | 0.02116 | 0.00646 | -0.03697 |
-| 3 | 0.02704 | -0.02300 | 0.00653 | -0.02507 | 0.01641 | -0.05858 |
-| 4 | 0.03970 | 0.02091 | 0.08005 | 0.05633 | 0.03088 | -0.04582 |
-| 5 | 0.06515 | 0.06152 | 0.07269 | 0.08985 | 0.04486 | 0.02498 |
-| 6 | 0.02168 | 0.05156 | 0.05284 | 0.08892 | 0.02024 | 0.06641 |
-| 7 | -0.01023 | -0.00525 | 0.03933 | 0.04900 | -0.01108 | 0.00744 |
-| 8 | 0.05587 | 0.03952 | 0.05603 | 0.05446 | 0.05552 | 0.02130 |
-| 9 | 0.03580 | 0.06140 | 0.04396 | 0.08054 | 0.00704 | 0.01740 |
-| 10 | -0.02585 | -0.05131 | -0.03839 | -0.03523 | 0.00052 | -0.02371 |
-| 11 | 0.03092 | -0.01467 | -0.61909 | -0.73292 | 0.00531 | -0.05371 |
-| 12 | 0.00913 | 0.02656 | 0.05311 | 0.07946 | -0.00281 | 0.01224 |
-| 13 | 0.02293 | 0.06274 | 0.06058 | 0.09800 | 0.02051 | 0.06245 |
-| 14 | 0.01896 | -0.01987 | 0.04856 | 0.03160 | 0.03685 | -0.02132 |
-| 15 | -0.00368 | -0.00959 | 0.01228 | 0.00804 | -0.00061 | 0.00595 |
-| 16 | 0.03106 | -0.02537 | 0.06893 | 0.02699 | 0.01619 | -0.04814 |
-| 17 | 0.01101 | -0.04181 | 0.04162 | 0.00217 | 0.00315 | -0.06205 |
-| 18 | 0.00813 | -0.04968 | 0.02140 | -0.02338 | 0.01730 | -0.03349 |
-| 19 | 0.00789 | 0.03635 | 0.01667 | 0.05001 | 0.00331 | 0.02809 |
-| 20 | 0.05787 | 0.03962 | 0.05374 | 0.06393 | 0.05928 | 0.01810 |
-| 21 | -0.02182 | -0.03753 | -0.00056 | 0.00609 | -0.01507 | -0.07277 |
-| 22 | 0.02709 | 0.05880 | 0.07945 | 0.08410 | 0.02093 | 0.05080 |
-| 23 | 0.03227 | 0.02432 | 0.05014 | 0.06073 | 0.02732 | 0.01979 |
-| 24 | 0.04257 | 0.04016 | 0.05431 | 0.07521 | 0.02134 | -0.00600 |
-| 25 | 0.00479 | -0.01309 | -0.02575 | -0.02257 | -0.00665 | -0.03829 |
-| 26 | 0.01685 | -0.06301 | 0.02750 | -0.03452 | 0.00883 | -0.09951 |
-| 27 | 0.02162 | 0.03839 | 0.08265 | 0.09512 | 0.01641 | 0.00328 |
-| 28 | 0.02930 | 0.01388 | 0.13363 | 0.10701 | 0.02191 | -0.03110 |
-| 29 | 0.02275 | 0.03140 | 0.03577 | 0.05291 | 0.02209 | 0.03305 |
-| 30 | 0.01588 | 0.00812 | 0.03362 | 0.03017 | 0.01585 | 0.02983 |
+| 1 | 0.02222 | -0.02329 | 0.05209 | 0.02059 | 0.02027 | -0.02964 |
+| 2 | 0.03497 | 0.00140 | 0.08953 | 0.06691 | 0.02827 | -0.02900 |
+| 3 | 0.03748 | -0.00505 | 0.07264 | 0.03475 | 0.03673 | -0.01213 |
+| 4 | -0.00666 | 0.01321 | -0.00205 | 0.01488 | 0.00434 | 0.03037 |
+| 5 | -0.00372 | -0.04107 | 0.01265 | -0.01760 | 0.00335 | -0.04666 |
+| 6 | -0.00548 | -0.04304 | 0.02436 | -0.01247 | -0.01417 | -0.07304 |
+| 7 | 0.02945 | -0.00933 | 0.06734 | 0.04335 | 0.00543 | -0.04385 |
+| 8 | -0.02720 | -0.05382 | -0.01628 | -0.04215 | -0.04384 | -0.06350 |
+| 9 | -0.00103 | -0.02297 | 0.01007 | -0.00620 | 0.00834 | -0.04412 |
+| 10 | 0.00144 | -0.01372 | 0.05791 | 0.04166 | 0.01205 | 0.01085 |
+| 11 | 0.03999 | -0.03667 | 0.06518 | 0.00773 | 0.05004 | -0.03884 |
+| 12 | 0.00024 | -0.03707 | 0.03585 | 0.00587 | 0.01120 | -0.00836 |
+| 13 | 0.03612 | 0.00456 | 0.06673 | 0.04686 | 0.05650 | 0.02146 |
+| 14 | 0.01032 | -0.03796 | 0.01723 | -0.02345 | 0.02407 | -0.02604 |
+| 15 | 0.02262 | -0.00687 | 0.05694 | 0.03598 | 0.00902 | -0.04750 |
+| 16 | 0.01165 | 0.01524 | 0.03585 | 0.05008 | 0.02571 | 0.01909 |
+| 17 | 0.01659 | -0.02753 | 0.04134 | -0.00302 | 0.02152 | -0.03199 |
+| 18 | 0.01062 | -0.02885 | 0.03427 | -0.00289 | 0.02551 | -0.00102 |
+| 19 | 0.01904 | -0.01761 | 0.03493 | 0.01046 | 0.03072 | -0.01626 |
+| 20 | 0.00056 | 0.02573 | 0.05266 | 0.07264 | -0.01515 | 0.01697 |
+| 21 | -0.00385 | -0.08688 | 0.00468 | -0.07828 | 0.00381 | -0.08638 |
+| 22 | -0.00873 | -0.00769 | 0.00211 | 0.00430 | -0.00194 | 0.00056 |
+| 23 | 0.01532 | -0.01416 | 0.04407 | 0.01752 | -0.00343 | -0.04459 |
+| 24 | 0.01648 | -0.07947 | 0.06856 | -0.01471 | 0.02284 | -0.06874 |
+| 25 | -0.00213 | -0.04113 | 0.01960 | -0.01515 | 0.00831 | -0.03441 |
+| 26 | 0.01010 | -0.01362 | 0.01596 | 0.00068 | 0.01201 | -0.00181 |
+| 27 | 0.01089 | -0.04687 | 0.04049 | -0.00147 | 0.02110 | -0.04741 |
+| 28 | 0.02184 | -0.03399 | 0.03235 | -0.01049 | 0.02550 | -0.07031 |
+| 29 | 0.03623 | -0.02323 | 0.06935 | 0.02171 | 0.02510 | -0.05207 |
+| 30 | -0.01653 | -0.05783 | 0.00469 | -0.03720 | -0.00869 | -0.04074 |
 
 ## Model agreement over both spans
 
