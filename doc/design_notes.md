@@ -682,3 +682,13 @@ each row. The model was not rerun for them, and its code was 349 at tt on revisi
 At tt and slow the largest distance lies at the release of reset, the tail of the recovery from
 the ties' first closure. At fast it lies at the start of the first warm-up cycle. The row
 vcm_dip stays open at tt and slow.
+
+## Sampling settling met with the idle ties and the 4 uA VCM follower
+
+The row sampling_settling, open at fast after five attempts (Excitation pin tied through the
+transfer), was met at every corner in the CI run on revision 0539d10: 0.00294%, 0.00181% and
+0.00915% of the input charge at tt, slow and fast, against 0.01%, where the CI run on revision
+e43993b read 0.0050%, 0.0004% and 0.0159%. Between the two the front end changed only in its
+switch-cell tracks, and the controller's idle ties and the 4 uA VCM follower came in. VCM is the
+reference of the sampling top plates, so a stiffer VCM is the likely cause, but the two changes
+were not run apart, and the cause is not isolated. The margin at fast is 9%.
