@@ -273,7 +273,7 @@ noise, the model off its table, tests) are not built yet and stand in signoff/pe
        the refresh capacitors' cmfb plates, now one track away (0.74, 1.73 and 1.30 mV at tt,
        slow and fast).
      - ``common_mode_error``; the offset rows; the 30-sample offset sweep (Long sweeps,
-       Offset over 30 mismatch samples).
+       Offset over 30 mismatch samples, revision 78d79d7).
    * - 26
      - y1's common mode sat 19 mV below VCM at slow, and the comparator's shared tail turned
        it into a weight between y1 and y2.
@@ -290,14 +290,15 @@ noise, the model off its table, tests) are not built yet and stand in signoff/pe
        the buffer was tried and left out. Not met at tt and slow: 38.5, 34.6 and 16.9 mV
        (tt, slow, fast), the recovery from the bench's first closure of the ties, 1 ns into
        the run, at the release of reset.
-     - ``vcm_dip`` (open, in signoff/pending); the conversion bench also prints
-       ``vcm_dip_converting_mv``.
+     - ``vcm_dip`` (open, in signoff/pending; CI run on revision 0539d10); the conversion
+       bench also prints ``vcm_dip_converting_mv``.
    * - 28
      - exp floated on the excitation switch's leakage through the transfer.
      - serious
      - An NMOS in eb_excite ties exp to exn while transfer1 is high, one period after the
-       pulse. The sampling row at fast moved from 0.021% to 0.016%; the rest is not traced.
-     - ``sampling_settling`` (open, in signoff/pending); the excite bench prints exp during
+       pulse. The sampling row at fast moved from 0.021% to 0.016%, and to 0.0092% after
+       the idle ties and the 4 uA VCM follower (cause not isolated).
+     - ``sampling_settling`` (CI run on revision 0539d10); the excite bench prints exp during
        the transfer at every corner.
    * - 29
      - The stability rows were judged on the schematic with wire loads far below the
