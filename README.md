@@ -120,8 +120,9 @@ revision 9a41db7) ran 27 such conversions at -9.5, -5, 0, +5 and +9.5 mV/V in th
 -38, -20, +20 and +38 mV/V in the wide one at every corner: every code lay within one of the
 model's, and one decision at slow went against y1 + y2 = -3.17 mV, which stands in
 signoff/pending (Design notes, Comparator decision against a 3 mV input at slow). The offset
-sweep over 30 mismatch samples a corner (Long sweeps, revision 775067d) met 0.25 mV/V in 89 of
-90 samples; slow sample 11 read -0.62 and -0.73 mV/V, which also stands in signoff/pending.
+row fails at the slow corner in the +/-40 mV/V span for some mismatch samples. The offset
+bench's figures, in the table above and in Long sweeps, leave out the charge that integrator 1
+takes between transfers, which the loop integrates like input.
 
 The noise estimate is the rms of 512 seeded 256-cycle model conversions at 0 mV/V with
 kT/C of the drawn capacitors and OTA .noise added at each transfer, 8.66 uV rms, beside the
