@@ -280,13 +280,141 @@ def characterise_span(environment, span_mvv, name):
                 seconds=time.time() - wall)
 
 
-def converted(environment, ratio_mvv, span_mvv, name, vdd=None):
-    """Ratio that the loop sees for a bridge input, in mV/V."""
+# Forced cycles of the offset and supply benches. After the lead-in cycle, which
+# has no reference charge, the signs take y1 towards these states, in reference
+# steps, so that the transfers and the holds each start from three different
+# states and their losses separate from their constants.
+LOOP_TARGETS = (-1.0, 0.0, 1.0, 0.0, -1.0, 0.0)
+
+
+def loop_signs(fraction, targets=LOOP_TARGETS):
+    """Reference signs that steer y1 through the target states for an input of the given fraction of full scale.
+
+    Each forced cycle takes the sign (+1 subtracts the reference) that leaves y1
+    closest to its target, with y1 counted in reference steps from zero after
+    the lead-in cycle's input.
+    """
+    state = fraction
+    signs = []
+    for target in targets:
+        sign = min((+1, -1), key=lambda candidate: abs(state + fraction - candidate - target))
+        signs.append(sign)
+        state += fraction - sign
+    return signs
+
+
+def loop_cycles(table, vdd, warmup, signs, span_mvv):
+    """Ratio that the loop sees at one input, split into what the transfer and the hold add.
+
+    Each cycle is found by the end of its transfer (period 24). Integrator 1 is
+    read in period 7.5, just before the transfer, and in period 40.5 after it.
+    Each transfer adds the input term, less the reference term times its sign and
+    the transfer loss times y1 before it. Between transfers integrator 1 takes a
+    constant and loses a fraction of y1 and a smaller one of y1 before the last
+    transfer (0.1 to 0.2% at slow), and a part that follows the sign of the next
+    transfer belongs with the reference. The loop integrates both constants like
+    input, so the ratio is full scale times their sum over the reference terms'
+    sum, with the hold's terms passed through the transfer loss as the model does.
+    Everything is in units of a1 VEX.
+    """
+    count = len(signs) + 1
+    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
+    if len(ends) < warmup + count:
+        raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + count}")
+    spice_run.check_schedule(ends, TRANSFER_END_PERIOD)
+    ends = ends[warmup:warmup + count]
+    before = measure.sample(table["time"], table["y1"], ends - 16.5 * measure.PERIOD)
+    after = measure.sample(table["time"], table["y1"], ends + 16.5 * measure.PERIOD)
+    vex = measure.sample(table["time"], table["vex"], ends - 17.1 * measure.PERIOD)
+    if not np.all(vex > 0.1):
+        raise measure.MeasurementError(f"excitation {vex.min()} V is not plausible")
+    scale = float(np.mean(measure.A1 * vex))
+    signs = np.asarray(signs, dtype=float)
+
+    # transfers of the forced cycles
+    transfer_steps = (after[1:] - before[1:]) / scale
+    separable(np.column_stack([np.ones(len(signs)), signs, before[1:] / scale]),
+              "the cycles do not separate the transfer's loss from its input and reference terms")
+    inputs, reference, transfer_loss = measure.table_terms(
+        [0.0] * len(signs), list(signs), list(transfer_steps), list(before[1:] / scale))
+    transfer_input = inputs[0.0]
+    transfer_fit = transfer_input - signs * reference - transfer_loss * before[1:] / scale
+
+    # holds between transfers, each followed by a forced transfer
+    hold_steps = (before[1:] - after[:-1]) / scale
+    columns = np.column_stack([np.ones(len(signs)), -after[:-1] / scale, -before[:-1] / scale, -signs])
+    separable(columns, "the cycles do not separate the hold's losses from its constant")
+    hold_input, hold_loss, hold_memory, hold_reference = measure.fitted_coefficients(
+        columns, hold_steps, "the cycles do not separate the hold's losses from its constant")
+    hold_fit = columns @ np.array([hold_input, hold_loss, hold_memory, hold_reference])
+
+    full_scale = measure.FULL_SCALE_MVV[span_mvv]
+    kept = 1.0 - transfer_loss
+    total_reference = reference + kept * hold_reference
+    return {
+        "table": table,
+        "signs": signs,
+        "y1_before": before,
+        "y1_after": after,
+        "vex": float(np.mean(vex)),
+        "transfer_input": transfer_input,
+        "hold_input": hold_input,
+        "reference_term": reference,
+        "hold_reference": hold_reference,
+        "transfer_loss": transfer_loss,
+        "hold_loss": hold_loss,
+        "hold_memory": hold_memory,
+        "transfer_residual_v": float(np.max(np.abs(transfer_steps - transfer_fit))) * scale,
+        "hold_residual_v": float(np.max(np.abs(hold_steps - hold_fit))) * scale,
+        "transfer_mvv": full_scale * transfer_input / total_reference,
+        "hold_mvv": full_scale * kept * hold_input / total_reference,
+        "ratio_mvv": full_scale * (transfer_input + kept * hold_input) / total_reference,
+    }
+
+
+# Fits of nearly dependent columns turn the simulator's microvolts into offset.
+# The forced cycles' columns have condition numbers of 3 to 13.
+LARGEST_CONDITION = 100.0
+
+
+def separable(columns, unsolvable):
+    """Stop where the columns of a fit are too close to dependent to separate."""
+    if np.linalg.cond(columns) > LARGEST_CONDITION:
+        raise measure.MeasurementError(unsolvable)
+
+
+def loop_run(environment, ratio_mvv, span_mvv, name, vdd=None):
+    """Ratio that the loop sees for a bridge input, from one run of forced cycles."""
     if vdd is not None:
         environment = dict(environment, vdd=vdd)
-    span_bit = 1 if span_mvv == 40 else 0
-    terms = characterise_frontend(environment, ratio_mvv, span_bit, name, vdd)
-    return measure.converted_ratio(terms["input_term"], terms["reference_term"], span_mvv)
+    directory = environment["directory"]
+    spice_run.compile_verilog(directory, spice_run.COSIM_SOURCES, "eb_cosim.vvp",
+                              {"eb_cosim.WARMUP_CYCLES": CHARACTERISATION_WARMUP})
+    signs = loop_signs(ratio_mvv / measure.FULL_SCALE_MVV[span_mvv])
+    stop = (spice_run.FIRST_CYCLE_EDGE + 64 * (CHARACTERISATION_WARMUP + len(signs)) + 42.0) * measure.PERIOD
+    parameters = {
+        "span_bit": 1 if span_mvv == 40 else 0,
+        "period": f"{measure.PERIOD:.9e}",
+        "stop_time": f"{stop:.9e}",
+    }
+    if vdd is not None:
+        parameters["vdd"] = vdd
+    # the rail starts at its final value, after any change of vdd above
+    parameters["supply_start"] = "{vdd}"
+    schedule = [(1.0, 0)] + [(1.0, sign) for sign in signs]
+    (directory / "table_steps.inc").write_text(
+        table_steps(schedule, ratio_mvv, CHARACTERISATION_WARMUP, environment["vdd"], [1.0] * len(schedule)))
+    (directory / "forced_points.inc").write_text(spice_run.forced_points([(sampling_windows(stop), SAMPLING_STEP)]))
+    spice_run.run_deck(directory, "benches/frontend_table.sp", name, environment, parameters)
+    table = measure.read_table(directory / "frontend_table.txt", TABLE_COLUMNS)
+    (directory / "frontend_table.txt").rename(directory / f"{name}.txt")
+    terms = loop_cycles(table, environment["vdd"], CHARACTERISATION_WARMUP, signs, span_mvv)
+    log(f"{name}: y1 before transfer {np.round(terms['y1_before'] * 1e3, 4)} mV, after {np.round(terms['y1_after'] * 1e3, 4)} mV; "
+        f"transfer input {terms['transfer_input']:.6f}, reference {terms['reference_term']:.6f}, "
+        f"loss {terms['transfer_loss']:.6f}, largest residual {terms['transfer_residual_v'] * 1e6:.2f} uV; "
+        f"hold input {terms['hold_input']:.6f}, reference {terms['hold_reference']:.6f}, "
+        f"loss {terms['hold_loss']:.6f} and {terms['hold_memory']:.6f} of y1 before the transfer, largest residual {terms['hold_residual_v'] * 1e6:.2f} uV")
+    return terms
 
 
 def coupling(text, net):
@@ -316,7 +444,7 @@ def top_plates(text):
 
 
 def offset(environment):
-    """Offset at zero input in both spans; the worse one is the figure."""
+    """Offset at zero input in both spans, as the loop sees it; the worse one is the figure."""
     # Only an extraction is flat, with the sampler's inner nets named xsampler_*.
     text = environment["netlist"].read_text()
     if "xsampler_topp_b" in text:
@@ -327,20 +455,27 @@ def offset(environment):
         print(f"top_plate_difference_ff = {(sides['p']['total'] - sides['n']['total']) * 1e15:.4f}")
     else:
         log("front end not extracted: no top-plate capacitance to print")
-    values = {span: converted(environment, 0.0, span, f"offset_{span}") for span in SPANS}
-    for span, value in values.items():
-        print(f"offset_{span}_mvv = {value:.5f}")
+    values = {}
+    for span in SPANS:
+        terms = loop_run(environment, 0.0, span, f"offset_{span}")
+        print(f"offset_{span}_transfer_mvv = {terms['transfer_mvv']:.5f}")
+        print(f"offset_{span}_hold_mvv = {terms['hold_mvv']:.5f}")
+        print(f"offset_{span}_mvv = {terms['ratio_mvv']:.5f}")
+        values[span] = terms["ratio_mvv"]
     print(f"offset_mvv = {measure.worst_magnitude(values.values()):.5f}")
 
 
 def supply(environment):
-    """Change of the +5 mV/V ratio between the ends of the supply range, worse span."""
+    """Change of the +5 mV/V ratio that the loop sees between the ends of the supply range, worse span."""
     changes = {}
     for span in SPANS:
-        low = converted(environment, 5.0, span, f"supply_{span}_low", vdd=1.08)
-        high = converted(environment, 5.0, span, f"supply_{span}_high", vdd=1.32)
-        log(f"span {span}: {low:.4f} mV/V at 1.08 V, {high:.4f} mV/V at 1.32 V")
-        changes[span] = high - low
+        low = loop_run(environment, 5.0, span, f"supply_{span}_low", vdd=1.08)
+        high = loop_run(environment, 5.0, span, f"supply_{span}_high", vdd=1.32)
+        for end, terms in (("low", low), ("high", high)):
+            print(f"ratio_{span}_{end}_transfer_mvv = {terms['transfer_mvv']:.5f}")
+            print(f"ratio_{span}_{end}_hold_mvv = {terms['hold_mvv']:.5f}")
+            print(f"ratio_{span}_{end}_mvv = {terms['ratio_mvv']:.5f}")
+        changes[span] = high["ratio_mvv"] - low["ratio_mvv"]
         print(f"ratio_change_{span}_mvv = {changes[span]:.5f}")
     print(f"ratio_change_mvv = {measure.worst_magnitude(changes.values()):.5f}")
 

@@ -26,6 +26,7 @@ PROGRESS_SECONDS = 300
 OFFSET_SAMPLES = 30
 SIGNOFF_SAMPLES = 8
 SPANS = (10, 40)
+OFFSET_FIGURES = [f"offset_{span}_{part}mvv" for span in SPANS for part in ("transfer_", "hold_", "")] + ["offset_mvv"]
 TOP_PLATE_FIGURES = ["top_plate_p_ff", "top_plate_n_ff", "top_plate_difference_ff",
                      "top_plate_exp_p_ff", "top_plate_exp_n_ff"]
 
@@ -189,7 +190,7 @@ def offset_results(folder):
     results = {}
     for corner, sample in offset_points():
         run = folder / "spec" / "offset" / point_folder(f"{corner} sample {sample}")
-        wanted = ["offset_10_mvv", "offset_40_mvv", "offset_mvv"]
+        wanted = OFFSET_FIGURES
         figures, reason = run_figures(run, wanted)
         results[corner, sample] = {"figures": figures, "reason": reason, "seed": sample_seed(run)}
     return results
@@ -300,7 +301,8 @@ def offset_section():
     lines.append("")
 
     # summarise each corner
-    lines += ["Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. "
+    lines += ["Signed offset at zero input as the loop sees it, in mV/V, against the specification's 0.25 mV/V: "
+              "the whole cycle's change of y1, with integrator 1's losses in proportion to its state fitted apart. "
               "The worst magnitude is that of offset_mvv, the worse span of each sample.", "",
               f"| Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within {OFFSET_LIMIT_MVV} | Samples within {OFFSET_STRETCH_MVV} |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -322,12 +324,32 @@ def offset_section():
                          f" | {number(values['worst'])} | {within} | {values['within_stretch']} of {len(good)} |")
     lines.append("")
 
+    # split each span's offset into its parts
+    lines += ["What the transfer and what the hold between transfers add to each span's offset, in mV/V.", "",
+              "| Corner | Span | Transfer mean | Transfer sigma | Transfer worst magnitude | "
+              "Hold mean | Hold sigma | Hold worst magnitude |", "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        good = [results[corner, sample]["figures"] for sample in range(1, OFFSET_SAMPLES + 1)
+                if results[corner, sample]["figures"]]
+        for span in SPANS:
+            if len(good) < 2:
+                lines.append(f"| {corner} | {span} | no figures | | | | | |")
+                continue
+            cells = []
+            for part in ("transfer", "hold"):
+                values = statistics_of([figures[f"offset_{span}_{part}_mvv"] for figures in good])
+                cells += [number(values[key]) for key in ("mean", "sigma", "worst")]
+            lines.append(f"| {corner} | +/-{span} mV/V | " + " | ".join(cells) + " |")
+    lines.append("")
+
     # list the samples beyond the limit
     beyond = [(corner, sample, results[corner, sample]["figures"]) for corner, sample in offset_points()
               if results[corner, sample]["figures"] and results[corner, sample]["figures"]["offset_mvv"] > OFFSET_LIMIT_MVV]
     lines += [f"Samples beyond the specification's {OFFSET_LIMIT_MVV} mV/V:", ""]
-    lines += [f"- {corner} sample {sample}: offset_10_mvv {figures['offset_10_mvv']:+.5f}, "
-              f"offset_40_mvv {figures['offset_40_mvv']:+.5f}" for corner, sample, figures in beyond] or ["- none"]
+    lines += [f"- {corner} sample {sample}: " + ", ".join(
+        f"offset_{span}_mvv {figures[f'offset_{span}_mvv']:+.5f} (transfer {figures[f'offset_{span}_transfer_mvv']:+.5f}, "
+        f"hold {figures[f'offset_{span}_hold_mvv']:+.5f})" for span in SPANS)
+        for corner, sample, figures in beyond] or ["- none"]
     lines += [""] + judged_rows(record)
 
     # list the top plates

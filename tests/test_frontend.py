@@ -164,7 +164,8 @@ LIMIT = 10.0
 
 
 def table_run(inputs, reference, schedule=frontend.TABLE_SCHEDULE, leak1=0.998, leak2=0.995, a2=0.97,
-              offset1=2e-5, offset2=-3e-5, first_offset=0.0, transfer_loss=0.0035, integration_loss=0.002):
+              offset1=2e-5, offset2=-3e-5, first_offset=0.0, transfer_loss=0.0035, integration_loss=0.002,
+              memory1=0.0):
     """Waveforms of a table run: one ratio a cycle, forced reference signs, leaky integrators."""
     scale = measure.A1 * VEX
     edge = 0.5e-9
@@ -180,6 +181,7 @@ def table_run(inputs, reference, schedule=frontend.TABLE_SCHEDULE, leak1=0.998, 
         if cycle <= WARMUP:
             y1 = 0.0
         y1_corners += [(phase_time(cycle, 2.0), y1), (phase_time(cycle, 8.0), y1)]
+        held = y1
         y1 = (1.0 - transfer_loss) * y1 + scale * (inputs[fraction * LIMIT] - sign * reference
                                                    + (first_offset if cycle == WARMUP else 0.0))
         y1_corners.append((phase_time(cycle, 20.0), y1))
@@ -187,7 +189,7 @@ def table_run(inputs, reference, schedule=frontend.TABLE_SCHEDULE, leak1=0.998, 
         y2 = (1.0 - integration_loss) * y2 + a2 * y1 + offset2
         y2_corners.append((phase_time(cycle, 55.0), y2))
         y1_corners.append((phase_time(cycle, 62.0), y1))
-        y1 = leak1 * y1 + offset1
+        y1 = leak1 * y1 + offset1 - memory1 * held
         y1_corners.append((phase_time(cycle, 64.0 + 1.5), y1))
         y2_corners.append((phase_time(cycle, 62.0), y2))
         y2 = leak2 * y2
@@ -290,3 +292,81 @@ def test_table_steps_refuse_a_first_cycle_with_reference():
     with pytest.raises(measure.MeasurementError):
         frontend.table_steps(((0.0, 1),) + frontend.TABLE_SCHEDULE[1:], LIMIT, WARMUP, VDD,
                              [1.0] * len(frontend.TABLE_SCHEDULE))
+
+
+def loop_schedule(fraction, signs):
+    return ((fraction, 0),) + tuple((fraction, sign) for sign in signs)
+
+
+def loop_ratio(input_term, reference, offset1, transfer_loss=0.0035, span=10):
+    kept = 1.0 - transfer_loss
+    return measure.FULL_SCALE_MVV[span] * (input_term + kept * offset1 / (measure.A1 * VEX)) / reference
+
+
+def test_loop_signs_steer_y1_through_three_states():
+    assert frontend.loop_signs(0.0) == [+1, -1, -1, +1, +1, -1]
+    signs = frontend.loop_signs(0.32)
+    states = 0.32 + np.cumsum([0.32 - sign for sign in signs])
+    assert np.ptp(states) > 1.5
+    assert np.all(np.abs(states) < 1.5)
+
+
+def test_loop_cycles_count_the_hold_offset_with_the_transfer():
+    signs = frontend.loop_signs(0.0)
+    table = table_run({0.0: 0.0012}, 0.987, schedule=loop_schedule(0.0, signs), offset1=2e-5)
+    terms = frontend.loop_cycles(table, VDD, WARMUP, signs, 10)
+    assert terms["transfer_mvv"] == pytest.approx(15.625 * 0.0012 / 0.987, rel=1e-4)
+    assert terms["hold_mvv"] == pytest.approx(15.625 * 0.9965 * 2e-5 / (measure.A1 * VEX) / 0.987, rel=1e-4)
+    assert terms["ratio_mvv"] == pytest.approx(loop_ratio(0.0012, 0.987, 2e-5), rel=1e-4)
+    assert terms["transfer_loss"] == pytest.approx(0.0035, rel=1e-3)
+    assert terms["hold_loss"] == pytest.approx(0.002, rel=1e-3)
+    assert terms["hold_memory"] == pytest.approx(0.0, abs=1e-7)
+    assert terms["hold_reference"] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_loop_cycles_separate_the_hold_offset_from_a_loss_of_the_earlier_state():
+    signs = frontend.loop_signs(0.0)
+    table = table_run({0.0: 0.0}, 0.987, schedule=loop_schedule(0.0, signs), offset1=4e-5, memory1=0.002)
+    terms = frontend.loop_cycles(table, VDD, WARMUP, signs, 40)
+    assert terms["hold_memory"] == pytest.approx(0.002, rel=1e-3)
+    assert terms["ratio_mvv"] == pytest.approx(loop_ratio(0.0, 0.987, 4e-5, span=40), rel=1e-4)
+
+
+def test_loop_cycles_separate_a_hold_offset_of_either_sign_from_the_loss():
+    signs = frontend.loop_signs(0.0)
+    for offset1 in (-1e-4, 1e-4):
+        table = table_run({0.0: 0.0}, 1.01, schedule=loop_schedule(0.0, signs), offset1=offset1, leak1=0.99)
+        terms = frontend.loop_cycles(table, VDD, WARMUP, signs, 40)
+        assert terms["transfer_mvv"] == pytest.approx(0.0, abs=1e-6)
+        assert terms["ratio_mvv"] == pytest.approx(loop_ratio(0.0, 1.01, offset1, span=40), rel=1e-4)
+        assert terms["hold_loss"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_loop_cycles_read_an_input_away_from_zero():
+    signs = frontend.loop_signs(0.32)
+    table = table_run({5.0: 0.3166}, 0.987, schedule=loop_schedule(0.5, signs), offset1=-3e-5)
+    terms = frontend.loop_cycles(table, VDD, WARMUP, signs, 10)
+    assert terms["ratio_mvv"] == pytest.approx(loop_ratio(0.3166, 0.987, -3e-5), rel=1e-5)
+
+
+def test_loop_cycles_reject_swapped_reference_signs():
+    signs = frontend.loop_signs(0.0)
+    table = table_run({0.0: 0.0}, 0.987, schedule=loop_schedule(0.0, [-sign for sign in signs]))
+    with pytest.raises(measure.MeasurementError, match="wrong sign"):
+        frontend.loop_cycles(table, VDD, WARMUP, signs, 10)
+
+
+def test_loop_cycles_reject_missing_cycles():
+    signs = frontend.loop_signs(0.0)
+    table = table_run({0.0: 0.0}, 0.987, schedule=loop_schedule(0.0, signs))
+    cut = table["time"] < phase_time(WARMUP + 5, 0.0)
+    with pytest.raises(measure.MeasurementError, match="transfers"):
+        frontend.loop_cycles({key: value[cut] for key, value in table.items()}, VDD, WARMUP, signs, 10)
+
+
+def test_loop_cycles_reject_a_constant_state():
+    signs = [+1, -1, +1, -1, +1, -1]
+    # y1 alternates between 0 and -1 reference steps, so its state follows the sign
+    table = table_run({0.0: 0.0}, 1.0, schedule=loop_schedule(0.0, signs))
+    with pytest.raises(measure.MeasurementError, match="separate"):
+        frontend.loop_cycles(table, VDD, WARMUP, signs, 10)

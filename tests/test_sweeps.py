@@ -24,10 +24,11 @@ def write_run(folder, text, seed=None):
 
 
 def offset_text(offset_10, offset_40):
+    parts = "".join(f"offset_{span}_transfer_mvv = {value / 4}\noffset_{span}_hold_mvv = {3 * value / 4}\n"
+                    f"offset_{span}_mvv = {value}\n" for span, value in ((10, offset_10), (40, offset_40)))
     return (f"top_plate_p_ff = 205.822\ntop_plate_exp_p_ff = 0.0000\ntop_plate_n_ff = 205.817\n"
             f"top_plate_exp_n_ff = 0.0000\ntop_plate_difference_ff = 0.0049\nrunning offset_10\n"
-            f"offset_10_mvv = {offset_10}\noffset_40_mvv = {offset_40}\n"
-            f"offset_mvv = {max(abs(offset_10), abs(offset_40))}\n")
+            + parts + f"offset_mvv = {max(abs(offset_10), abs(offset_40))}\n")
 
 
 @pytest.fixture
@@ -118,7 +119,11 @@ def test_offset_section_keeps_failed_samples(logs, monkeypatch):
     assert "| tt | offset_mvv | 3 | 0 |  |  |  |  | 0.0500 | yes |" in text
     assert "| slow | offset_40_mvv | 2 | 1 |" in text and "no, 1 failed |" in text
     assert "| fast | offset_10_mvv | 1 | 2 | | | | | | no figures |" in text
-    assert "- slow sample 3: printed no offset_10_mvv, offset_40_mvv, offset_mvv: error: no transfers" in text
+    assert "- slow sample 3: printed no offset_10_transfer_mvv, offset_10_hold_mvv, offset_10_mvv, " in text
+    assert "offset_40_mvv, offset_mvv: error: no transfers" in text
+    # the hold part is three quarters of each sample's offset
+    assert "| tt | +/-40 mV/V | 0.0033 | 0.0088 | 0.0125 | 0.0100 | 0.0263 | 0.0375 |" in text
+    assert "- slow sample 2: offset_10_mvv +0.30000 (transfer +0.07500, hold +0.22500), offset_40_mvv -0.10000" in text
     assert "- fast sample 1:" in text and "- fast sample 2:" in text
     assert "Sample k ran with mismatch seed k in 9 of 9 run headers" in text
     assert "eb_excite, eb_drivers. Extracted: eb_frontend" in text and "revision abc1234" in text
