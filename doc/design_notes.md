@@ -230,7 +230,8 @@ bench now takes each step across its transfer alone, from the value held just be
 the loss stays in the model's own leak1, which it always carried. The same run at the slow
 corner then gave 0.090 mV/V worst of eight samples, and the gain at the fast corner was 0.68%
 from the capacitor ratio (`signoff sim signoff/easbridge.toml offset --corner slow` and `gain
---corner fast`).
+--corner fast`). That reading left out the constant that integrator 1 takes between transfers
+(Offset taken across the transfer alone).
 
 ## Reference unit wiring
 
@@ -692,3 +693,26 @@ e43993b read 0.0050%, 0.0004% and 0.0159%. Between the two the front end changed
 switch-cell tracks, and the controller's idle ties and the 4 uA VCM follower came in. VCM is the
 reference of the sampling top plates, so a stiffer VCM is the likely cause, but the two changes
 were not run apart, and the cause is not isolated. The margin at fast is 9%.
+
+## Offset taken across the transfer alone
+
+The offset and supply benches took each step of y1 across the transfer alone, from period 7.5
+to period 40.5, so that integrator 1's loss between transfers stayed out of the figure. They
+left out the constant that integrator 1 takes between transfers as well, which the loop
+integrates exactly like input. The benches now run six forced cycles after a lead-in cycle,
+with signs that take y1 through -1, 0 and +1 reference steps, and fit the transfer and the
+hold apart. The transfer adds the input term, less the reference term times its sign and a
+loss in proportion to y1 before it. The hold adds a constant and a part that follows the next
+sign, and loses fractions of y1 after the transfer and, by 0.1 to 0.2% at slow, of y1 before
+it. Without that second state the hold fit left 20 to 40 uV of residual, against about 1 uV
+with it. The figure is full scale times the two constants over the two reference terms, and
+both parts are printed beside it.
+
+On revision e4b0c0b the offset over 30 samples a corner (Long sweeps) reached 0.270 mV/V in the
+wide span at slow, with 3 of 30 samples beyond 0.25 mV/V, and 0.218 and 0.181 mV/V at tt and
+fast. The hold's part had a sigma of 0.136 mV/V in the wide span at slow against 0.029 mV/V for
+the transfer's, and a quarter of that in the narrow span, so it is charge into Cf1. The supply
+bench with the same reading gave at most 0.0031 mV/V (`signoff sim signoff/easbridge.toml
+supply --corner tt,slow,fast`, revision e4b0c0b). The cause and the fix of the offset are in
+the next note.
+

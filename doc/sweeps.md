@@ -7,32 +7,45 @@ stays as it was last written from them. These sweeps lie outside CI, so no row g
 
 ## Offset over 30 mismatch samples
 
-Run on revision 78d79d7 (at the end a7de459, no file that the runs read changed) with `signoff sim signoff/easbridge.toml offset --corner tt,slow,fast --samples 30 -j 8 --out build/sweeps/offset`. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend (build/gds/eb_frontend.gds, sha256 1e67fa29045d). signoff exited with 0.
+Run on revision e4b0c0b with `signoff sim signoff/easbridge.toml offset --corner tt,slow,fast --samples 30 -j 8 --out build/sweeps/offset`. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend (build/gds/eb_frontend.gds, sha256 97c2c8fc7904). signoff exited with 1.
 
 Sample k ran with mismatch seed k in 90 of 90 run headers. signoff draws the sign-off's samples 1 to 8 with the same seeds 1 to 8 (it takes seed k for sample k when no --seed is given). The kit's mismatch draw follows the order of the devices in the deck, so a seed gives another sample on another revision, and sample numbers are not comparable across revisions.
 
-Signed offset at zero input, in mV/V, against the specification's 0.25 mV/V. The worst magnitude is that of offset_mvv, the worse span of each sample.
+Signed offset at zero input as the loop sees it, in mV/V, against the specification's 0.25 mV/V: the whole cycle's change of y1, with integrator 1's losses in proportion to its state fitted apart. The worst magnitude is that of offset_mvv, the worse span of each sample.
 
 | Corner | Figure | Samples | Failed | Mean | Sigma | 3 sigma | Magnitude of mean + 3 sigma | Worst magnitude | Within 0.25 | Samples within 0.1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | offset_10_mvv | 30 | 0 | 0.0110 | 0.0171 | 0.0514 | 0.0624 | 0.0400 | yes | 30 of 30 |
-| tt | offset_40_mvv | 30 | 0 | -0.0250 | 0.0259 | 0.0778 | 0.1028 | 0.0869 | yes | 30 of 30 |
-| tt | offset_mvv | 30 | 0 |  |  |  |  | 0.0869 | yes | 30 of 30 |
-| slow | offset_10_mvv | 30 | 0 | 0.0370 | 0.0265 | 0.0795 | 0.1166 | 0.0895 | yes | 30 of 30 |
-| slow | offset_40_mvv | 30 | 0 | 0.0077 | 0.0329 | 0.0987 | 0.1064 | 0.0783 | yes | 30 of 30 |
-| slow | offset_mvv | 30 | 0 |  |  |  |  | 0.0895 | yes | 30 of 30 |
-| fast | offset_10_mvv | 30 | 0 | 0.0135 | 0.0199 | 0.0597 | 0.0732 | 0.0565 | yes | 30 of 30 |
-| fast | offset_40_mvv | 30 | 0 | -0.0286 | 0.0308 | 0.0925 | 0.1211 | 0.0864 | yes | 30 of 30 |
-| fast | offset_mvv | 30 | 0 |  |  |  |  | 0.0864 | yes | 30 of 30 |
+| tt | offset_10_mvv | 30 | 0 | -0.0066 | 0.0299 | 0.0898 | 0.0964 | 0.0590 | yes | 30 of 30 |
+| tt | offset_40_mvv | 30 | 0 | -0.0215 | 0.1092 | 0.3275 | 0.3489 | 0.2177 | no | 20 of 30 |
+| tt | offset_mvv | 30 | 0 |  |  |  |  | 0.2177 | yes | 20 of 30 |
+| slow | offset_10_mvv | 30 | 0 | -0.0066 | 0.0404 | 0.1213 | 0.1279 | 0.0775 | yes | 30 of 30 |
+| slow | offset_40_mvv | 30 | 0 | -0.0256 | 0.1394 | 0.4183 | 0.4439 | 0.2702 | no | 19 of 30 |
+| slow | offset_mvv | 30 | 0 |  |  |  |  | 0.2702 | no | 19 of 30 |
+| fast | offset_10_mvv | 30 | 0 | -0.0046 | 0.0225 | 0.0675 | 0.0721 | 0.0548 | yes | 30 of 30 |
+| fast | offset_40_mvv | 30 | 0 | -0.0155 | 0.0804 | 0.2413 | 0.2568 | 0.1805 | no | 23 of 30 |
+| fast | offset_mvv | 30 | 0 |  |  |  |  | 0.1805 | yes | 23 of 30 |
+
+What the transfer and what the hold between transfers add to each span's offset, in mV/V.
+
+| Corner | Span | Transfer mean | Transfer sigma | Transfer worst magnitude | Hold mean | Hold sigma | Hold worst magnitude |
+|---|---|---|---|---|---|---|---|
+| tt | +/-10 mV/V | -0.0055 | 0.0174 | 0.0479 | -0.0011 | 0.0265 | 0.0566 |
+| tt | +/-40 mV/V | -0.0145 | 0.0263 | 0.0760 | -0.0070 | 0.1060 | 0.2242 |
+| slow | +/-10 mV/V | -0.0038 | 0.0225 | 0.0496 | -0.0028 | 0.0339 | 0.0709 |
+| slow | +/-40 mV/V | -0.0115 | 0.0288 | 0.0780 | -0.0141 | 0.1361 | 0.2817 |
+| fast | +/-10 mV/V | -0.0068 | 0.0201 | 0.0646 | 0.0022 | 0.0196 | 0.0504 |
+| fast | +/-40 mV/V | -0.0188 | 0.0313 | 0.0808 | 0.0032 | 0.0784 | 0.1959 |
 
 Samples beyond the specification's 0.25 mV/V:
 
-- none
+- slow sample 7: offset_10_mvv +0.07751 (transfer +0.01050, hold +0.06701), offset_40_mvv +0.27019 (transfer +0.00388, hold +0.26630)
+- slow sample 23: offset_10_mvv +0.07714 (transfer +0.01356, hold +0.06358), offset_40_mvv +0.26125 (transfer +0.00858, hold +0.25266)
+- slow sample 24: offset_10_mvv -0.04061 (transfer +0.00882, hold -0.04943), offset_40_mvv -0.25688 (transfer -0.05507, hold -0.20181)
 
 signoff judged these rows over the runs. Its words on the schematic refer to the cells that have no layout, which the netlist line above lists.
 
-- row offset, met on the schematic: 0.08953 mV/V (at most 0.25) at slow sample 2; 90 values from 0.00194 to 0.08953
-- row offset_stretch, met on the schematic: 0.08953 mV/V (at most 0.1) at slow sample 2; 90 values from 0.00194 to 0.08953
+- row offset, missed on the schematic: 0.27019 mV/V (at most 0.25) at slow sample 7; 90 values from 0.00474 to 0.27019, 3 outside
+- row offset_stretch, missed on the schematic: 0.27019 mV/V (at most 0.1) at slow sample 7; 90 values from 0.00474 to 0.27019, 28 outside
 
 Extracted top-plate capacitances that the bench printed, in fF.
 
@@ -50,36 +63,36 @@ Offset of every sample, in mV/V.
 
 | Sample | tt 10 | tt 40 | slow 10 | slow 40 | fast 10 | fast 40 |
 |---|---|---|---|---|---|---|
-| 1 | 0.02222 | -0.02329 | 0.05209 | 0.02059 | 0.02027 | -0.02964 |
-| 2 | 0.03497 | 0.00140 | 0.08953 | 0.06691 | 0.02827 | -0.02900 |
-| 3 | 0.03748 | -0.00505 | 0.07264 | 0.03475 | 0.03673 | -0.01213 |
-| 4 | -0.00666 | 0.01321 | -0.00205 | 0.01488 | 0.00434 | 0.03037 |
-| 5 | -0.00372 | -0.04107 | 0.01265 | -0.01760 | 0.00335 | -0.04666 |
-| 6 | -0.00548 | -0.04304 | 0.02436 | -0.01247 | -0.01417 | -0.07304 |
-| 7 | 0.02945 | -0.00933 | 0.06734 | 0.04335 | 0.00543 | -0.04385 |
-| 8 | -0.02720 | -0.05382 | -0.01628 | -0.04215 | -0.04384 | -0.06350 |
-| 9 | -0.00103 | -0.02297 | 0.01007 | -0.00620 | 0.00834 | -0.04412 |
-| 10 | 0.00144 | -0.01372 | 0.05791 | 0.04166 | 0.01205 | 0.01085 |
-| 11 | 0.03999 | -0.03667 | 0.06518 | 0.00773 | 0.05004 | -0.03884 |
-| 12 | 0.00024 | -0.03707 | 0.03585 | 0.00587 | 0.01120 | -0.00836 |
-| 13 | 0.03612 | 0.00456 | 0.06673 | 0.04686 | 0.05650 | 0.02146 |
-| 14 | 0.01032 | -0.03796 | 0.01723 | -0.02345 | 0.02407 | -0.02604 |
-| 15 | 0.02262 | -0.00687 | 0.05694 | 0.03598 | 0.00902 | -0.04750 |
-| 16 | 0.01165 | 0.01524 | 0.03585 | 0.05008 | 0.02571 | 0.01909 |
-| 17 | 0.01659 | -0.02753 | 0.04134 | -0.00302 | 0.02152 | -0.03199 |
-| 18 | 0.01062 | -0.02885 | 0.03427 | -0.00289 | 0.02551 | -0.00102 |
-| 19 | 0.01904 | -0.01761 | 0.03493 | 0.01046 | 0.03072 | -0.01626 |
-| 20 | 0.00056 | 0.02573 | 0.05266 | 0.07264 | -0.01515 | 0.01697 |
-| 21 | -0.00385 | -0.08688 | 0.00468 | -0.07828 | 0.00381 | -0.08638 |
-| 22 | -0.00873 | -0.00769 | 0.00211 | 0.00430 | -0.00194 | 0.00056 |
-| 23 | 0.01532 | -0.01416 | 0.04407 | 0.01752 | -0.00343 | -0.04459 |
-| 24 | 0.01648 | -0.07947 | 0.06856 | -0.01471 | 0.02284 | -0.06874 |
-| 25 | -0.00213 | -0.04113 | 0.01960 | -0.01515 | 0.00831 | -0.03441 |
-| 26 | 0.01010 | -0.01362 | 0.01596 | 0.00068 | 0.01201 | -0.00181 |
-| 27 | 0.01089 | -0.04687 | 0.04049 | -0.00147 | 0.02110 | -0.04741 |
-| 28 | 0.02184 | -0.03399 | 0.03235 | -0.01049 | 0.02550 | -0.07031 |
-| 29 | 0.03623 | -0.02323 | 0.06935 | 0.02171 | 0.02510 | -0.05207 |
-| 30 | -0.01653 | -0.05783 | 0.00469 | -0.03720 | -0.00869 | -0.04074 |
+| 1 | 0.01808 | 0.03378 | 0.03271 | 0.08413 | 0.00754 | 0.00269 |
+| 2 | 0.01565 | -0.00043 | 0.03150 | 0.01691 | 0.01160 | -0.01055 |
+| 3 | -0.01425 | -0.13666 | -0.01424 | -0.15746 | -0.00718 | -0.10486 |
+| 4 | -0.01211 | 0.06568 | -0.02626 | 0.04521 | -0.00356 | 0.08501 |
+| 5 | -0.04956 | -0.15009 | -0.06803 | -0.19838 | -0.03473 | -0.11361 |
+| 6 | -0.02915 | -0.07334 | -0.02599 | -0.08337 | -0.03968 | -0.08685 |
+| 7 | 0.05903 | 0.20360 | 0.07751 | 0.27019 | 0.02726 | 0.12700 |
+| 8 | -0.02899 | 0.02683 | -0.02952 | 0.02759 | -0.04576 | 0.01358 |
+| 9 | -0.02542 | -0.04417 | -0.04066 | -0.08832 | -0.00871 | -0.02678 |
+| 10 | -0.00541 | -0.00929 | 0.01211 | 0.00537 | -0.00636 | 0.02001 |
+| 11 | 0.00567 | -0.09869 | 0.00649 | -0.09374 | 0.01757 | -0.08403 |
+| 12 | -0.05405 | -0.17909 | -0.07481 | -0.23242 | -0.03156 | -0.09721 |
+| 13 | 0.02877 | 0.03379 | 0.03868 | 0.05374 | 0.03862 | 0.03555 |
+| 14 | 0.05080 | 0.19768 | 0.05564 | 0.24876 | 0.05484 | 0.18054 |
+| 15 | 0.00954 | 0.01742 | 0.01501 | 0.02136 | -0.00837 | -0.03239 |
+| 16 | -0.05734 | -0.18201 | -0.07475 | -0.23795 | -0.02685 | -0.10505 |
+| 17 | -0.00815 | -0.05781 | -0.01763 | -0.10721 | -0.00419 | -0.04990 |
+| 18 | -0.03572 | -0.14051 | -0.05192 | -0.17855 | -0.00923 | -0.05100 |
+| 19 | -0.01416 | -0.07359 | -0.02286 | -0.09855 | 0.00482 | -0.03532 |
+| 20 | -0.01073 | 0.05708 | 0.01035 | 0.06599 | -0.02641 | 0.05567 |
+| 21 | 0.00710 | 0.03198 | 0.01011 | 0.04542 | 0.00309 | -0.00474 |
+| 22 | -0.00577 | 0.07965 | -0.01489 | 0.06543 | -0.00400 | 0.08485 |
+| 23 | 0.04943 | 0.19290 | 0.07714 | 0.26125 | 0.01356 | 0.10893 |
+| 24 | -0.03705 | -0.21766 | -0.04061 | -0.25688 | -0.02080 | -0.15675 |
+| 25 | -0.04350 | -0.13018 | -0.05630 | -0.17621 | -0.02764 | -0.09112 |
+| 26 | 0.00568 | 0.04359 | 0.00041 | 0.04475 | 0.00469 | 0.05291 |
+| 27 | -0.00663 | -0.04135 | -0.01181 | -0.04862 | 0.00430 | -0.02852 |
+| 28 | -0.00009 | -0.04552 | -0.00902 | -0.05358 | 0.00049 | -0.08405 |
+| 29 | 0.01501 | -0.03318 | 0.02494 | -0.02050 | 0.00056 | -0.06359 |
+| 30 | -0.02397 | -0.01478 | -0.01173 | 0.00643 | -0.02176 | -0.00692 |
 
 ## Model agreement over both spans
 
