@@ -74,7 +74,7 @@ xshn topp share topn 0 sg13_lv_nmos w=0.5u l=0.13u    ; as in eb_sampler
 xshp topp share_b topn vdd sg13_lv_pmos w=1u l=0.13u  ; as in eb_sampler
 xpgp topp purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
 xpgn topn purge vcm 0 sg13_lv_nmos w=0.5u l=0.13u     ; as in eb_sampler
-xint1 vdd 0 topp topn y1p y1n vcm ib1 hold1 hold1_b az1 az1_b reset reset_b
+xint1 vdd 0 topp topn y1p y1n vcm ib1 hold1 hold1_b az1 reset reset_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b init init_b eb_int1
 xint2 vdd 0 y1p y1n y2p y2n vcm ib2 reset reset_b sample2 sample2_b integrate2 integrate2_b init init_b
 + eb_int2

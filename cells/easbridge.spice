@@ -18,7 +18,7 @@ xexcite vdd vss excite_b exp exn transfer1 eb_excite
 
 * sampling network and first integrator
 xfrontend vdd vss inp inn exp exn y1p y1n vcm ib1
-+ hold1 hold1_b az1 az1_b reset reset_b share share_b purge purge_b
++ hold1 hold1_b az1 reset reset_b share share_b purge purge_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b
 + dacp dacp_b dacn dacn_b span span_b init init_b eb_frontend
 

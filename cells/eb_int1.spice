@@ -16,7 +16,7 @@ xq2 top bottom eb_int1_cap4
 xq3 top bottom eb_int1_cap4
 .ends eb_int1_cap16
 
-.subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b
+.subckt eb_int1 vdd vss topp topn y1p y1n vcm ibias hold1 hold1_b az1 reset reset_b
 + transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b init init_b
 
 * OTA1, inn is inverting with respect to y1p. The core has no estimated wire
@@ -24,14 +24,14 @@ xq3 top bottom eb_int1_cap4
 xota vdd vss gatep gaten y1p y1n cmfb vbcm ibias foldp foldn eb_ota_core branch=2
 
 * capacitors and switches
-xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
+xnetwork vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1
 + reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b sample2 sample2_b eb_int1_network
 
 .ends eb_int1
 
 * Keep the network apart from the OTA so that a testbench can break the loop
 * at the OTA inputs and at its cmfb pin.
-.subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1 az1_b
+.subckt eb_int1_network vdd vss topp topn y1p y1n vcm gatep gaten cmfb vbcm hold1 hold1_b az1
 + reset reset_b transfer1 transfer1_b integrate2 integrate2_b init init_b sample2 sample2_b
 
 * autozero capacitors, 64 units per side
@@ -62,17 +62,16 @@ xmp_hdp platep hold1 y1p vdd sg13_lv_pmos w=1u l=0.13u  ; same area as the NMOS
 xmn_hdn platen hold1_b y1n vss sg13_lv_nmos w=1u l=0.13u  ; mirror of the p side
 xmp_hdn platen hold1 y1n vdd sg13_lv_pmos w=1u l=0.13u  ; mirror of the p side
 
+* The autozero switches are NMOS alone. Their nodes sit at VCM, where a PMOS has
+* only about 0.4 V of gate drive at 1.08 V, and the az1_b edge that opened such
+* PMOS kicked the summing nodes and outputs while the NMOS were still closing.
 * autozero feedback, OTA1 in unity gain
 xmn_azp gaten az1 y1p vss sg13_lv_nmos w=0.5u l=0.13u  ; small, its release charge lands on C_AZ
-xmp_azp gaten az1_b y1p vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
 xmn_azn gatep az1 y1n vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
-xmp_azn gatep az1_b y1n vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 
 * summing nodes tied to VCM during autozero
 xmn_tiep vg1p az1 vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; only has to settle 6 pF in 2 us
-xmp_tiep vg1p az1_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; same area as the NMOS
 xmn_tien vg1n az1 vcm vss sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the p side
-xmp_tien vg1n az1_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u  ; mirror of the p side
 
 * Cf1 reset
 xmn_rsp platep reset vg1p vss sg13_lv_nmos w=0.5u l=0.13u  ; discharges 2 pF within 3 periods

@@ -109,7 +109,7 @@ def side_net(net, side):
 # both groups of switch rows, run beside the arrays with the sensitive ones
 # nearest. Nets that stay within one group of rows run close to its cells.
 SPINES = ["topp", "topp_b", "vg1p", "gaten", "vss", "cmsp", "inp", "inp_b", "refp", "platep", "y1p", "cmfbp",
-          "cmfb", "vcm", "vdd", "az1", "az1_b", "reset", "reset_b"]
+          "cmfb", "vcm", "vdd", "az1", "reset", "reset_b"]
 INNER_SPINES = ["transfer1", "transfer1_b", "share", "share_b", "purge", "span", "span_b", "dacp", "dacp_b",
                 "exn", "exp", "hold1", "hold1_b", "integrate2", "integrate2_b", "vbcm", "ibias", "init", "init_b", "sample2", "sample2_b"]
 SPINE_START = 86.0
@@ -941,28 +941,35 @@ def sampler_reference(layout, name, channel_height):
                        both + ["refp", "dacp", "dacp_b"], both + ["refn", "dacn", "dacn_b"])
 
 
+# Integrator 1's held nodes, whose tracks keep one track from the phases that switch
+# them. Beside the summing nodes and outputs, the az1_b track coupled 4 to 5 fF into
+# each, and its edge reached them while the autozero switches were still closing.
+INT1_QUIET = ["topp", "topn", "vg1p", "vg1n", "platep", "platen", "y1p", "y1n", "gaten", "gatep"]
+
+
 def int1_summing(layout, name, channel_height):
     """Switches on the summing nodes of integrator 1: transfer, VCM tie and Cf1 reset."""
-    pmos = [pmos_switch(1, ("topp", "transfer1_b", "vg1p")), pmos_switch(0.5, ("vcm", "az1_b", "vg1p")),
-            pmos_switch(0.5, ("platep", "reset_b", "vg1p"))]
+    pmos = [pmos_switch(1, ("topp", "transfer1_b", "vg1p")), pmos_switch(0.5, ("platep", "reset_b", "vg1p"))]
     nmos = [nmos_switch(1, ("topp", "transfer1", "vg1p")), nmos_switch(0.5, ("vcm", "az1", "vg1p")),
             nmos_switch(0.5, ("platep", "reset", "vg1p"))]
     pmos = pmos + mirrored(pmos, INT1_PAIRS)
     nmos = nmos + mirrored(nmos, INT1_PAIRS)
-    both = SHARED + ["vcm", "transfer1", "transfer1_b", "az1", "az1_b", "reset", "reset_b"]
+    both = SHARED + ["vcm", "transfer1", "transfer1_b", "az1", "reset", "reset_b"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
-                       both + ["topp", "vg1p", "platep"], both + ["topn", "vg1n", "platen"])
+                       both + ["topp", "vg1p", "platep"], both + ["topn", "vg1n", "platen"],
+                       INT1_QUIET, ["transfer1", "transfer1_b", "az1", "reset", "reset_b"])
 
 
 def int1_output(layout, name, channel_height):
     """Switches at the outputs of integrator 1: Cf1 hold and autozero feedback."""
-    pmos = [pmos_switch(1, ("platep", "hold1", "y1p")), pmos_switch(0.5, ("gaten", "az1_b", "y1p"))]
+    pmos = [pmos_switch(1, ("platep", "hold1", "y1p"))]
     nmos = [nmos_switch(1, ("platep", "hold1_b", "y1p")), nmos_switch(0.5, ("gaten", "az1", "y1p"))]
     pmos = pmos + mirrored(pmos, INT1_PAIRS)
     nmos = nmos + mirrored(nmos, INT1_PAIRS)
-    both = SHARED + ["hold1", "hold1_b", "az1", "az1_b"]
+    both = SHARED + ["hold1", "hold1_b", "az1"]
     return switch_cell(layout, name, channel_height, pmos, nmos, INT1_PAIRS,
-                       both + ["platep", "y1p", "gaten"], both + ["platen", "y1n", "gatep"])
+                       both + ["platep", "y1p", "gaten"], both + ["platen", "y1n", "gatep"],
+                       INT1_QUIET, ["hold1", "hold1_b", "az1"])
 
 
 def int1_cmfb(layout, name, channel_height):
@@ -1069,7 +1076,7 @@ def place_cell(draw, y_top, names=None):
     return dy + min(box.bottom, min(reach) - 1.0)
 
 
-PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 az1_b reset reset_b share share_b "
+PORTS = ("vdd vss inp inn exp exn y1p y1n vcm ibias hold1 hold1_b az1 reset reset_b share share_b "
          "purge purge_b transfer1 transfer1_b sample2 sample2_b integrate2 integrate2_b dacp dacp_b dacn "
          "dacn_b span span_b init init_b").split()
 
