@@ -10,7 +10,7 @@ RTL := rtl/eb_clock_gate.sv rtl/eb_controller.sv
 # typical Liberty, for the kit's clock-gating cell
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build deps test convert crossings signoff layout picture flow clean model-sweeps model-transfer model-dense table-check
+.PHONY: all build deps test convert crossings offset_crossings signoff layout picture flow clean model-sweeps model-transfer model-dense table-check
 
 all: build
 
@@ -35,6 +35,10 @@ convert: layout
 # each block's shortest bench and one conversion at the corner crossings, into doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py $(BENCHES)
+
+# offset over the sign-off's samples at each process, supply end and temperature end
+offset_crossings: layout
+	$(PYTHON) scripts/crossings.py offset --jobs $(JOBS)
 
 signoff: layout
 	signoff run signoff/easbridge.toml

@@ -1,10 +1,13 @@
 """easbridge corner-crossing runs"""
 
+import argparse
 import concurrent.futures
 import pathlib
 import re
 import subprocess
 import sys
+
+import sweeps
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/easbridge.toml"
@@ -22,6 +25,12 @@ BENCHES = [
     ("easbridge", "conversion", ["--at", "ratio_mvv=5", "--at", "span_mvv=10"]),
 ]
 LOGS = ROOT / "build" / "crossings"
+
+# the offset bench over the sign-off's samples at every process, supply end and temperature end
+OFFSET_CORNERS = [f"{process}_{vdd}_{temp}c" for process in ("tt", "ss", "ff") for vdd in ("1v08", "1v32")
+                  for temp in (0, 85)]
+OFFSET_SAMPLES = 8
+OFFSET_LIMIT_MVV = 0.25
 
 
 def log(message):
@@ -95,15 +104,66 @@ def logged(bench):
     return results
 
 
+def run_offset(jobs):
+    """Run the offset bench over the sign-off's samples at every offset crossing, and keep its log."""
+    command = ["signoff", "sim", CONFIG, "offset", "--corner", ",".join(OFFSET_CORNERS),
+               "--samples", str(OFFSET_SAMPLES), "-j", str(jobs), "--out", "build/crossings/offset"]
+    log("running " + " ".join(command))
+    started = revision()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    header = f"revision: {started}\nrevision at end: {revision()}\ncommand: {' '.join(command)}\nexit: {result.returncode}\n"
+    (LOGS / "offset.log").write_text(header + result.stdout + result.stderr)
+
+
+def offset_section():
+    """Worst offset of each span over the samples at each crossing, from the kept log and run folders."""
+    lines = [f"## offset (eb_frontend, {OFFSET_SAMPLES} mismatch samples)", ""]
+    path = LOGS / "offset.log"
+    if not path.exists():
+        return lines + ["Not run yet.", ""]
+    text = path.read_text()
+    fields = dict(re.findall(r"(?m)^(revision|revision at end|command|exit): (.*)$", text))
+    netlists = [line[len("Not a sign-off. "):].split("; runs in")[0] for line in text.splitlines()
+                if line.startswith("Not a sign-off. ")]
+    lines += [f"Run on revision {fields.get('revision', 'not recorded')} (at the end {fields.get('revision at end', 'not recorded')}) "
+              f"with `{fields.get('command', 'not recorded')}`, which exited with {fields.get('exit', 'not recorded')}. "
+              + (netlists[0] + ". " if netlists else "") +
+              "The front end is extracted. Passives are typical. Each figure is the ratio that the loop sees at zero "
+              f"input, the worst magnitude over the samples, against the specification's {OFFSET_LIMIT_MVV} mV/V.", "",
+              "| Corner | Narrow span | Wide span | Worst | Within 0.25 | Failed samples |", "|---|---|---|---|---|---|"]
+    for corner in OFFSET_CORNERS:
+        worst = {name: 0.0 for name in ("offset_10_mvv", "offset_40_mvv", "offset_mvv")}
+        failed = []
+        for sample in range(1, OFFSET_SAMPLES + 1):
+            run = LOGS / "offset" / "spec" / "offset" / sweeps.point_folder(f"{corner} sample {sample}")
+            figures, reason = sweeps.run_figures(run, sweeps.OFFSET_FIGURES)
+            if figures is None:
+                failed.append(f"sample {sample}: {reason}")
+                continue
+            for name in worst:
+                worst[name] = max(worst[name], abs(figures[name]))
+        good = OFFSET_SAMPLES - len(failed)
+        within = "no figures" if not good else ("yes" if worst["offset_mvv"] <= OFFSET_LIMIT_MVV else "no")
+        cells = [f"{worst[name]:.4f}" if good else "" for name in worst]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {within} | {'<br>'.join(failed) or 'none'} |")
+    return lines + [""]
+
+
 def main():
-    """Run the benches named on the command line (all by default), then write the table."""
+    """Run the benches named on the command line (all but offset by default), then write the tables."""
     names = [bench for _, bench, _ in BENCHES]
-    chosen = sys.argv[1:] or names
-    unknown = [name for name in chosen if name not in names]
+    parser = argparse.ArgumentParser(description="corner-crossing runs of easbridge")
+    parser.add_argument("benches", nargs="*", help=f"any of {', '.join(names)} and offset")
+    parser.add_argument("--jobs", type=int, default=4, help="runs of the offset crossings side by side")
+    args = parser.parse_args()
+    chosen = args.benches or names
+    unknown = [name for name in chosen if name not in names + ["offset"]]
     if unknown:
         log("unknown bench: " + ", ".join(unknown))
         return 2
     LOGS.mkdir(parents=True, exist_ok=True)
+    if "offset" in chosen:
+        run_offset(args.jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         futures = {bench: pool.submit(run_bench, bench, extra) for _, bench, extra in BENCHES if bench in chosen}
         results = {bench: future.result() for bench, future in futures.items()}
@@ -130,6 +190,7 @@ def main():
         for corner in CORNERS:
             lines.append(f"| {corner} | {results[bench][corner]} |")
         lines.append("")
+    lines += offset_section()
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
     log("wrote doc/crossings.md")
     return 0
