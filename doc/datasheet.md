@@ -221,7 +221,7 @@ slow and 1.1 uA at fast.
 
 ## Area
 
-The front end (eb_sampler and eb_int1) is drawn: 215.7 um by 595.5 um, 128,440 um2 as the
+The front end (eb_sampler and eb_int1) is drawn: 213.3 um by 590.7 um, 125,986 um2 as the
 sign-off counts it, with zero DRC errors in the kit's deck and an LVS match. The controller is
 routed by the kit's stock OpenROAD flow: a core of 14,230 um2 with 640 cells and 85 flip-flops. The other blocks are not drawn, and
 their area below is an estimate from their subcircuits, not a layout:
@@ -236,9 +236,9 @@ Footprints in um2 from the subcircuits in cells/: each MOS finger's gate plus 0.
 | eb_bias | 620 | 6,783 | 292 | 15,391 | not drawn |
 | eb_excite | 273 | 49 | 0 | 645 | not drawn |
 | eb_drivers | 61 | 0 | 0 | 123 | not drawn |
-| eb_frontend | 933 | 17,738 | 143 | 37,629 | 128,440 |
+| eb_frontend | 930 | 17,738 | 143 | 37,623 | 125,986 |
 | blocks not drawn | | | | 22,280 | |
-| blocks not drawn, times the front end's drawn to estimated ratio of 3.41 | | | | 76,050 | |
+| blocks not drawn, times the front end's drawn to estimated ratio of 3.35 | | | | 74,609 | |
 <!-- end of area -->
 
 ![Layout of eb_frontend](eb_frontend_layout.png)
