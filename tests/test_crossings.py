@@ -39,3 +39,18 @@ def test_offset_section_takes_the_worst_magnitude_in_either_order(logs):
     assert "| tt_1v08_0c | 0.0500 | 0.3000 | 0.3000 | no | none |" in text
     assert "| ff_1v32_85c | 0.0100 | 0.0400 | 0.0400 | yes | sample 2: printed no offset_10_transfer_mvv" in text
     assert "Run on revision abc1234" in text
+
+
+def test_tables_keep_the_sections_whose_logs_are_absent(logs, tmp_path, monkeypatch):
+    document = tmp_path / "crossings.md"
+    monkeypatch.setattr(crossings, "DOCUMENT", document)
+    monkeypatch.setattr(crossings, "BENCHES", [("eb_ota", "ota", []), ("eb_excite", "excite", [])])
+    monkeypatch.setattr(crossings, "CORNERS", ["fast_hot_low"])
+    document.write_text("# Corner crossings\n\n## ota (eb_ota)\n\nRun on revision old.\n\n| fast_hot_low | old figures |\n\n"
+                        "## excite (eb_excite)\n\nold excite text\n")
+    (logs / "excite_fast_hot_low.log").write_text("revision: new\nexcite fast_hot_low: exp_v=0.1\n")
+    crossings.write_tables({"ota": crossings.logged("ota"), "excite": crossings.logged("excite")})
+    text = document.read_text()
+    assert "| fast_hot_low | old figures |" in text
+    assert "old excite text" not in text and "| fast_hot_low | exp_v=0.1 |" in text
+    assert "## offset (eb_frontend, 2 mismatch samples)\n\nNot run yet." in text
