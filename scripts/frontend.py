@@ -306,9 +306,8 @@ def loop_signs(fraction, targets=LOOP_TARGETS):
 def loop_cycles(table, vdd, warmup, signs, span_mvv):
     """Ratio that the loop sees at one input, split into what the transfer and the hold add.
 
-    Each cycle is found by the end of its transfer (period 24). Integrator 1 is
-    read in period 7.5, just before the transfer, and in period 40.5 after it.
-    Each transfer adds the input term, less the reference term times its sign and
+    Integrator 1 is read in period 7.5, just before the transfer, and in period
+    40.5 after it. Each transfer adds the input term, less the reference term times its sign and
     the transfer loss times y1 before it. Between transfers integrator 1 takes a
     constant and loses a fraction of y1 and a smaller one of y1 before the last
     transfer (0.1 to 0.2% at slow), and a part that follows the sign of the next
@@ -317,26 +316,16 @@ def loop_cycles(table, vdd, warmup, signs, span_mvv):
     sum, with the hold's terms passed through the transfer loss as the model does.
     Everything is in units of a1 VEX.
     """
-    count = len(signs) + 1
-    ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
-    if len(ends) < warmup + count:
-        raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + count}")
-    spice_run.check_schedule(ends, TRANSFER_END_PERIOD)
-    ends = ends[warmup:warmup + count]
-    before = measure.sample(table["time"], table["y1"], ends - 16.5 * measure.PERIOD)
-    after = measure.sample(table["time"], table["y1"], ends + 16.5 * measure.PERIOD)
-    vex = measure.sample(table["time"], table["vex"], ends - 17.1 * measure.PERIOD)
-    if not np.all(vex > 0.1):
-        raise measure.MeasurementError(f"excitation {vex.min()} V is not plausible")
+    before, after, vex = transfer_readings(table, vdd, warmup, len(signs) + 1)
     scale = float(np.mean(measure.A1 * vex))
     signs = np.asarray(signs, dtype=float)
 
     # transfers of the forced cycles
-    transfer_steps = (after[1:] - before[1:]) / scale
+    steps = (after[1:] - before[1:]) / scale
     separable(np.column_stack([np.ones(len(signs)), signs, before[1:] / scale]),
               "the cycles do not separate the transfer's loss from its input and reference terms")
     inputs, reference, transfer_loss = measure.table_terms(
-        [0.0] * len(signs), list(signs), list(transfer_steps), list(before[1:] / scale))
+        [0.0] * len(signs), list(signs), list(steps), list(before[1:] / scale))
     transfer_input = inputs[0.0]
     transfer_fit = transfer_input - signs * reference - transfer_loss * before[1:] / scale
 
@@ -364,7 +353,7 @@ def loop_cycles(table, vdd, warmup, signs, span_mvv):
         "transfer_loss": transfer_loss,
         "hold_loss": hold_loss,
         "hold_memory": hold_memory,
-        "transfer_residual_v": float(np.max(np.abs(transfer_steps - transfer_fit))) * scale,
+        "transfer_residual_v": float(np.max(np.abs(steps - transfer_fit))) * scale,
         "hold_residual_v": float(np.max(np.abs(hold_steps - hold_fit))) * scale,
         "transfer_mvv": full_scale * transfer_input / total_reference,
         "hold_mvv": full_scale * kept * hold_input / total_reference,
@@ -575,6 +564,16 @@ def sampling(environment):
 
 def transfer_steps(table, vdd, warmup, count):
     """Step of every transfer after warm-up and y1 before it, both divided by a1 VEX."""
+    before, after, vex = transfer_readings(table, vdd, warmup, count)
+    scale = measure.A1 * vex
+    return (after - before) / scale, before / scale
+
+
+def transfer_readings(table, vdd, warmup, count):
+    """y1 in period 7.5 before and period 40.5 after each transfer after warm-up, and its excitation.
+
+    Each cycle is found by the end of its transfer (period 24).
+    """
     ends = measure.falling_edges(table["time"], table["transfer1"], vdd / 2)
     if len(ends) < warmup + count:
         raise measure.MeasurementError(f"{len(ends)} transfers, expected {warmup + count}")
@@ -585,8 +584,7 @@ def transfer_steps(table, vdd, warmup, count):
     vex = measure.sample(table["time"], table["vex"], ends - 17.1 * measure.PERIOD)
     if not np.all(vex > 0.1):
         raise measure.MeasurementError(f"excitation {vex.min()} V is not plausible")
-    scale = measure.A1 * vex
-    return (after - before) / scale, before / scale
+    return before, after, vex
 
 
 def main():
