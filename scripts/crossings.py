@@ -116,6 +116,14 @@ def run_offset(jobs):
     (LOGS / "offset.log").write_text(header + result.stdout + result.stderr)
 
 
+def extracted_text(folder):
+    """Which cells the runs simulated as extractions, as their netlists say."""
+    extracted = sweeps.extracted_cells(folder)
+    if extracted is None:
+        return "No run netlist to read. "
+    return f"Extracted: {', '.join(extracted)}. " if extracted else "No cell extracted. "
+
+
 def offset_section():
     """Worst offset of each span over the samples at each crossing, from the kept log and run folders."""
     lines = [f"## offset (eb_frontend, {OFFSET_SAMPLES} mismatch samples)", ""]
@@ -128,8 +136,8 @@ def offset_section():
                 if line.startswith("Not a sign-off. ")]
     lines += [f"Run on revision {fields.get('revision', 'not recorded')} (at the end {fields.get('revision at end', 'not recorded')}) "
               f"with `{fields.get('command', 'not recorded')}`, which exited with {fields.get('exit', 'not recorded')}. "
-              + (netlists[0] + ". " if netlists else "") +
-              "The front end is extracted. Passives are typical. Each figure is the ratio that the loop sees at zero "
+              + (netlists[0] + ". " if netlists else "") + extracted_text(LOGS / "offset") +
+              "Passives are typical. Each figure is the ratio that the loop sees at zero "
               f"input, the worst magnitude over the samples, against the specification's {OFFSET_LIMIT_MVV} mV/V.", "",
               "| Corner | Narrow span | Wide span | Worst | Within 0.25 | Failed samples |", "|---|---|---|---|---|---|"]
     for corner in OFFSET_CORNERS:

@@ -38,7 +38,7 @@ def test_offset_section_takes_the_worst_magnitude_in_either_order(logs):
     text = "\n".join(crossings.offset_section())
     assert "| tt_1v08_0c | 0.0500 | 0.3000 | 0.3000 | no | none |" in text
     assert "| ff_1v32_85c | 0.0100 | 0.0400 | 0.0400 | yes | sample 2: printed no offset_10_transfer_mvv" in text
-    assert "Run on revision abc1234" in text
+    assert "Run on revision abc1234" in text and "No run netlist to read." in text
 
 
 def test_tables_keep_the_sections_whose_logs_are_absent(logs, tmp_path, monkeypatch):
