@@ -321,3 +321,9 @@ noise, the model off its table, tests) are not built yet and stand in signoff/pe
      - minor
      - The benches include no schematic that the netlist brings.
      - Reading of benches/*.sp.
+   * - 40
+     - Between transfers integrator 1 took up to 0.27 mV/V of wide-span offset at slow, from
+       the az1_b track kicking the summing nodes; the offset bench read transfers alone.
+     - serious
+     - Whole-cycle offset reading; NMOS-only autozero switches.
+     - ``offset``; Long sweeps.

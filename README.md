@@ -120,9 +120,10 @@ revision 9a41db7) ran 27 such conversions at -9.5, -5, 0, +5 and +9.5 mV/V in th
 -38, -20, +20 and +38 mV/V in the wide one at every corner: every code lay within one of the
 model's, and one decision at slow went against y1 + y2 = -3.17 mV, which stands in
 signoff/pending (Design notes, Comparator decision against a 3 mV input at slow). The offset
-row fails at the slow corner in the +/-40 mV/V span for some mismatch samples. The offset
-bench's figures, in the table above and in Long sweeps, leave out the charge that integrator 1
-takes between transfers, which the loop integrates like input.
+that the loop sees, over 30 mismatch samples a corner (Long sweeps, revision 52ed9f8), stayed
+within 0.1 mV/V in all 90 samples, worst 0.091 mV/V at fast in the +/-40 mV/V span, and over
+the sign-off's eight samples at tt, ss and ff with 1.08 and 1.32 V and 0 and 85 C it stayed
+within 0.041 mV/V (Corner crossings, offset).
 
 The noise estimate is the rms of 512 seeded 256-cycle model conversions at 0 mV/V with
 kT/C of the drawn capacitors and OTA .noise added at each transfer, 8.66 uV rms, beside the
@@ -224,21 +225,22 @@ longer uses.
 ![Layout of eb_frontend](doc/eb_frontend_layout.png)
 
 `make layout` draws eb_frontend with layout/eb_frontend.py, and `make picture` writes the
-picture above. The block is 215.7 um by 595.5 um, 128,440 um2 by the sign-off's count, with zero
-DRC errors in the kit's deck and an LVS match. The second outer column of the integrator array,
-for the doubled refresh capacitors, made it 16 um wider than the 118,900 um2 of revision
-a96aaec. The input and reference capacitors form one
+picture above. The block is 213.3 um by 590.7 um, 125,986 um2 by the sign-off's count, with zero
+DRC errors in the kit's deck and an LVS match. The input and reference capacitors form one
 common-centroid array of 62.5 fF units with a dummy ring, the reference units at the centre,
 and C_AZ, Cf1 and the integrator loads form a second array. The p and n halves and their
 top-plate buses are mirror images: in the CI run on revision 0539d10 the offset bench read
 210.178 fF and 210.173 fF of extracted wiring capacitance on the p and n top plates (a
 difference of 0.0050 fF), and no coupling from exp. The router keeps the tracks of the
-common-mode loop's capacitor plates one track away from the phases that switch them (Design
-notes, Refresh capacitors kicked by the sample2_b track).
+common-mode loop's capacitor plates, and of integrator 1's top plates, summing nodes, Cf1
+plates, outputs and OTA1 gates, one track away from the phases that switch them (Design notes,
+Refresh capacitors kicked by the sample2_b track, and Autozero release kicked by the az1_b
+track).
 
 Corner crossings (fast process at 85 C and 1.08 V, and slow MOS against fast passives and
-the reverse at both temperature ends) are run outside CI with `make crossings`; the results
-stand in doc/crossings.md.
+the reverse at both temperature ends) are run outside CI with `make crossings`, and the offset
+over the sign-off's eight samples at tt, ss and ff with 1.08 and 1.32 V and 0 and 85 C with `make
+offset_crossings JOBS=8`; the results stand in doc/crossings.md.
 
 ## Sign-off
 
@@ -304,7 +306,8 @@ PYTHON_EXE, which must have the klayout module; `make convert` and `make signoff
 first. `make convert` prints the transistor code, the model code, the converted ratio
 and its error against the applied input. `make signoff` runs the converter's sign-off.
 `make crossings` runs each block's shortest bench and one conversion at the corner
-crossings, which takes about an hour on eight cores. `make flow` routes the controller with
+crossings, which takes about an hour on eight cores, and `make offset_crossings JOBS=8` the
+offset bench at twelve more crossings, about 70 minutes. `make flow` routes the controller with
 the kit's stock OpenROAD flow into build/flow (the flow bench of the sign-off runs the same
 script); the flow's own `make lvs` fails as installed, so the script skips it and the
 controller's netlist is checked by the controller bench on the synthesised netlist instead.

@@ -714,5 +714,34 @@ fast. The hold's part had a sigma of 0.136 mV/V in the wide span at slow against
 the transfer's, and a quarter of that in the narrow span, so it is charge into Cf1. The supply
 bench with the same reading gave at most 0.0031 mV/V (`signoff sim signoff/easbridge.toml
 supply --corner tt,slow,fast`, revision e4b0c0b). The cause and the fix of the offset are in
-the next note.
+the next note (Autozero release kicked by the az1_b track).
+
+## Autozero release kicked by the az1_b track
+
+Probes of the summing nodes, OTA1's gates and its outputs through the end of autozero, in slow
+sample 7 on the extraction of revision e4b0c0b, showed where the hold's offset came from.
+az1_b rises about a nanosecond before az1 falls, and its track ran beside the summing nodes and
+outputs in the two switch rows, 4.0 fF to each summing node and 4.7 fF to each output. Its edge
+lifted the common mode of the summing nodes, gates and outputs by about 10 mV while the NMOS
+ties and feedback switches were still closing, and the mismatch of the half-open switches left
+0.9 mV on the summing nodes differentially and the opposite on the gates, which Cf1 took when it
+was reconnected. Autozero cannot remove it, since it is made as autozero ends.
+
+On that extraction the hold's part of the wide-span offset at slow samples 1, 3, 5 and 7 was
++0.087, -0.170, -0.169 and +0.266 mV/V. With the az1_b couplings taken out of the netlist it read
++0.003, -0.009, -0.022 and +0.029 mV/V. With the PMOS gates held off and the couplings kept it
+read +0.082, -0.159, -0.153 and +0.248 mV/V, and with both it stayed under 0.013 mV/V in all eight
+samples. So the track, not the PMOS's own charge, was the cause. The PMOS of the ties and the
+feedback switches, which have only about 0.4 V of gate drive at VCM at 1.08 V, are removed, so
+az1_b no longer reaches the integrator, and the router keeps the transfer, autozero, reset and
+hold tracks of those two rows one track from the top plates, summing nodes, Cf1 plates, outputs
+and gates (transfer1 to each top plate 2.7 to 0.65 fF, az1 to each gate 2.0 to 0.45 fF on the new
+route). The first run of the new block at slow read at most 0.034 mV/V over the sign-off's eight
+samples (`signoff sim signoff/easbridge.toml offset --corner slow`, revision 1dd1d06).
+
+Over 30 samples a corner on revision 52ed9f8 (Long sweeps) the worst offset was 0.070, 0.068
+and 0.091 mV/V at tt, slow and fast, every sample within 0.1 mV/V, and the hold's part in the
+wide span at slow had a sigma of 0.010 mV/V against 0.136 mV/V before. Over the sign-off's eight
+samples at tt, ss and ff with 1.08 and 1.32 V and 0 and 85 C, with typical passives, the worst
+was 0.041 mV/V (Corner crossings, offset).
 
