@@ -279,8 +279,8 @@ keep the decoupling close to the IP.
 Bridge arms from 5 to 10 kOhm were simulated. Lower arms raise the excitation current and
 the drop across the excitation switch, which the ratiometric reference cancels; higher arms
 slow the bridge's outputs while the input capacitors sample: with 10 kOhm arms the ratio that
-the loop sees lies at most 0.00915% from the one with 5 kOhm arms (fast corner, the CI run on
-revision 0539d10), within the 0.01% of the project's sampling_settling row. The specified input range is
+the loop sees lies at most 0.00802% from the one with 5 kOhm arms (fast corner, the CI run on
+revision 3549d3d), within the 0.01% of the project's sampling_settling row. The specified input range is
 +/-10 or +/-40 mV/V, 64% of FS. Codes beyond it are not specified, and beyond FS the code
 clamps.
 
