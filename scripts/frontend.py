@@ -307,14 +307,14 @@ def loop_cycles(table, vdd, warmup, signs, span_mvv):
     """Ratio that the loop sees at one input, split into what the transfer and the hold add.
 
     Integrator 1 is read in period 7.5, just before the transfer, and in period
-    40.5 after it. Each transfer adds the input term, less the reference term times its sign and
-    the transfer loss times y1 before it. Between transfers integrator 1 takes a
-    constant and loses a fraction of y1 and a smaller one of y1 before the last
-    transfer (0.1 to 0.2% at slow), and a part that follows the sign of the next
-    transfer belongs with the reference. The loop integrates both constants like
-    input, so the ratio is full scale times their sum over the reference terms'
-    sum, with the hold's terms passed through the transfer loss as the model does.
-    Everything is in units of a1 VEX.
+    40.5 after it. Each transfer adds the input term, less the reference term
+    times its sign and the transfer loss times y1 before it. Between transfers
+    integrator 1 takes a constant and loses a fraction of y1 and a smaller one of
+    y1 before the last transfer (0.1 to 0.2% at slow), and a part that follows
+    the sign of the next transfer belongs with the reference. The loop integrates
+    both constants like input, so the ratio is full scale times their sum over the
+    reference terms' sum, with the hold's terms passed through the transfer loss
+    as the model does. Everything is in units of a1 VEX.
     """
     before, after, vex = transfer_readings(table, vdd, warmup, len(signs) + 1)
     scale = float(np.mean(measure.A1 * vex))
