@@ -31,7 +31,6 @@ LOGS = ROOT / "build" / "crossings"
 OFFSET_CORNERS = [f"{process}_{vdd}_{temp}c" for process in ("tt", "ss", "ff") for vdd in ("1v08", "1v32")
                   for temp in (0, 85)]
 OFFSET_SAMPLES = 8
-OFFSET_LIMIT_MVV = 0.25
 
 
 def log(message):
@@ -116,29 +115,15 @@ def run_offset(jobs):
     (LOGS / "offset.log").write_text(header + result.stdout + result.stderr)
 
 
-def extracted_text(folder):
-    """Which cells the runs simulated as extractions, as their netlists say."""
-    extracted = sweeps.extracted_cells(folder)
-    if extracted is None:
-        return "No run netlist to read. "
-    return f"Extracted: {', '.join(extracted)}. " if extracted else "No cell extracted. "
-
-
 def offset_section():
     """Worst offset of each span over the samples at each crossing, from the kept log and run folders."""
     lines = [f"## offset (eb_frontend, {OFFSET_SAMPLES} mismatch samples)", ""]
-    path = LOGS / "offset.log"
-    if not path.exists():
+    record = sweeps.read_record("offset", LOGS)
+    if record is None:
         return lines + ["Not run yet.", ""]
-    text = path.read_text()
-    fields = dict(re.findall(r"(?m)^(revision|revision at end|command|exit): (.*)$", text))
-    netlists = [line[len("Not a sign-off. "):].split("; runs in")[0] for line in text.splitlines()
-                if line.startswith("Not a sign-off. ")]
-    lines += [f"Run on revision {fields.get('revision', 'not recorded')} (at the end {fields.get('revision at end', 'not recorded')}) "
-              f"with `{fields.get('command', 'not recorded')}`, which exited with {fields.get('exit', 'not recorded')}. "
-              + (netlists[0] + ". " if netlists else "") + extracted_text(LOGS / "offset") +
-              "Passives are typical. Each figure is the ratio that the loop sees at zero "
-              f"input, the worst magnitude over the samples, against the specification's {OFFSET_LIMIT_MVV} mV/V.", "",
+    lines += [sweeps.provenance(record, LOGS / "offset") + " Passives are typical. Each figure is the ratio that "
+              "the loop sees at zero input, the worst magnitude over the samples, against the specification's "
+              f"{sweeps.OFFSET_LIMIT_MVV} mV/V.", "",
               "| Corner | Narrow span | Wide span | Worst | Within 0.25 | Failed samples |", "|---|---|---|---|---|---|"]
     for corner in OFFSET_CORNERS:
         worst = {name: 0.0 for name in ("offset_10_mvv", "offset_40_mvv", "offset_mvv")}
@@ -152,7 +137,7 @@ def offset_section():
             for name in worst:
                 worst[name] = max(worst[name], abs(figures[name]))
         good = OFFSET_SAMPLES - len(failed)
-        within = "no figures" if not good else ("yes" if worst["offset_mvv"] <= OFFSET_LIMIT_MVV else "no")
+        within = "no figures" if not good else ("yes" if worst["offset_mvv"] <= sweeps.OFFSET_LIMIT_MVV else "no")
         cells = [f"{worst[name]:.4f}" if good else "" for name in worst]
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {within} | {'<br>'.join(failed) or 'none'} |")
     return lines + [""]
@@ -170,8 +155,7 @@ def write_tables(results):
         "signoff/pending. A section whose logs are no longer in build/crossings stays as it was last written.",
         "",
     ]
-    document = DOCUMENT
-    previous = sweeps.sections_of(document.read_text()) if document.exists() else {}
+    previous = sweeps.sections_of(DOCUMENT.read_text()) if DOCUMENT.exists() else {}
     for block, bench, extra in BENCHES:
         heading = f"## {bench} ({block})"
         logged_here = any((LOGS / f"{bench}_{corner}.log").exists() for corner in CORNERS)
@@ -182,7 +166,7 @@ def write_tables(results):
         lines += section
     offset = offset_section()
     lines += kept(previous, offset[0], (LOGS / "offset.log").exists()) or offset
-    document.write_text("\n".join(lines))
+    DOCUMENT.write_text("\n".join(lines))
 
 
 def kept(previous, heading, logged_here):

@@ -124,9 +124,9 @@ def started_runs(command):
     return sum(1 for run in folder.glob("*/header.spice")) if folder.is_dir() else 0
 
 
-def read_record(record):
-    """Header fields and body of a sweep log, or None where the sweep has not run."""
-    path = LOGS / f"{record}.log"
+def read_record(record, logs=None):
+    """Header fields and body of a sweep log in build/sweeps or the given folder, or None where it has not run."""
+    path = (logs or LOGS) / f"{record}.log"
     if not path.exists():
         return None
     fields, body = {}, []

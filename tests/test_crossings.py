@@ -41,6 +41,12 @@ def test_offset_section_takes_the_worst_magnitude_in_either_order(logs):
     assert "Run on revision abc1234" in text and "No run netlist to read." in text
 
 
+def test_offset_section_fails_on_a_log_without_its_header(logs):
+    (logs / "offset.log").write_text("offset tt_1v08_0c mismatch: offset_mvv=0.01..0.02\n")
+    with pytest.raises(crossings.sweeps.SweepError, match="no revision"):
+        crossings.offset_section()
+
+
 def test_tables_keep_the_sections_whose_logs_are_absent(logs, tmp_path, monkeypatch):
     document = tmp_path / "crossings.md"
     monkeypatch.setattr(crossings, "DOCUMENT", document)

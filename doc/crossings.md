@@ -104,7 +104,7 @@ Run on revision not recorded with --at ratio_mvv=5 --at span_mvv=10. Schematic o
 
 ## offset (eb_frontend, 8 mismatch samples)
 
-Run on revision 52ed9f8 with uncommitted changes (at the end 52ed9f8) with `signoff sim crossings/easbridge.toml offset --corner tt_1v08_0c,tt_1v08_85c,tt_1v32_0c,tt_1v32_85c,ss_1v08_0c,ss_1v08_85c,ss_1v32_0c,ss_1v32_85c,ff_1v08_0c,ff_1v08_85c,ff_1v32_0c,ff_1v32_85c --samples 8 -j 8 --out build/crossings/offset`, which exited with 0. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend. Passives are typical. Each figure is the ratio that the loop sees at zero input, the worst magnitude over the samples, against the specification's 0.25 mV/V.
+Run on revision 52ed9f8 with uncommitted changes (at the end 52ed9f8, no file that the runs read changed) with `signoff sim crossings/easbridge.toml offset --corner tt_1v08_0c,tt_1v08_85c,tt_1v32_0c,tt_1v32_85c,ss_1v08_0c,ss_1v08_85c,ss_1v32_0c,ss_1v32_85c,ff_1v08_0c,ff_1v08_85c,ff_1v32_0c,ff_1v32_85c --samples 8 -j 8 --out build/crossings/offset`. Schematic of eb_ota, eb_bias, eb_comparator, eb_excite, eb_drivers. Extracted: eb_frontend. signoff exited with 0. Passives are typical. Each figure is the ratio that the loop sees at zero input, the worst magnitude over the samples, against the specification's 0.25 mV/V.
 
 | Corner | Narrow span | Wide span | Worst | Within 0.25 | Failed samples |
 |---|---|---|---|---|---|
